@@ -1,0 +1,62 @@
+"""Reading of the whole-circuit conversion: count plus residue, through the fixed conversion."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from coldtrim import conversion, reading, waveform  # noqa: E402
+
+CYCLES = 256
+LOGIC_THRESHOLD = 0.6
+RESET_SETTLE = 50e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    times, columns = waveform.read(folder / "conversion.dat", ["clk", "bs", "rst_int", "out", "vcm", "sum"])
+
+    # conversion window
+    edges = reading.rising_edges(times, columns["clk"], LOGIC_THRESHOLD)
+    released = [t for t in reading.rising_edges(times, [-v for v in columns["rst_int"]], -LOGIC_THRESHOLD)]
+    if not released:
+        raise reading.ReadingError("rst_int never falls, so no conversion ran")
+    start = max(edge for edge in edges if edge < released[0])
+    window = [edge for edge in edges if edge >= start][:CYCLES + 1]
+    if len(window) != CYCLES + 1:
+        raise reading.ReadingError(f"found {len(window) - 1} cycles after reset, expected {CYCLES}")
+
+    # decisions and integrator
+    bits = reading.decisions(times, columns["bs"], window[1:], LOGIC_THRESHOLD)
+    # The virtual ground moves with the direction of the steered current, so the charge is read across the cap
+    across = [out - node for out, node in zip(columns["out"], columns["sum"])]
+    levels = [reading.sample(times, across, edge) for edge in window]
+    levels[0] = reading.sample(times, across, released[0] + RESET_SETTLE)
+    step_ptat, step_be = reading.steps(bits, levels)
+    result = reading.reading(sum(bits), CYCLES, levels[0], levels[-1], step_ptat, step_be)
+    celsius = conversion.temperature(result.mu)
+
+    inside = [value - vcm for t, value, vcm in zip(times, columns["out"], columns["vcm"]) if window[0] <= t <= window[-1]]
+    figures = {
+        "error_c": celsius - temperature,
+        "reading_c": celsius,
+        "mu": result.mu,
+        "n1": result.count,
+        "residue": result.residue,
+        "step_a_v": step_ptat,
+        "step_b_v": step_be,
+        "out_above_vcm_v": max(inside),
+        "out_below_vcm_v": -min(inside),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (reading.ReadingError, conversion.ConversionError, waveform.WaveformError, KeyError) as error:
+        print(f"conversion_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,44 @@
+* Whole macro with its conversion control. The including deck drives start.
+.include spice/cold_trim.spice
+
+* SUPPLIES
+Vavdd avdd_source 0 {vdd}
+Ravdd avdd_source avdd 2
+Vdvdd dvdd_source 0 {vdd_lo}
+Rdvdd dvdd_source dvdd 2
+Vcells cells 0 {vdd_lo}
+Vvss vss 0 0
+
+* CLOCK
+Vclk clk_source 0 pulse(0 {vdd_lo} 5u 2n 2n 4.998u 10u)
+Rclk clk_source clk_ref 200
+Vrstn rstn 0 pwl(0 0 2u 0 2.002u {vdd_lo})
+Vlow low 0 0
+XBCLK clk clk_ref cells vss sg13g2_buf_2
+
+* CONVERSION CONTROL, RTL IN ICARUS
+* A single threshold: an unknown level between two thresholds reaches Verilog as x and counts as an extra edge.
+Atologic [bs low low low start rstn clk_ref] [dbs dswap_test dtest_mode dlong dstart drstn dclk] tologic
+.model tologic adc_bridge(in_low=0.6 in_high=0.6)
+Acontrol [dbs dswap_test dtest_mode dlong dstart drstn dclk]
++ [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone dtest dswap dchop drst den] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/ct_cosim.vvp"]
+Atocell [den drst dchop dswap dtest] [en_logic rst_logic chop_logic swap_logic test_logic] tocell
+Acount [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone]
++ [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] tocell
+.model tocell dac_bridge(out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n)
+
+* STANDARD CELLS ON THEIR OWN 1.2 V SUPPLY
+XBEN en en_logic cells vss sg13g2_buf_1
+XBRST rst_int rst_logic cells vss sg13g2_buf_1
+XBCHOP chop chop_logic cells vss sg13g2_buf_1
+XBSWAP swap swap_logic cells vss sg13g2_buf_1
+XBTEST test_en test_logic cells vss sg13g2_buf_1
+XTIEHI trim_high cells vss sg13g2_tiehi
+XTIELO trim_low cells vss sg13g2_tielo
+XBBS bs_buffered bs cells vss sg13g2_buf_1
+
+* MACRO, TRIM CODE 32, METER ON THE TEST PINS
+XDUT avdd dvdd vss en clk chop swap rst_int trim_high trim_low trim_low trim_low trim_low trim_low
++ test_en bs dvbe_p dvbe_n cold_trim
+Rmeter dvbe_p dvbe_n 1G

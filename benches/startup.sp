@@ -1,0 +1,56 @@
+ptat core start-up after enable
+
+* SUPPLY AND CONTROLS
+* The copies below have their own supply, so Vdd carries the core, amplifier and start-up alone.
+Vdd avdd 0 {vdd}
+Vddcopy avddcopy 0 {vdd}
+Ven enx 0 pulse(0 {vdd} 1u 2n 2n 1 2)
+Venb enbx 0 pulse({vdd} 0 1u 2n 2n 1 2)
+Ren enx en 1k
+Renb enbx enb 1k
+Vchop chop 0 0
+Vchopb chopb 0 {vdd}
+Vswap swap 0 0
+Vswapb swapb 0 {vdd}
+
+* DEVICE UNDER TEST
+Xcore avdd 0 en enb chop chopb swap swapb pg pg da db ptat_core
+Xstart avdd 0 en enb pg startup
+
+* IPTAT COPIES OF THE OTHER BLOCKS
+Vcopy copy 0 0.7
+XC1 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC2 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC3 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC4 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC5 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC6 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC7 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC8 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC9 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC10 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC11 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC12 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+
+* IPTAT MEASUREMENT COPY
+Vmeas meas 0 0.7
+XM1 meas pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XM2 meas pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+
+.control
+save i(vmeas) i(vdd)
+tran 50n 201u 0 100n
+linearize i(vmeas) i(vdd)
+
+* samples at 1 us + 20 us and 1 us + 200 us on the 50 ns grid
+let iptat = i(vmeas)
+let supply = -i(vdd)
+let ifinal = iptat[4020]
+let err = 100*(iptat[420] - ifinal)/ifinal
+let iua = ifinal*1e6
+let sua = supply[4020]*1e6
+echo "iptat_err_pct = $&err"
+echo "iptat_final_ua = $&iua"
+echo "core_supply_ua = $&sua"
+.endc
+.end

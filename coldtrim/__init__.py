@@ -1,0 +1,1 @@
+"""Reading, conversion and trim arithmetic of the cold-trim temperature sensor."""

@@ -1,0 +1,107 @@
+// Conversion control and decimating counter for the cold-trim sensor.
+module ct_control (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,       // level: held high for a conversion, low to abort or acknowledge
+  input  logic        long_conv,   // 1: 4096 cycles, 0: 256 cycles
+  input  logic        test_mode,   // tester: macro on, test pins connected
+  input  logic        test_swap,   // diode swap state held in test mode
+  input  logic        bs,
+  output logic        en,
+  output logic        rst_int,
+  output logic        chop,
+  output logic        swap,
+  output logic        test_en,
+  output logic        done,
+  output logic [12:0] count
+);
+
+  localparam int WAKE_CYCLES = 4;
+
+  typedef enum logic [1:0] {IDLE, WAKE, CONVERT, DONE} state_t;
+
+  state_t      state;
+  logic [11:0] cycle;
+  logic [11:0] last;
+  logic [11:0] quarter;
+
+  assign last    = long_conv ? 12'd4095 : 12'd255;
+  assign quarter = long_conv ? 12'd1024 : 12'd64;
+
+  // STATE AND COUNTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      cycle <= '0;
+      count <= '0;
+    end else if (!start && (state == WAKE || state == CONVERT || state == DONE)) begin
+      state <= IDLE;
+      cycle <= '0;
+    end else begin
+      case (state)
+        IDLE: if (start && !test_mode) begin
+          state <= WAKE;
+          cycle <= '0;
+          count <= '0;
+        end
+        WAKE: if (cycle == WAKE_CYCLES - 1) begin
+          state <= CONVERT;
+          cycle <= '0;
+        end else begin
+          cycle <= cycle + 12'd1;
+        end
+        // bs sampled here is the decision taken at the previous edge
+        CONVERT: begin
+          count <= count + {12'd0, bs};
+          if (cycle == last) begin
+            state <= DONE;
+            cycle <= '0;
+          end else begin
+            cycle <= cycle + 12'd1;
+          end
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // REGISTERED OUTPUTS
+  // chop and swap follow the cycle that starts at this edge, so they are decoded from the next count
+  logic [11:0] next_cycle;
+  logic        converting_next;
+
+  always_comb begin
+    converting_next = 1'b0;
+    next_cycle      = '0;
+    if (start && !test_mode) begin
+      if (state == WAKE && cycle == WAKE_CYCLES - 1) begin
+        converting_next = 1'b1;
+        next_cycle      = '0;
+      end else if (state == CONVERT && cycle != last) begin
+        converting_next = 1'b1;
+        next_cycle      = cycle + 12'd1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en      <= 1'b0;
+      rst_int <= 1'b1;
+      chop    <= 1'b0;
+      swap    <= 1'b0;
+      test_en <= 1'b0;
+      done    <= 1'b0;
+    end else begin
+      en      <= (start && !test_mode && state != DONE && !(state == CONVERT && cycle == last))
+                 || (test_mode && state == IDLE);
+      rst_int <= !converting_next;
+      chop    <= converting_next && (next_cycle >= (quarter << 1));
+      swap    <= converting_next ? (next_cycle >= quarter && next_cycle < 3 * quarter)
+                                 : (test_mode && state == IDLE && test_swap);
+      test_en <= test_mode && state == IDLE;
+      done    <= start && !test_mode && ((state == CONVERT && cycle == last) || state == DONE);
+    end
+  end
+
+endmodule

@@ -1,0 +1,60 @@
+.subckt chop_amp avdd vss en enb chop chopb inp inn pg out
+
+* INPUT CHOPPER
+* inp reaches g2 while chop=0 and g1 while chop=1, so inp always raises out.
+XSI1 g2 chopb inp vss sg13_hv_nmos w=1u l=0.45u   ; inputs sit below 1 V, so an NMOS driven to avdd is well on
+XSI2 g1 chopb inn vss sg13_hv_nmos w=1u l=0.45u
+XSI3 g1 chop inp vss sg13_hv_nmos w=1u l=0.45u
+XSI4 g2 chop inn vss sg13_hv_nmos w=1u l=0.45u
+
+* TAIL
+XT1 tail pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 1 uA tail from two
+XT2 tail pg avdd avdd sg13_hv_pmos w=6u l=66u
+
+* INPUT PAIR
+* Bulk at the tail keeps the threshold low enough for a 0.5 V input common mode.
+XM1 n1 g1 tail tail sg13_hv_pmos w=40u l=4u   ; weak inversion for gm, 160 um2 for about 0.4 mV sigma
+XM2 n2 g2 tail tail sg13_hv_pmos w=40u l=4u
+
+* MIRROR LOAD
+XM3 n1 gn vss vss sg13_hv_nmos w=20u l=4u   ; same unit as the second stage, so y rests at gn
+XM4 n2 gn vss vss sg13_hv_nmos w=20u l=4u
+
+* LOAD CHOPPER
+* The diode side of the mirror follows chop, so the offsets of the pair and of the load both change sign.
+XSL1 gn chopb n1 vss sg13_hv_nmos w=1u l=0.45u   ; carries gate current only
+XSL2 y chopb n2 vss sg13_hv_nmos w=1u l=0.45u
+XSL3 gn chop n2 vss sg13_hv_nmos w=1u l=0.45u
+XSL4 y chop n1 vss sg13_hv_nmos w=1u l=0.45u
+
+* SECOND STAGE
+XM6A out y vss vss sg13_hv_nmos w=20u l=4u   ; eight load units for the eight PMOS units below
+XM6B out y vss vss sg13_hv_nmos w=20u l=4u
+XM6C out y vss vss sg13_hv_nmos w=20u l=4u
+XM6D out y vss vss sg13_hv_nmos w=20u l=4u
+XM6E out y vss vss sg13_hv_nmos w=20u l=4u
+XM6F out y vss vss sg13_hv_nmos w=20u l=4u
+XM6G out y vss vss sg13_hv_nmos w=20u l=4u
+XM6H out y vss vss sg13_hv_nmos w=20u l=4u
+XL1 out pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 4 uA from eight sets the output pole against about 50 pF on pg
+XL2 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XL3 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XL4 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XL5 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XL6 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XL7 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XL8 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+
+* COMPENSATION
+* Most of the Miller capacitance (XCC) is emptied while en=0 by holding its free plate yc at avdd. At power-up
+* it lifts y, so the second stage pulls pg down at once instead of y being driven below vss by the falling pg.
+* XCD is never emptied and sizes the lift, so that y is near its running level when pg reaches its own.
+XCC yc out cap_cmim w=32u l=32u   ; 1.5 pF of the 2 pF Miller total, which sets about 85 kHz crossover
+XCD y out cap_cmim w=18u l=18u   ; 0.5 pF
+XSC yc en y vss sg13_hv_nmos w=2u l=0.45u
+XPY yc en avdd avdd sg13_hv_pmos w=1u l=0.45u
+
+* POWER DOWN
+XCG gn enb vss vss sg13_hv_nmos w=1u l=0.45u
+XCY y enb vss vss sg13_hv_nmos w=1u l=0.45u
+.ends chop_amp

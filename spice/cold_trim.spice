@@ -1,0 +1,54 @@
+.subckt cold_trim avdd dvdd vss en clk chop swap rst_int trim5 trim4 trim3 trim2 trim1 trim0 test_en bs dvbe_p dvbe_n
+
+* CONTROL LINES TO AVDD
+XLEN dvdd avdd vss en en_h en_hb level_up
+XLCLK dvdd avdd vss clk clk_h clk_hb level_up
+XLCHOP dvdd avdd vss chop chop_h chop_hb level_up
+XLSWAP dvdd avdd vss swap swap_h swap_hb level_up
+XLRST dvdd avdd vss rst_int rst_h rst_hb level_up
+XLTEST dvdd avdd vss test_en test_h test_hb level_up
+XLT0 dvdd avdd vss trim0 trim_h0 trim_hb0 level_up
+XLT1 dvdd avdd vss trim1 trim_h1 trim_hb1 level_up
+XLT2 dvdd avdd vss trim2 trim_h2 trim_hb2 level_up
+XLT3 dvdd avdd vss trim3 trim_h3 trim_hb3 level_up
+XLT4 dvdd avdd vss trim4 trim_h4 trim_hb4 level_up
+XLT5 dvdd avdd vss trim5 trim_h5 trim_hb5 level_up
+
+* PTAT CORE AND START-UP
+XCORE avdd vss en_h en_hb chop_h chop_hb swap_h swap_hb pg pg da db ptat_core
+XSTART avdd vss en_h en_hb pg startup
+
+* VBE CONVERTER AND TRIM
+XVBE avdd vss en_h en_hb pg vg vg ladtop nb vbe_conv
+XTRIM avdd vss ladtop trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 trim_h5
++ trim_hb0 trim_hb1 trim_hb2 trim_hb3 trim_hb4 trim_hb5 trim_ladder
+
+* MODULATOR
+XVCM avdd vss en_h en_hb pg vcm dump vcm_ref
+XSTEER avdd vss pg nb q qb sum dump steering
+XINT avdd vss en_h en_hb pg rst_h rst_hb vcm sum out out integrator
+XCMP avdd vss en_h en_hb clk_h clk_hb vcm out q qb comparator
+XDOWN dvdd vss qb bs level_down
+
+* TEST PINS
+XMUX avdd vss test_h test_hb da db dvbe_p dvbe_n test_mux
+
+* ESTIMATED WIRE LOADS
+XWPG pg vss cparasitic c=100f       ; reaches every block
+XWNB nb vss cparasitic c=40f
+XWSUM sum vss cparasitic c=30f
+XWOUT out vss cparasitic c=40f
+XWVCM vcm vss cparasitic c=60f
+XWDUMP dump vss cparasitic c=30f
+XWQ q vss cparasitic c=20f
+XWQB qb vss cparasitic c=20f
+XWDA da vss cparasitic c=60f        ; runs to the test pins
+XWDB db vss cparasitic c=60f
+XWCLK clk_h vss cparasitic c=30f
+XWCHOP chop_h vss cparasitic c=30f
+XWCHOPB chop_hb vss cparasitic c=30f
+XWSWAP swap_h vss cparasitic c=30f
+XWSWAPB swap_hb vss cparasitic c=30f
+XWEN en_h vss cparasitic c=60f
+XWENB en_hb vss cparasitic c=60f
+.ends cold_trim
