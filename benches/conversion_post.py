@@ -23,7 +23,10 @@ def main():
     released = [t for t in reading.rising_edges(times, [-v for v in columns["rst_int"]], -LOGIC_THRESHOLD)]
     if not released:
         raise reading.ReadingError("rst_int never falls, so no conversion ran")
-    start = max(edge for edge in edges if edge < released[0])
+    before = [edge for edge in edges if edge < released[0]]
+    if not before:
+        raise reading.ReadingError("no clock edge precedes the release of rst_int")
+    start = before[-1]
     window = [edge for edge in edges if edge >= start][:CYCLES + 1]
     if len(window) != CYCLES + 1:
         raise reading.ReadingError(f"found {len(window) - 1} cycles after reset, expected {CYCLES}")
