@@ -2,12 +2,13 @@ chop_offset: PTAT core and VBE converter held in the four chop and swap states
 .param chopv=0 swapv=0
 
 * SUPPLY AND HELD CONTROL LINES
-Vavdd avdd 0 {vdd}
+* The supply ramps from zero and each transient runs with uic, so no powered-down operating point is needed.
+Vavdd avdd 0 pwl(0 0 1u {vdd})
 * The held states are read at the end of a power-up transient, because the loop's zero-current
 * operating point makes a plain .op unreliable.
-Ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
+Ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 Ren en_source en 1k
-Venb enb_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+Venb enb_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)
 Renb enb_source enb 1k
 Vchop chop_source 0 {chopv*vdd}
 Rchop chop_source chop 1k
@@ -52,7 +53,7 @@ foreach state 00 01 10 11
     alterparam swapv=1
   end
   reset
-  tran 0.2u 150u 0 2u
+  tran 0.2u 150u 0 2u uic
   let last = length(time) - 1
   let i_ptat = i(Vsum)[last]
   let i_be = -i(Vdump)[last]

@@ -2,19 +2,35 @@
 .include spice/cold_trim.spice
 
 * SUPPLIES
-Vavdd avdd_source 0 {vdd}
+* The supplies ramp up from zero and the decks run with uic, so the run starts from the all-off state. The
+* powered-down operating point of the whole macro is hard for ngspice to find, and at tt, -40 C a run that
+* started from it stopped during the core's start-up.
+Vavdd avdd_source 0 pwl(0 0 2u {vdd})
 Ravdd avdd_source avdd 2
-Vdvdd dvdd_source 0 {vdd_lo}
+Vdvdd dvdd_source 0 pwl(0 0 2u {vdd_lo})
 Rdvdd dvdd_source dvdd 2
-Vcells cells 0 {vdd_lo}
+Vcells cells 0 pwl(0 0 2u {vdd_lo})
 Vvss vss 0 0
 
 * CLOCK
 Vclk clk_source 0 pulse(0 {vdd_lo} 5u 2n 2n 4.998u 10u)
 Rclk clk_source clk_ref 200
-Vrstn rstn 0 pwl(0 0 2u 0 2.002u {vdd_lo})
+Vrstn rstn 0 pwl(0 0 3u 0 3.002u {vdd_lo})
 Vlow low 0 0
 XBCLK clk clk_ref cells vss sg13g2_buf_2
+
+* STEP CONTROL
+* Each source puts four breakpoints 0.2 ns apart after every clock edge, so the time step stays short
+* while the shifters, the comparator and its latch switch. A Newton failure there cannot be recovered in
+* ngspice 45, because the retry starts from the diverged iterate and the OSDI models read it as is.
+Vstep0 step0 0 pulse(0 1 5.0000u 0.2n 0.2n 0.2n 5u)
+Vstep1 step1 0 pulse(0 1 5.0008u 0.2n 0.2n 0.2n 5u)
+Vstep2 step2 0 pulse(0 1 5.0016u 0.2n 0.2n 0.2n 5u)
+Vstep3 step3 0 pulse(0 1 5.0024u 0.2n 0.2n 0.2n 5u)
+Vstep4 step4 0 pulse(0 1 5.0032u 0.2n 0.2n 0.2n 5u)
+Vstep5 step5 0 pulse(0 1 5.0040u 0.2n 0.2n 0.2n 5u)
+Vstep6 step6 0 pulse(0 1 5.0048u 0.2n 0.2n 0.2n 5u)
+Vstep7 step7 0 pulse(0 1 5.0056u 0.2n 0.2n 0.2n 5u)
 
 * CONVERSION CONTROL, RTL IN ICARUS
 * A single threshold: an unknown level between two thresholds reaches Verilog as x and counts as an extra edge.

@@ -26,7 +26,7 @@ def bench_minutes(folder):
     return table
 
 
-def markdown(table, source):
+def markdown(table, source, label=None):
     lines = [
         "# CPU time of the sign-off benches",
         "",
@@ -34,6 +34,10 @@ def markdown(table, source):
         "do not edit. Each ngspice run is single-threaded, so its wall time between the start of the command",
         "and the last write of its log stands for its CPU time. Runs of planted faults are not included.",
         "",
+    ]
+    if label:
+        lines += [f"Run: {label}.", ""]
+    lines += [
         "| Bench | Runs | CPU minutes | Longest run, minutes |",
         "|---|---|---|---|",
     ]
@@ -49,9 +53,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder")
     parser.add_argument("--out")
+    parser.add_argument("--label", help="which run the folder holds, for the record")
     arguments = parser.parse_args()
     try:
-        text = markdown(bench_minutes(arguments.folder), arguments.folder)
+        text = markdown(bench_minutes(arguments.folder), arguments.folder, arguments.label)
     except FileNotFoundError as error:
         print(f"cpu_report: {error}", file=sys.stderr)
         return 1

@@ -23,9 +23,30 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no block is drawn yet). Run A is `signoff run signoff/cold_trim.toml` started
+2026-12-19 22:11 UTC. Run B is `signoff sim signoff/cold_trim.toml chop_offset` at slow, tt and fast, 2026-12-19
+22:38 UTC, after that bench was changed to ramp its supply; run A's chop_offset had 6 of 90 runs stop at their
+operating point.
 
-Every figure above comes from the schematic (no block is drawn yet) and names the `signoff run` that made it.
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| reading_typical | ±2 C | +0.023, +0.023, +0.014 C | tt at -40, 27, 105 C | A |
+| reading_corners | ±6 C | -0.83 C (slow), +0.02 C (tt), +1.39 C (fast) | every corner | A |
+| dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet | worst at fast | A |
+| chop_offset | ±100 uV | -71.6 uV (3 sigma, 30 samples) | worst at slow | B |
+| startup | ±1 % | -0.009 % | worst at slow | A |
+| supply_converting | ≤ 80 uA | 34.0 uA | tt | A |
+| supply_powerdown | ≤ 1 uA | 0.068 uA, clock running | fast | A |
+| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 60.9 deg | worst at fast | A |
+| vbe_loop_pm | ≥ 45 deg | 68.7 deg | worst at slow | A |
+| integrator_pm | ≥ 45 deg | 73.7 deg | worst at fast | A |
+| model_agreement, trimmed_error_* | | not built yet (the real-number model) | | |
+| logic_bench, logic_reset, flow_* | | not built yet | | |
+
+A 256-cycle conversion at tt, 27 C gives mu = 0.5113 (131 ones and a residue of -0.108), and the integrator
+stays within +0.35 and -0.28 V of vcm. One whole-circuit conversion takes about 18 CPU minutes
+(doc/cpu_time.md).
+
 The rows that are not met, and every part not built yet, are listed in `signoff/pending`.
 
 ## Running
