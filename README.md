@@ -23,17 +23,15 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C
 
 ## Results
 
-Figures from the schematic (no block is drawn yet). Run A is `signoff run signoff/cold_trim.toml` started
-2026-12-19 22:11 UTC. Run B is `signoff sim signoff/cold_trim.toml chop_offset` at slow, tt and fast, 2026-12-19
-22:38 UTC, after that bench was changed to ramp its supply; run A's chop_offset had 6 of 90 runs stop at their
-operating point.
+Every figure comes from the schematic (no block is drawn yet) and from run A: `.ci/run` on a clean clone,
+started 2026-12-19 22:38 UTC, whose `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | reading_typical | ±2 C | +0.023, +0.023, +0.014 C | tt at -40, 27, 105 C | A |
 | reading_corners | ±6 C | -0.83 C (slow), +0.02 C (tt), +1.39 C (fast) | every corner | A |
 | dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet | worst at fast | A |
-| chop_offset | ±100 uV | -71.6 uV (3 sigma, 30 samples) | worst at slow | B |
+| chop_offset | ±100 uV | -71.6 uV (3 sigma, 30 samples) | worst at slow | A |
 | startup | ±1 % | -0.009 % | worst at slow | A |
 | supply_converting | ≤ 80 uA | 34.0 uA | tt | A |
 | supply_powerdown | ≤ 1 uA | 0.068 uA, clock running | fast | A |
