@@ -42,7 +42,7 @@ started 2026-12-19 22:38 UTC, whose `signoff run signoff/cold_trim.toml` ended S
 | logic_bench, logic_reset, flow_* | | not built yet | | |
 
 A 256-cycle conversion at tt, 27 C gives mu = 0.5113 (131 ones and a residue of -0.108), and the integrator
-stays within +0.35 and -0.28 V of vcm. One whole-circuit conversion takes about 18 CPU minutes
+stays within +0.35 and -0.28 V of vcm. The longest whole-circuit conversion in run A took 16.5 CPU minutes
 (doc/cpu_time.md).
 
 The rows that are not met, and every part not built yet, are listed in `signoff/pending`.
