@@ -17,8 +17,9 @@ XM1 n1 g1 tail tail sg13_hv_pmos w=40u l=4u   ; weak inversion for gm, 160 um2 f
 XM2 n2 g2 tail tail sg13_hv_pmos w=40u l=4u
 
 * MIRROR LOAD
-XM3 n1 gn vss vss sg13_hv_nmos w=20u l=4u   ; same unit as the second stage, so y rests at gn
-XM4 n2 gn vss vss sg13_hv_nmos w=20u l=4u
+* Long and narrow, so its gm is under half the pair's and its threshold mismatch reaches the input at 0.45 times.
+XM3 n1 gn vss vss sg13_hv_nmos w=10u l=32u   ; 320 um2, 0.25 mV of input offset sigma against 0.51 mV from the pair
+XM4 n2 gn vss vss sg13_hv_nmos w=10u l=32u
 
 * LOAD CHOPPER
 * The diode side of the mirror follows chop, so the offsets of the pair and of the load both change sign.
@@ -28,14 +29,14 @@ XSL3 gn chop n2 vss sg13_hv_nmos w=1u l=0.45u
 XSL4 y chop n1 vss sg13_hv_nmos w=1u l=0.45u
 
 * SECOND STAGE
-XM6A out y vss vss sg13_hv_nmos w=20u l=4u   ; eight load units for the eight PMOS units below
-XM6B out y vss vss sg13_hv_nmos w=20u l=4u
-XM6C out y vss vss sg13_hv_nmos w=20u l=4u
-XM6D out y vss vss sg13_hv_nmos w=20u l=4u
-XM6E out y vss vss sg13_hv_nmos w=20u l=4u
-XM6F out y vss vss sg13_hv_nmos w=20u l=4u
-XM6G out y vss vss sg13_hv_nmos w=20u l=4u
-XM6H out y vss vss sg13_hv_nmos w=20u l=4u
+XM6A out y vss vss sg13_hv_nmos w=5u l=16u   ; the load's W/L, one unit per PMOS unit, so y rests at gn
+XM6B out y vss vss sg13_hv_nmos w=5u l=16u
+XM6C out y vss vss sg13_hv_nmos w=5u l=16u
+XM6D out y vss vss sg13_hv_nmos w=5u l=16u
+XM6E out y vss vss sg13_hv_nmos w=5u l=16u
+XM6F out y vss vss sg13_hv_nmos w=5u l=16u
+XM6G out y vss vss sg13_hv_nmos w=5u l=16u
+XM6H out y vss vss sg13_hv_nmos w=5u l=16u
 XL1 out pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 4 uA from eight sets the output pole against about 50 pF on pg
 XL2 out pg avdd avdd sg13_hv_pmos w=6u l=66u
 XL3 out pg avdd avdd sg13_hv_pmos w=6u l=66u
@@ -49,8 +50,9 @@ XL8 out pg avdd avdd sg13_hv_pmos w=6u l=66u
 * Most of the Miller capacitance (XCC) is emptied while en=0 by holding its free plate yc at avdd. At power-up
 * it lifts y, so the second stage pulls pg down at once instead of y being driven below vss by the falling pg.
 * XCD is never emptied and sizes the lift, so that y is near its running level when pg reaches its own.
-XCC yc out cap_cmim w=32u l=32u   ; 1.5 pF of the 2 pF Miller total, which sets about 85 kHz crossover
-XCD y out cap_cmim w=18u l=18u   ; 0.5 pF
+* Any offset after the load chopper is not chopped, so y must rest at gn rather than at a mismatched level.
+XCC yc out cap_cmim w=45u l=45u   ; 3.0 pF keeps the crossover below the mirror pole of the long load
+XCD y out cap_cmim w=10u l=10u   ; 0.15 pF, a larger lift overshoots pg at start-up
 XSC yc en y vss sg13_hv_nmos w=2u l=0.45u
 XPY yc en avdd avdd sg13_hv_pmos w=1u l=0.45u
 
