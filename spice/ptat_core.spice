@@ -56,9 +56,4 @@ XQA4 da da vss vss npn13G2 Nx=1 selft=0
 
 * AMPLIFIER
 XAMP avdd vss en enb chop chopb sp sn pg pgo chop_amp
-
-* WIRE LOADS
-XWPG pg vss cparasitic c=200f   ; pg runs to every Iptat copy in the macro
-XWDA da vss cparasitic c=50f   ; route to the test mux
-XWDB db vss cparasitic c=50f
 .ends ptat_core
