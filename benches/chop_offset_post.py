@@ -25,6 +25,7 @@ def main():
             except KeyError as error:
                 raise chop_offset.OffsetError(f"{log} lacks {error}") from error
     print(f"residual_uv = {chop_offset.residual(states) * 1e6:.6g}")
+    print(f"even_order_uv = {chop_offset.even_order(states) * 1e6:.6g}")
     inputs = [state.v_input for state in states]
     print(f"v_input_spread_uv = {(max(inputs) - min(inputs)) * 1e6:.6g}")
 

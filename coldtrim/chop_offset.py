@@ -45,3 +45,22 @@ def residual(states, require_all=True):
     mean_dvbe = sum(state.dvbe for state in states) / count
     slope = mean_mu * (1 - mean_mu) / mean_dvbe
     return (mean_mu - sum(without_offset) / count) / slope
+
+
+def even_order(states):
+    """The residual that chopping leaves by design, -mu * mean(v_input^2) / dVBE, in V.
+
+    This is the second-order term of mu(dVBE) over the four states. A residual far from it
+    points at a first-order term that did not cancel.
+    """
+    states = list(states)
+    if sorted((state.chop, state.swap) for state in states) != [(0, 0), (0, 1), (1, 0), (1, 1)]:
+        raise OffsetError("need exactly the four chop and swap states")
+    for state in states:
+        if state.i_ptat <= 0 or state.i_be <= 0 or state.dvbe <= 0:
+            raise OffsetError(f"state chop={state.chop} swap={state.swap} has a non-positive current or dVBE")
+    count = len(states)
+    mean_mu = sum(mu(state.i_ptat, state.i_be) for state in states) / count
+    mean_dvbe = sum(state.dvbe for state in states) / count
+    mean_square = sum(state.v_input ** 2 for state in states) / count
+    return -mean_mu * mean_square / mean_dvbe

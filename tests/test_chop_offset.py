@@ -58,3 +58,28 @@ def test_missing_or_bad_states_fail():
     with pytest.raises(chop_offset.OffsetError):
         chop_offset.residual(states[:3] + [bad])
     assert math.isfinite(chop_offset.residual(states))
+
+
+@pytest.mark.parametrize("offset", [2.1e-3, -1.5e-3])
+def test_even_order_term_matches_the_residual(offset):
+    states = quarters(offset)
+    mean_mu = sum(chop_offset.mu(state.i_ptat, state.i_be) for state in states) / 4
+    expected = -mean_mu * offset ** 2 / DVBE
+    assert expected < 0
+    assert chop_offset.even_order(states) == pytest.approx(expected, rel=1e-9)
+    assert chop_offset.residual(states) == pytest.approx(expected, rel=0.05)
+
+
+def test_even_order_term_grows_as_the_square():
+    small = chop_offset.even_order(quarters(1e-3))
+    large = chop_offset.even_order(quarters(2e-3))
+    assert large == pytest.approx(4 * small, rel=0.02)
+
+
+def test_even_order_needs_four_good_states():
+    states = quarters(1e-3)
+    with pytest.raises(chop_offset.OffsetError):
+        chop_offset.even_order(states[:3])
+    bad = chop_offset.HeldState(1, 0, 1e-6, 1e-6, 0.0, -DVBE)
+    with pytest.raises(chop_offset.OffsetError):
+        chop_offset.even_order(states[:3] + [bad])
