@@ -1,9 +1,10 @@
 SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all cosim convert fit test pytest signoff clean
+.PHONY: all cosim convert offset-3sigma fit test pytest signoff clean layout
 
-all: cosim
+all: cosim layout
 
 cosim: build/ct_cosim.vvp
 
@@ -11,9 +12,26 @@ build/ct_cosim.vvp: benches/ct_cosim.v rtl/ct_control.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/ct_cosim.v rtl/ct_control.sv
 
+# the drawn PTAT core, from the kit's PCells and fixed npn13G2 cells
+layout: build/ptat_core.gds build/ptat_core.spice
+
+build/ptat_core.gds: layout/ptat_core.py
+	mkdir -p build
+	$(PYTHON_EXE) layout/ptat_core.py $@
+
+# Magic's netlist drops the schematic's selft=0, which keeps the diodes' thermal nodes out of start-up
+build/ptat_core.spice: build/ptat_core.gds spice/ptat_core.spice spice/chop_amp.spice
+	signoff extract signoff/ptat_core.toml ptat_core -D own_extraction= --to build/layout/magic --out build/layout/extract
+	sed -e '1s/.*/* ptat_core, extracted by Magic, selft=0 on every npn13G2 as in the schematic/' \
+		-e 's/ npn13g2 .*/& selft=0/' build/layout/magic/ptat_core.spice > $@
+
 # one typical conversion of the whole macro, with its reading
 convert: cosim
 	signoff sim $(SIGNOFF_CONFIG) conversion --corner tt
+
+# chop_offset at slow with a known 3-sigma amplifier offset, on the schematic
+offset-3sigma:
+	signoff sim $(SIGNOFF_CONFIG) chop_offset_3sigma --corner slow --schematic
 
 fit:
 	$(PYTHON) -m coldtrim.fit
@@ -21,7 +39,7 @@ fit:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
