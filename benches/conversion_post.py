@@ -42,6 +42,7 @@ def main():
     celsius = conversion.temperature(result.mu)
 
     inside = [value - vcm for t, value, vcm in zip(times, columns["out"], columns["vcm"]) if window[0] <= t <= window[-1]]
+    decision = [value for t, value in zip(times, columns["bs"]) if window[0] <= t <= window[-1]]
     figures = {
         "error_c": celsius - temperature,
         "reading_c": celsius,
@@ -52,6 +53,8 @@ def main():
         "step_b_v": step_be,
         "out_above_vcm_v": max(inside),
         "out_below_vcm_v": -min(inside),
+        "bs_max_v": max(decision),
+        "bs_min_v": min(decision),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,5 +1,6 @@
 """Columns written by ngspice's wrdata."""
 
+import math
 from pathlib import Path
 
 
@@ -24,6 +25,8 @@ def read(path, names):
             numbers = [float(word) for word in words]
         except ValueError as error:
             raise WaveformError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in numbers):
+            raise WaveformError(f"{path}:{number}: a value is not finite")
         times.append(numbers[0])
         for index in range(len(names)):
             columns[index].append(numbers[2 * index + 1])

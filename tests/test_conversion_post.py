@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-6
 
 
-def synthetic_run(folder, a, b, cycles=256, start=55e-6):
+def synthetic_run(folder, a, b, cycles=256, start=55e-6, glitches=()):
     """An ideal modulator written as wrdata columns: clk, bs, rst_int, out, vcm, sum."""
     rows = []
     level, vcm = 1.40, 1.40
@@ -35,6 +35,9 @@ def synthetic_run(folder, a, b, cycles=256, start=55e-6):
     samples.insert(3, (start + 4e-9, 1.2, 0.0, 0.0, vcm, vcm, vcm))
     samples.append((edges[-1], 1.2, 1.2 * bit, 0.0, level, vcm, vcm))
     samples.append((edges[-1] + 1e-6, 1.2, 1.2 * bit, 1.2, level, vcm, vcm))
+    for t, value in glitches:
+        earlier = max(sample for sample in samples if sample[0] < t)
+        samples.append((t, earlier[1], value, *earlier[3:]))
     samples.sort()
     with open(folder / "conversion.dat", "w") as stream:
         for t, *values in samples:
@@ -63,6 +66,24 @@ def test_known_mu_and_error(tmp_path, a, b):
     assert figures["step_a_v"] == pytest.approx(a, rel=1e-3)
     assert figures["step_b_v"] == pytest.approx(b, rel=1e-3)
     assert figures["error_c"] == pytest.approx(truth - 20.0, abs=0.02)
+
+
+def test_bs_extremes_within_the_window(tmp_path):
+    edge = 55e-6 + 40 * PERIOD
+    synthetic_run(tmp_path, 0.24, 0.26, glitches=[(edge + 0.2e-9, 1.37), (edge + 5e-6 + 0.2e-9, -0.11),
+                                                  (50e-6, 2.5)])
+    result, figures = run_post(tmp_path, 27.0)
+    assert result.returncode == 0, result.stderr
+    assert figures["bs_max_v"] == pytest.approx(1.37)
+    assert figures["bs_min_v"] == pytest.approx(-0.11)
+
+
+def test_bs_that_is_not_a_number_fails(tmp_path):
+    synthetic_run(tmp_path, 0.24, 0.26, glitches=[(55e-6 + 40 * PERIOD + 0.2e-9, float("nan"))])
+    result, figures = run_post(tmp_path, 27.0)
+    assert result.returncode != 0
+    assert "not finite" in result.stderr
+    assert not figures
 
 
 def test_conversion_that_never_ends_fails(tmp_path):
