@@ -12,6 +12,10 @@ Rdvdd dvdd_source dvdd 2
 Vcells cells 0 pwl(0 0 2u {vdd_lo})
 Vvss vss 0 0
 
+* SOLVER
+* KLU factors the whole-circuit matrix in about half the time of the default solver.
+.options klu
+
 * CLOCK
 Vclk clk_source 0 pulse(0 {vdd_lo} 5u 2n 2n 4.998u 10u)
 Rclk clk_source clk_ref 200
@@ -20,17 +24,12 @@ Vlow low 0 0
 XBCLK clk clk_ref cells vss sg13g2_buf_2
 
 * STEP CONTROL
-* Each source puts four breakpoints 0.2 ns apart after every clock edge, so the time step stays short
+* Two sources put a breakpoint every 0.8 ns for 6.4 ns after each clock edge, so the time step stays short
 * while the shifters, the comparator and its latch switch. A Newton failure there cannot be recovered in
-* ngspice 45, because the retry starts from the diverged iterate and the OSDI models read it as is.
-Vstep0 step0 0 pulse(0 1 5.0000u 0.2n 0.2n 0.2n 5u)
-Vstep1 step1 0 pulse(0 1 5.0008u 0.2n 0.2n 0.2n 5u)
-Vstep2 step2 0 pulse(0 1 5.0016u 0.2n 0.2n 0.2n 5u)
-Vstep3 step3 0 pulse(0 1 5.0024u 0.2n 0.2n 0.2n 5u)
-Vstep4 step4 0 pulse(0 1 5.0032u 0.2n 0.2n 0.2n 5u)
-Vstep5 step5 0 pulse(0 1 5.0040u 0.2n 0.2n 0.2n 5u)
-Vstep6 step6 0 pulse(0 1 5.0048u 0.2n 0.2n 0.2n 5u)
-Vstep7 step7 0 pulse(0 1 5.0056u 0.2n 0.2n 0.2n 5u)
+* ngspice 45, because the retry starts from the diverged iterate and the OSDI models read it as is. Inside
+* the window the truncation error holds the step near 20 ps anyway, so denser breakpoints only add points.
+Vstep0 step0 0 pulse(0 1 5.0000u 0.8n 0.8n 0.8n 5u)
+Vstep1 step1 0 pulse(0 1 5.0032u 0.8n 0.8n 0.8n 5u)
 
 * CONVERSION CONTROL, RTL IN ICARUS
 * A single threshold: an unknown level between two thresholds reaches Verilog as x and counts as an extra edge.
@@ -53,6 +52,7 @@ XBTEST test_en test_logic cells vss sg13g2_buf_1
 XTIEHI trim_high cells vss sg13g2_tiehi
 XTIELO trim_low cells vss sg13g2_tielo
 XBBS bs_buffered bs cells vss sg13g2_buf_1
+XWBS bs vss cparasitic c=20f                       ; route from the macro to the logic
 
 * MACRO, TRIM CODE 32, METER ON THE TEST PINS
 XDUT avdd dvdd vss en clk chop swap rst_int trim_high trim_low trim_low trim_low trim_low trim_low
