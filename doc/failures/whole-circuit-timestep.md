@@ -15,10 +15,12 @@ The first whole-circuit runs stopped with ngspice's "Timestep too small ... trou
 
 ## Fix
 
-- The whole-circuit benches (benches/macro_rig.inc) add eight pulse sources whose corners put a breakpoint
-  every 0.2 ns for 6.4 ns after each clock edge, so the step stays short while the switching settles. Nothing
-  inside the macro changed for this, and shorter steps only add accuracy: two forms of the breakpoints gave the
-  same count.
+- The whole-circuit benches (benches/macro_rig.inc) add pulse sources whose corners put breakpoints in the
+  6.4 ns after each clock edge, so the step stays short while the switching settles. Nothing inside the macro
+  changed for this, and shorter steps only add accuracy: two forms of the breakpoints gave the same count.
+  The first form put a breakpoint every 0.2 ns and cost about 200 time points per edge. Every 0.8 ns is
+  enough, because the truncation error holds the step near 20 ps there anyway (doc/cpu_time.md, attempts).
+  Without any breakpoints a run at tt stopped at the edge at 85 us.
 - Every npn13G2 has `selft=0`. With self-heating on, the powered-down operating point printed "temperature
   limiting function received NaN" and often failed. A unit carries at most 1.3 uA, about 10 mK of rise.
 
