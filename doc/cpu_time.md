@@ -18,3 +18,46 @@ Run: .ci/run on a clean clone with an empty HOME, started 2026-12-19 22:38 UTC o
 | startup | 3 | 0.1 | 0.1 |
 | supply | 2 | 4.7 | 2.4 |
 | all | 200 | 118.7 | |
+
+## Time points of the whole-circuit conversion
+
+In the conversion as first landed, about 200 of the 240 time points of each half clock period lay in the
+6.4 ns after the clock edge, at steps of about 20 ps. The eight breakpoint sources of benches/macro_rig.inc
+put a breakpoint every 0.2 ns there, and ngspice starts the step after each breakpoint at a tenth of the
+distance to the next one, so every 0.2 ns cost four or five points.
+
+With fewer breakpoints the truncation error still holds the step near 20 ps through the same window, because
+each edge passes through about twelve switching stages in turn: the bench's clock buffer, clk's level shifter,
+the comparator's tail, d1 and d2, op and om, set and reset, the SR latch, level_down and the logic's buffer.
+Each stage takes ten to fifteen steps at reltol = 1e-4 with Gear integration. Every tolerance that would have
+lengthened those steps made Newton diverge (the note on the whole-circuit timestep), so the breakpoints were
+thinned and the solver was changed, and the tolerances were kept.
+
+## Attempts
+
+Each attempt ran a scratch copy of the conversion deck at tt, 27 C, outside the repository, with only the
+named change, built from commit 5548965. Decks of 300 us hold the wake and 24 clock
+cycles, decks of 110 us the wake and 5. Counts of time points and Newton iterations are the simulator's own
+(`rusage all`) and do not depend on the machine's load; the seconds do, because the machine was shared.
+
+| # | Change | Deck | Accepted points | Rejected points | Newton iterations | Result |
+|---|---|---|---|---|---|---|
+| 0 | none: eight sources, a breakpoint every 0.2 ns for 6.4 ns | 300 us | 14535 | 2206 | 55110 | count 12 |
+| 1 | no breakpoint sources | 300 us | 2690 | 980 | 14988 | stopped at 85.0 us |
+| 2 | two sources, breakpoints at 0, 0.1, 0.3, 0.7, 1.5, 3.1, 6.3 and 12.7 ns | 300 us | 10139 | 2752 | 44982 | count 12 |
+| 3 | two sources, a breakpoint every 0.8 ns for 6.4 ns (taken) | 300 us | 9748 | 2819 | 44153 | count 12 |
+| 4 | as 2, without the count's dac_bridge | 300 us | 10094 | 2758 | 44869 | no change |
+| 5 | as 3 | 110 us | 3801 | 1166 | 17692 | count 3 |
+| 6 | as 5, itl4 = 40 | 110 us | 3801 | 1166 | 17692 | no change |
+| 7 | as 5, maxord = 3 | 110 us | 3801 | 1166 | 17692 | no change |
+| 8 | as 5, xtrtol = 20 | 110 us | 32 | 16 | 1346 | stopped at 0.35 us |
+| 9 | as 5, reltol = 1e-3 | 110 us | 416 | 108 | 3306 | stopped at 16.9 us |
+| 10 | as 5, chgtol = 1e-13 | 110 us | 492 | 131 | 4086 | stopped at 16.9 us |
+| 11 | as 5, method = trap | 110 us | 2966 | 767 | 13816 | count 3 |
+| 12 | as 5, KLU (taken) | 110 us | 3801 | 1159 | 17740 | count 3 |
+
+Attempt 12 left the points as they were and cut the matrix factor time from 13.3 s to 7.5 s and the solve
+time from 3.6 s to 2.3 s, against 77 s of device evaluation. Device evaluation is about three quarters of
+every run, so the time follows the Newton iterations. Attempt 11 saves a fifth of the iterations, but the
+sign-off runs every bench with Gear integration, which the first whole-circuit runs needed, so it was not
+taken.

@@ -1,0 +1,35 @@
+# Start-up stopped at tt, -40 C, 3.6 V
+
+The supply bench and the conversion at the crossing tt_m40c_3v6 (crossed/cold_trim_crossed.toml) stopped with
+"Timestep too small ... trouble with xdut.xcore.xqa1" at 18.8 us, during the wake. The VBIC instance named
+there is a bystander, as in the note on the whole-circuit timestep.
+
+## Cause
+
+During the wake the comparator is enabled by en and clocked, while its inputs vcm and out rise from zero at
+about 0.25 V/us (vcm_ref's 2 pF charged by one Iptat unit). With both inputs near the NMOS threshold the
+StrongARM's tail carries almost nothing, so a decision that starts at the clock edge ends microseconds later,
+in the middle of the clock phase. The latch and the SR latch then switch where the step is 60 ns instead of
+being held short by the breakpoints, and Newton diverges as it did at the clock edges.
+
+We found it in three scratch runs of the whole macro at that crossing (wake only, 25 to 40 us):
+
+- The failing run: no accepted solution before the stop lies more than 0.34 V outside the rails (d1 and d2 of
+  the comparator, which float while the pair is off). The last steps were 50 to 60 ns long, with op falling.
+- The same run with a 10 ns maximum step passed. clk had been high since 15 us, op fell from 3.36 V at
+  18.8 us to 0 V at 19.4 us, and q rose at 19.2 us.
+- The same run with the comparator enabled by the integrator's reset (rst_hb and rst_h on its en and enb
+  pins) passed 40 us, and the whole supply bench at that crossing then ran to the end (27.7 uA converting,
+  0.049 uA powered down).
+
+The stop is sensitive to anything that moves the Newton iterates during the wake. Two clocked devices that
+discharged d1 and d2 in the comparator moved it to 0.5 us, and reltol = 1e-3 or chgtol = 1e-13 moved it to
+16.9 us at tt, 27 C.
+
+## Fix
+
+The comparator is to be enabled by the integrator's reset instead of en, so it idles with op and om precharged
+and q held low for the whole wake. Its first decision is then the one at the edge that releases the reset,
+which starts a few nanoseconds late, once the release has passed through the logic and the level shifter. The
+change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file yet.
+Until it is, the supply bench at tt_m40c_3v6 stops as described above.
