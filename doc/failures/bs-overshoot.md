@@ -24,4 +24,11 @@ Short whole-circuit runs at tt, 27 C (wake and five decisions, scratch decks) ga
 | 20 fF, 100 kOhm and 37 fF (taken) | 1.228 V | -0.003 V |
 | 20 fF, 100 kOhm and 150 fF | 1.212 V | -0.001 V |
 
-The conversion bench prints bs_max_v and bs_min_v over the conversion window at each corner.
+The conversion bench prints bs_max_v and bs_min_v over the conversion window. With the fix, full conversions
+(`signoff sim signoff/cold_trim.toml conversion --corner C --at temp=T`, started 2026-12-20 03:36 UTC) gave:
+
+| Corner | vdd_lo | bs_max_v | bs_min_v |
+|---|---|---|---|
+| tt, 27 C | 1.2 V | 1.230 V | -0.004 V |
+| slow, -40 C | 1.08 V | 1.123 V | -0.015 V |
+| fast, 105 C | 1.32 V | 1.336 V | -0.002 V |
