@@ -61,3 +61,37 @@ time from 3.6 s to 2.3 s, against 77 s of device evaluation. Device evaluation i
 every run, so the time follows the Newton iterations. Attempt 11 saves a fifth of the iterations, but the
 sign-off runs every bench with Gear integration, which the first whole-circuit runs needed, so it was not
 taken.
+
+## Full conversions with the change
+
+We ran `signoff sim signoff/cold_trim.toml conversion --corner C --at temp=T -j 1` at the three locked
+corners. All three started together on 2026-12-20 at 03:36 UTC on a machine of this kind, while other jobs
+held a load average of eight to ten on its eight cores. Every conversion ran to the end, and each reading
+stayed within 0.01 C of the clean-clone run of 2026-12-19 22:38 UTC.
+
+| Corner | Minutes | error_c | error_c before | n1 |
+|---|---|---|---|---|
+| tt, 27 C | 34.7 | +0.022 C | +0.023 C | 131 |
+| slow, -40 C | 34.5 | -0.834 C | -0.83 C | 104 |
+| fast, 105 C | 33.1 | +1.393 C | +1.39 C | 160 |
+
+The minutes are long because of the load, not because of the change; the side-by-side timing below is the
+measure of the change.
+
+## Side-by-side timing
+
+The 300 us deck of attempt 0 (commit 5548965, as landed) and the same deck from this change (attempts 3 and
+12, the RC filter in level_down and 20 fF on bs) ran in turn, three times each, on one machine of this kind
+on 2026-12-20 between 04:12 and 04:48 UTC, under the load described above. Whole-process figures, median
+(minimum to maximum):
+
+| Deck | CPU seconds | Wall seconds |
+|---|---|---|
+| as landed | 316.6 (297.9 to 322.9) | 358.9 (336.9 to 449.8) |
+| with the change | 236.9 (224.7 to 239.6) | 267.2 (257.9 to 328.8) |
+| ratio, pair by pair | 0.734 (0.710 to 0.804) | 0.745 (0.731 to 0.766) |
+
+The change cuts a conversion's CPU time by about a quarter, well short of the third we aimed at. The rest is
+the truncation error through the switching stages at each edge, which no tolerance we tried could relax
+without a stop. Scaled by the same ratio, the 44.8-minute conversion of the slowest machine seen would take
+about 33 minutes, and the loaded runs above took 34.7 minutes at most.
