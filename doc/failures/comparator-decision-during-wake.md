@@ -33,3 +33,21 @@ and q held low for the whole wake. Its first decision is then the one at the edg
 which starts a few nanoseconds late, once the release has passed through the logic and the level shifter. The
 change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file yet.
 Until it is, the supply bench at tt_m40c_3v6 stops as described above.
+
+With the branch's other changes and that one line in a scratch copy of the tree, the supply bench ran to the
+end at all eleven crossings of crossed/cold_trim_crossed.toml (`signoff sim crossed/cold_trim_crossed.toml
+supply --corner C -j 1`, 2026-12-20, 04:12 to 04:42 UTC):
+
+| Crossing | converting_ua | powerdown_ua |
+|---|---|---|
+| ss_105c_3v0 | 37.4 uA | 0.041 uA |
+| ff_m40c_3v6 | 30.8 uA | 0.052 uA |
+| ff_105c_3v0 | 45.7 uA | 0.052 uA |
+| tt_m40c_3v0 | 27.5 uA | 0.038 uA |
+| tt_105c_3v0 | 41.1 uA | 0.044 uA |
+| tt_m40c_3v6 | 27.7 uA | 0.049 uA |
+| tt_105c_3v6 | 41.3 uA | 0.057 uA |
+| ss_bcs_m40c | 30.5 uA | 0.040 uA |
+| ss_bcs_105c | 45.6 uA | 0.045 uA |
+| ff_wcs_m40c | 25.2 uA | 0.048 uA |
+| ff_wcs_105c | 37.6 uA | 0.061 uA |
