@@ -32,7 +32,8 @@ The comparator is to be enabled by the integrator's reset instead of en, so it i
 and q held low for the whole wake. Its first decision is then the one at the edge that releases the reset,
 which starts a few nanoseconds late, once the release has passed through the logic and the level shifter. The
 change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file yet.
-Until it is, the supply bench at tt_m40c_3v6 stops as described above.
+Until it is, the supply bench at tt_m40c_3v6 stops as described above, at 19.1 us with the breakpoints now in
+benches/macro_rig.inc (2026-12-20 04:43 UTC).
 
 With the branch's other changes and that one line in a scratch copy of the tree, the supply bench ran to the
 end at all eleven crossings of crossed/cold_trim_crossed.toml (`signoff sim crossed/cold_trim_crossed.toml
