@@ -36,13 +36,13 @@ thinned and the solver was changed, and the tolerances were kept.
 ## Attempts
 
 Each attempt ran a scratch copy of the conversion deck at tt, 27 C, outside the repository, with only the
-named change, built from commit 5548965. Decks of 300 us hold the wake and 24 clock
-cycles, decks of 110 us the wake and 5. Counts of time points and Newton iterations are the simulator's own
-(`rusage all`) and do not depend on the machine's load; the seconds do, because the machine was shared.
+named change, built from commit 5548965. Decks of 300 us hold the wake and 24 clock cycles, decks of 110 us
+the wake and 5. Counts of time points and Newton iterations are the simulator's own
+(`rusage all`), so they do not depend on the load of the shared machine.
 
 | # | Change | Deck | Accepted points | Rejected points | Newton iterations | Result |
 |---|---|---|---|---|---|---|
-| 0 | none: eight sources, a breakpoint every 0.2 ns for 6.4 ns | 300 us | 14535 | 2206 | 55110 | count 12 |
+| 0 | none (as landed): eight sources, a breakpoint every 0.2 ns for 6.4 ns | 300 us | 14535 | 2206 | 55110 | count 12 |
 | 1 | no breakpoint sources | 300 us | 2690 | 980 | 14988 | stopped at 85.0 us |
 | 2 | two sources, breakpoints at 0, 0.1, 0.3, 0.7, 1.5, 3.1, 6.3 and 12.7 ns | 300 us | 10139 | 2752 | 44982 | count 12 |
 | 3 | two sources, a breakpoint every 0.8 ns for 6.4 ns (taken) | 300 us | 9748 | 2819 | 44153 | count 12 |
@@ -65,7 +65,7 @@ taken.
 ## Full conversions with the change
 
 We ran `signoff sim signoff/cold_trim.toml conversion --corner C --at temp=T -j 1` at the three locked
-corners. All three started together on 2026-12-20 at 03:36 UTC on a machine of this kind, while other jobs
+corners, each at its own temperature. All three started together on 2026-12-20 at 03:36 UTC on a machine of this kind, while other jobs
 held a load average of eight to ten on its eight cores. Every conversion ran to the end, and each reading
 stayed within 0.01 C of the clean-clone run of 2026-12-19 22:38 UTC.
 
@@ -91,7 +91,7 @@ on 2026-12-20 between 04:12 and 04:48 UTC, under the load described above. Whole
 | with the change | 236.9 (224.7 to 239.6) | 267.2 (257.9 to 328.8) |
 | ratio, pair by pair | 0.734 (0.710 to 0.804) | 0.745 (0.731 to 0.766) |
 
-The change cuts a conversion's CPU time by about a quarter, well short of the third we aimed at. The rest is
+The change cuts a conversion's CPU time by about a quarter, far from the aim of a third of the time. The rest is
 the truncation error through the switching stages at each edge, which no tolerance we tried could relax
 without a stop. Scaled by the same ratio, the 44.8-minute conversion of the slowest machine seen would take
 about 33 minutes, and the loaded runs above took 34.7 minutes at most.
