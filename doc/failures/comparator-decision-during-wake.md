@@ -1,7 +1,7 @@
 # Start-up stopped at tt, -40 C, 3.6 V
 
-The supply bench and the conversion at the crossing tt_m40c_3v6 (crossed/cold_trim_crossed.toml) stopped with
-"Timestep too small ... trouble with xdut.xcore.xqa1" at 18.8 us, during the wake. The VBIC instance named
+The supply bench at the crossing tt_m40c_3v6 (crossed/cold_trim_crossed.toml) stopped with "Timestep too
+small ... trouble with xdut.xcore.xqa1" at 18.8 us, during the wake, and a conversion there at 19.1 us. The VBIC instance named
 there is a bystander, as in the note on the whole-circuit timestep.
 
 ## Cause
@@ -12,7 +12,8 @@ StrongARM's tail carries almost nothing, so a decision that starts at the clock 
 in the middle of the clock phase. The latch and the SR latch then switch where the step is 60 ns instead of
 being held short by the breakpoints, and Newton diverges as it did at the clock edges.
 
-We found it in three scratch runs of the whole macro at that crossing (wake only, 25 to 40 us):
+We found it in scratch runs of the whole macro at that crossing (the wake alone, 25 to 40 us, then the whole
+supply bench):
 
 - The failing run: no accepted solution before the stop lies more than 0.34 V outside the rails (d1 and d2 of
   the comparator, which float while the pair is off). The last steps were 50 to 60 ns long, with op falling.
@@ -30,7 +31,8 @@ discharged d1 and d2 in the comparator moved it to 0.5 us, and reltol = 1e-3 or 
 
 The comparator is to be enabled by the integrator's reset instead of en, so it idles with op and om precharged
 and q held low for the whole wake. Its first decision is then the one at the edge that releases the reset,
-which starts a few nanoseconds late, once the release has passed through the logic and the level shifter. The
+and it should start a few nanoseconds late, once the release has passed through the logic and the level
+shifter. No conversion at a locked corner has been run with the change yet. The
 change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file yet.
 Until it is, the supply bench at tt_m40c_3v6 stops as described above, at 19.1 us with the breakpoints now in
 benches/macro_rig.inc (2026-12-20 04:43 UTC).
