@@ -32,8 +32,13 @@ discharged d1 and d2 in the comparator moved it to 0.5 us, and reltol = 1e-3 or 
 The comparator is to be enabled by the integrator's reset instead of en, so it idles with op and om precharged
 and q held low for the whole wake. Its first decision is then the one at the edge that releases the reset,
 and it should start a few nanoseconds late, once the release has passed through the logic and the level
-shifter. No conversion at a locked corner has been run with the change yet. The
-change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file yet.
+shifter. No full conversion at a locked corner has been run with the change yet. A 300 us scratch deck of
+the conversion at tt, 27 C (the wake and 24 cycles) took the same 24 decisions with and without it, and the
+integrator's level at each edge moved by about 3 mV throughout, which the reading removes with the level
+taken at the reset release.
+
+The change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file
+yet.
 Until it is, the supply bench at tt_m40c_3v6 stops as described above, at 19.1 us with the breakpoints now in
 benches/macro_rig.inc (2026-12-20 04:43 UTC).
 
