@@ -32,6 +32,10 @@ XCF sum out cap_cmim w=115u l=115u                 ; 20 pF, top plate on sum awa
 XSN out rst sum vss sg13_hv_nmos w=1u l=0.45u      ; minimum size for low charge injection
 XSP out rstb sum avdd sg13_hv_pmos w=1u l=0.45u    ; minimum size for low charge injection
 
+* OUTPUT COMPENSATION
+* The macro loads out with under 0.1 pF, which put the crossover near 25 MHz among the fold and mirror poles.
+XCO out vss cap_cmim w=18u l=18u                   ; 0.5 pF brings it back below 10 MHz
+
 * POWER DOWN CLAMPS
 XDN1 nb enb vss vss sg13_hv_nmos w=1u l=0.45u      ; clamps, minimum size
 XDN2 vcn enb vss vss sg13_hv_nmos w=1u l=0.45u

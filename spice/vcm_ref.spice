@@ -1,4 +1,4 @@
-.subckt vcm_ref avdd vss en enb pg vcm vdump
+.subckt vcm_stack avdd vss enb pg vcm nr
 
 * REFERENCE STACK
 * Iptat flows into rppd and an NMOS diode. The I*R term is dVBE times a ratio of rppd values, so it holds
@@ -17,18 +17,28 @@ XR10 r9 nr vss rppd w=0.5u l=285u
 XMND nr nr vss vss sg13_hv_nmos w=4u l=4u          ; Vgs about 0.65 V at 0.5 uA, also the buffer tail reference
 XCV vcm vss cap_cmim w=36u l=36u                   ; 2 pF against comparator kickback
 
-* DUMP BUFFER
+* POWER DOWN CLAMPS
+XDN1 vcm enb vss vss sg13_hv_nmos w=1u l=0.45u     ; clamps, minimum size
+XDN2 nr enb vss vss sg13_hv_nmos w=1u l=0.45u
+.ends vcm_stack
+
+.subckt dump_buffer avdd vss en enb vcm nr fb vdump
+
+* FOLLOWER
+* fb is the inverting gate. vcm_ref ties it to vdump, and the stability bench breaks the loop there.
 XMB1 bm vcm btail vss sg13_hv_nmos w=32u l=4u      ; weak inversion, so 0.6 uA of load moves vdump under 30 mV
-XMB2 vdump vdump btail vss sg13_hv_nmos w=32u l=4u ; matches XMB1
+XMB2 vdump fb btail vss sg13_hv_nmos w=32u l=4u    ; matches XMB1
 XMBT btail nr vss vss sg13_hv_nmos w=20u l=4u ng=5 ; 2.5 uA, five times the stack diode
 XMB3 bm bm avdd avdd sg13_hv_pmos w=12u l=4u       ; long to hold the systematic offset near 2 mV
 XMB4 vdump bm avdd avdd sg13_hv_pmos w=12u l=4u    ; matches XMB3
 XCD vdump vss cap_cmim w=36u l=36u                 ; 2 pF holds vdump through the steering edges
 
 * POWER DOWN CLAMPS
-XDN1 vcm enb vss vss sg13_hv_nmos w=1u l=0.45u     ; clamps, minimum size
-XDN2 nr enb vss vss sg13_hv_nmos w=1u l=0.45u
 XDN3 vdump enb vss vss sg13_hv_nmos w=1u l=0.45u
 XDP1 bm en avdd avdd sg13_hv_pmos w=1u l=0.45u
+.ends dump_buffer
 
+.subckt vcm_ref avdd vss en enb pg vcm vdump
+XSTACK avdd vss enb pg vcm nr vcm_stack
+XBUF avdd vss en enb vcm nr vdump vdump dump_buffer
 .ends vcm_ref

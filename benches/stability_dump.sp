@@ -1,0 +1,153 @@
+stability_dump loop gain of the vcm_ref dump buffer as a follower, Tian probe between vdump and fb
+.include ../spice/vcm_ref.spice
+
+* SUPPLY AND HELD CONTROLS
+Vdd avdd 0 {vdd}
+Ven en 0 {vdd}
+Venb enb 0 0
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Vbsset bsset 0 0
+Ebs bsx 0 bsset 0 {vdd}
+Ebsb bsbx avdd bsset 0 {-vdd}
+Rbs bsx q 1k
+Rbsb bsbx qb 1k
+
+* PTAT CORE AND START-UP
+Xcore avdd 0 en enb low high low high pg pg da db ptat_core
+Xstart avdd 0 en enb pg startup
+
+* VBE CONVERTER AND TRIM CODE 32
+XVBE avdd 0 en enb pg vg vg ladtop nb vbe_conv
+XTRIM avdd 0 ladtop low low low low low high high high high high high low trim_ladder
+
+* MODULATOR AS IN THE MACRO
+* The steering's bs and bsb come from the bench, so its dump branch is held in one state at a time.
+XSTACK avdd 0 enb pg vcm nr vcm_stack
+XBUF avdd 0 en enb vcm nr fb vdump dump_buffer
+XSTEER avdd 0 pg nb q qb sum vdump steering
+XINT avdd 0 en enb pg low high vcm sum out out integrator
+XCMP avdd 0 en enb high low vcm out cq cqb comparator
+
+* WIRE LOADS OF THE TOP
+XWPG pg 0 cparasitic c=100f
+XWNB nb 0 cparasitic c=40f
+XWSUM sum 0 cparasitic c=30f
+XWOUT out 0 cparasitic c=40f
+XWVCM vcm 0 cparasitic c=60f
+XWDUMP vdump 0 cparasitic c=30f
+XWQ cq 0 cparasitic c=20f
+XWQB cqb 0 cparasitic c=20f
+
+* DC PATH
+* The held steering leaves up to an Iptat unit on sum. 200 kOhm from out closes the integrator at DC
+* with out within 0.15 V of vcm, and its corner near 40 kHz is far below the dump loop's crossover.
+Rdc out sum 200k
+
+* TIAN PROBE
+Vi fb vdump dc 0 ac 0
+Ii 0 vdump dc 0 ac 0
+
+* OPERATING POINT GUESS
+.option rshunt=1e12
+.param vbe={0.63-(vdd-3.3)/3} vgn={0.56-(vdd-3.3)*0.35} vpg={vdd-1.32-(vdd-3.3)*0.2}
+.nodeset v(pg)={vpg} v(da)={vbe} v(db)={vbe+0.043} v(xstart.sense)={vdd-0.1} v(xstart.kick)=0
+.nodeset v(xcore.ta)={vbe+0.043} v(xcore.tb)={vbe+0.26} v(xcore.ra)={vbe+0.02} v(xcore.rb)={vbe+0.15}
+.nodeset v(xcore.i1)={vbe+0.043} v(xcore.i5)={vbe+0.26} v(xcore.sp)={vbe+0.043} v(xcore.sn)={vbe+0.043}
+.nodeset v(xcore.xamp.g1)={vbe+0.043} v(xcore.xamp.g2)={vbe+0.043} v(xcore.xamp.tail)={1.33-(vdd-3.3)*0.75}
+.nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
+.nodeset v(vg)={vdd-1.6} v(xvbe.vbe)=0.6 v(xvbe.top)=0.6 v(xvbe.tail)=1.9 v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
+.nodeset v(vcm)=1.4 v(vdump)=1.4 v(fb)=1.4 v(sum)=1.4 v(out)=1.4
+.nodeset v(xsteer.psrc)={vdd-1.21} v(xsteer.pmid)={vdd-1.3} v(xsteer.pbias)={vdd-2.42} v(xsteer.pdrn)=1.47
+.nodeset v(xsteer.nsrc)=1.2 v(xsteer.nmid)=1.29 v(xsteer.nbias)=2.15 v(xsteer.ndrn)=1.39
+.nodeset v(xint.nb)=0.66 v(xint.tail)=0.63 v(xint.mirror)=0.74 v(xint.casl)=0.29 v(xint.casr)=0.29 v(xint.vcn)=1.03
+.nodeset v(xint.pb)={vdd-0.93} v(xint.vcp)={vdd-1.32} v(xint.foldl)={vdd-0.56} v(xint.foldr)={vdd-0.59}
+.nodeset v(xvbe.tail)={vdd-1.37} v(xstart.s1)=1.17 v(xstart.s2)=0.79 v(xstart.s3)=0.49 v(xstart.s4)=0.23
+.nodeset v(nr)=0.66 v(xstack.r1)=1.34 v(xstack.r2)=1.26 v(xstack.r3)=1.19 v(xstack.r4)=1.11 v(xstack.r5)=1.04 v(xstack.r6)=0.963 v(xstack.r7)=0.888 v(xstack.r8)=0.814 v(xstack.r9)=0.739
+.nodeset v(xbuf.bm)={vdd-0.83} v(xbuf.btail)=0.63
+
+.control
+save v(vdump) v(fb) v(vcm) v(pg) v(avdd) i(vi)
+let pm = vector(2)
+let offset = vector(2)
+let gain = vector(2)
+let state = 0
+foreach bs 0 1
+  alter vbsset dc = $bs
+  let pm[state] = -999
+  let offset[state] = -999
+  let gain[state] = -999
+  let good = 0
+
+  * operating point, rejected if it failed or the core sits at zero current
+  set before = "$curplot"
+  op
+  set after = "$curplot"
+  strcmp same "$before" "$after"
+  if $same ne 0
+    let good = (v(pg) lt v(avdd) - 0.5) and (v(vdump) gt 0.5)
+    let offset[state] = (v(vdump) - v(vcm))*1e3
+  end
+
+  * voltage injection
+  if good = 1
+    alter vi acmag = 1
+    alter ii acmag = 0
+    set before = "$curplot"
+    ac dec 20 1k 1g
+    set vplot = "$curplot"
+    strcmp same "$before" "$vplot"
+    if $same = 0
+      let good = 0
+    else
+      let tvolt = -v(vdump)/v(fb)
+    end
+  end
+
+  * current injection
+  if good = 1
+    alter vi acmag = 0
+    alter ii acmag = 1
+    ac dec 20 1k 1g
+    set after = "$curplot"
+    strcmp same "$vplot" "$after"
+    if $same = 0
+      let good = 0
+    end
+  end
+
+  if good = 1
+    let tcurr = -(1 + i(vi))/i(vi)
+    let tv = {$vplot}.tvolt
+    let t = (tv*tcurr - 1)/(tv + tcurr + 2)
+
+    * crossover from the count of points above unity gain
+    let above = mag(t) gt 1
+    let n = floor(mean(above)*length(above) + 0.5)
+    let phase = 180/pi*cph(t)
+    if (n gt 0) and (n lt length(t))
+      let m1 = db(t[n-1])
+      let m2 = db(t[n])
+      let pcross = phase[n-1] + (phase[n] - phase[n-1])*m1/(m1 - m2)
+      let pm[state] = 180 + pcross
+      let fc = frequency[n-1]
+      echo "crossover_bs{$bs}_hz = $&fc"
+    end
+    let gain[state] = db(t[0])
+    if real(t[0]) le 0
+      let pm[state] = -999
+    end
+  end
+  let state = state + 1
+end
+
+let pm_deg = min(pm[0], pm[1])
+let gmin = min(gain[0], gain[1])
+let off0 = offset[0]
+let off1 = offset[1]
+echo "pm_deg = $&pm_deg"
+echo "dc_gain_min_db = $&gmin"
+echo "dump_offset_bs0_mv = $&off0"
+echo "dump_offset_bs1_mv = $&off1"
+.endc
+.end
