@@ -17,6 +17,8 @@ Xcore avdd 0 en enb chop chopb swap swapb pgo pg da db ptat_core
 Xstart avdd 0 en enb pg startup
 
 * IPTAT COPIES OF THE OTHER BLOCKS
+* The macro has 16 units on pg outside the core and start-up (vbe_conv 10, integrator 3, steering 2,
+* vcm_ref 1), vbe_conv's power-down clamp and 100 fF of wire. Two of the units are the measurement copy.
 Vcopy copy 0 0.7
 XC1 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
 XC2 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
@@ -30,6 +32,10 @@ XC9 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
 XC10 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
 XC11 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
 XC12 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
+XC13 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
+XC14 copy pg avdd avdd sg13_hv_pmos w=6u l=66u
+XCLAMP pg en avdd avdd sg13_hv_pmos w=1u l=1u
+XWPG pg 0 cparasitic c=100f
 Vmeas meas 0 0.7
 XM1 meas pg avdd avdd sg13_hv_pmos w=6u l=66u
 XM2 meas pg avdd avdd sg13_hv_pmos w=6u l=66u

@@ -15,9 +15,13 @@ Vswapb swapb 0 {vdd}
 
 * DEVICE UNDER TEST
 Xcore avdd 0 en enb chop chopb swap swapb pg pg da db ptat_core
-Xstart avdd 0 en enb pg startup
+Xstart avddstart 0 en enb pg startup
+* Once started, the start-up block draws its threshold current from avdd, read here
+Vstart avdd avddstart 0
 
 * IPTAT COPIES OF THE OTHER BLOCKS
+* The macro has 16 units on pg outside the core and start-up (vbe_conv 10, integrator 3, steering 2,
+* vcm_ref 1), vbe_conv's power-down clamp and 100 fF of wire. Two of the units are the measurement copy.
 Vcopy copy 0 0.7
 XC1 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 XC2 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
@@ -31,6 +35,10 @@ XC9 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 XC10 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 XC11 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 XC12 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC13 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XC14 copy pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
+XCLAMP pg en avddcopy avddcopy sg13_hv_pmos w=1u l=1u
+XWPG pg 0 cparasitic c=100f
 
 * IPTAT MEASUREMENT COPY
 Vmeas meas 0 0.7
@@ -38,9 +46,9 @@ XM1 meas pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 XM2 meas pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 
 .control
-save i(vmeas) i(vdd)
+save i(vmeas) i(vdd) i(vstart)
 tran 50n 201u 0 100n
-linearize i(vmeas) i(vdd)
+linearize i(vmeas) i(vdd) i(vstart)
 
 * samples at 1 us + 20 us and 1 us + 200 us on the 50 ns grid
 let iptat = i(vmeas)
@@ -52,5 +60,12 @@ let sua = supply[4020]*1e6
 echo "iptat_err_pct = $&err"
 echo "iptat_final_ua = $&iua"
 echo "core_supply_ua = $&sua"
+
+* threshold margin, an Iptat unit against the threshold sink once started
+let sink = i(vstart)
+let sink_ua = sink[4020]*1e6
+let margin = ifinal/2/sink[4020]
+echo "threshold_sink_ua = $&sink_ua"
+echo "threshold_margin = $&margin"
 .endc
 .end
