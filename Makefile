@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 
-.PHONY: all cosim convert fit test pytest signoff clean
+.PHONY: all cosim convert fit test pytest signoff crossed clean
 
 all: cosim
 
@@ -28,6 +28,11 @@ signoff: cosim
 	done
 
 test: pytest signoff
+
+# shortest benches at the crossings of process, supply and temperature, outside CI
+crossed: cosim
+	signoff run crossed/cold_trim_crossed.toml --only spec -j 3 --out build/cross/crossed/run
+	signoff sim crossed/cold_trim_crossed.toml dvbe -j 3 --out build/cross/crossed/dvbe
 
 clean:
 	rm -rf build
