@@ -31,8 +31,8 @@ test: pytest signoff
 
 # shortest benches at the crossings of process, supply and temperature, outside CI
 crossed: cosim
-	signoff run crossed/cold_trim_crossed.toml --only spec -j $(or $(JOBS),3) --out build/cross/crossed/run
 	signoff sim crossed/cold_trim_crossed.toml dvbe -j $(or $(JOBS),3) --out build/cross/crossed/dvbe
+	signoff run crossed/cold_trim_crossed.toml --only spec -j $(or $(JOBS),3) --out build/cross/crossed/run
 
 clean:
 	rm -rf build
