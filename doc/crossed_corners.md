@@ -98,6 +98,10 @@ The same benches at the locked corners, through a copy of signoff/cold_trim.toml
 | slow | -0.014 | 2.44 | 66.4 | 69.8 | 70.3, 3.8 to 7.2 MHz | 81.6 | -39.6, +17.7 |
 | fast | 0.003 | 4.10 | 59.9 | 73.4 | 66.7, 10.2 to 10.7 MHz | 78.8 | -12.4, +27.5 |
 
+The supply bench at the locked corners runs to the end with the committed design (`signoff sim
+signoff/cold_trim.toml supply --corner tt,slow,fast --out build/cross/final_supply_locked -j 3`, 05:05 UTC):
+34.0, 25.0 and 45.9 uA converting and 0.045, 0.037 and 0.068 uA powered down at tt, slow and fast.
+
 At slow the AC benches with the whole modulator reach their operating point through ngspice's transient
 fallback. Before the 0.5 pF on the integrator's out, the integrator crossed over near 25 MHz at tt with
 41.3 degrees (doc/failures/integrator-margin-real-load.md). The dump offset at slow is -39.6 mV with the
