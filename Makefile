@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim convert offset-3sigma fit test pytest signoff clean layout
+.PHONY: all cosim layout convert offset-3sigma fit test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -46,6 +46,11 @@ signoff: cosim layout
 	done
 
 test: pytest signoff
+
+# shortest benches at the crossings of process, supply and temperature, outside CI
+crossed: cosim
+	signoff sim crossed/cold_trim_crossed.toml dvbe -j $(or $(JOBS),3) --out build/cross/crossed/dvbe
+	signoff run crossed/cold_trim_crossed.toml --only spec -j $(or $(JOBS),3) --out build/cross/crossed/run
 
 clean:
 	rm -rf build
