@@ -27,7 +27,9 @@ XTRIM avdd vss ladtop trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 trim_h5
 XVCM avdd vss en_h en_hb pg vcm dump vcm_ref
 XSTEER avdd vss pg nb q qb sum dump steering
 XINT avdd vss en_h en_hb pg rst_h rst_hb vcm sum out out integrator
-XCMP avdd vss en_h en_hb clk_h clk_hb vcm out q qb comparator
+* The comparator wakes with the integrator's release, not with en. Clocked during the wake with both inputs
+* still rising from zero, it took decisions microseconds long, in the middle of a clock phase.
+XCMP avdd vss rst_hb rst_h clk_h clk_hb vcm out q qb comparator
 XDOWN dvdd vss qb bs level_down
 
 * TEST PINS
