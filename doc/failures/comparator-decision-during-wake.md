@@ -59,3 +59,7 @@ supply --corner C -j 1`, 2026-12-20, 04:12 to 04:42 UTC):
 | ss_bcs_105c | 45.6 uA | 0.045 uA |
 | ff_wcs_m40c | 25.2 uA | 0.048 uA |
 | ff_wcs_105c | 37.6 uA | 0.061 uA |
+
+A whole conversion at tt_m40c_3v6 with the change (`signoff sim crossed/cold_trim_crossed.toml conversion
+--corner tt_m40c_3v6 -j 1`, started 2026-12-20 04:43 UTC) ran to the end: error_c = +0.002 C with 105 ones,
+and bs stayed between -0.003 V and 1.349 V on its 1.32 V rail.
