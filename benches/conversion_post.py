@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from coldtrim import conversion, reading, waveform  # noqa: E402
+from coldtrim.spice import values  # noqa: E402
 
 CYCLES = 256
 LOGIC_THRESHOLD = 0.6
@@ -38,7 +39,15 @@ def main():
     levels = [reading.sample(times, across, edge) for edge in window]
     levels[0] = reading.sample(times, across, released[0] + RESET_SETTLE)
     step_ptat, step_be = reading.steps(bits, levels)
-    result = reading.reading(sum(bits), CYCLES, levels[0], levels[-1], step_ptat, step_be)
+
+    # The product reads ct_control's counter, so the reading does too, checked against the sampled decisions
+    logged = values((folder / "run.log").read_text())
+    if "rtl_count" not in logged:
+        raise reading.ReadingError("run.log has no rtl_count from ct_control")
+    count = int(logged["rtl_count"])
+    if count != sum(bits):
+        raise reading.ReadingError(f"ct_control counted {count} ones where bs held {sum(bits)} at the clock edges")
+    result = reading.reading(count, CYCLES, levels[0], levels[-1], step_ptat, step_be)
     celsius = conversion.temperature(result.mu)
 
     inside = [value - vcm for t, value, vcm in zip(times, columns["out"], columns["vcm"]) if window[0] <= t <= window[-1]]
@@ -63,6 +72,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (reading.ReadingError, conversion.ConversionError, waveform.WaveformError, KeyError) as error:
+    except (reading.ReadingError, conversion.ConversionError, waveform.WaveformError, KeyError, OSError) as error:
         print(f"conversion_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -76,3 +76,82 @@ repository, or the part that it waits for.
      - minor
      - Copies are made of the core's own unit devices.
      - Unit sizes are in ``spice/steering.spice``; the model Monte Carlo waits for the model.
+
+Review of the first landing
+---------------------------
+
+The whole circuit as it first landed was reviewed again block by block, with its clean-clone CI run repeated on a
+machine of the same kind. Each finding came with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The chop_offset residual is the even-order term -mu Vos^2/dVBE, which no chop or swap sequence cancels.
+       The amplifier's offset sigma was 1.0 mV at slow, mostly from its NMOS mirror load, so a die at a 3-sigma
+       offset read about -120 uV.
+     - serious
+     - Mirror load w=10u l=32u in strong inversion (0.45 of its mismatch reaches the input), second stage at the
+       load's W/L so y rests at gn, Miller cap 3.0 pF, power-up lift cap 0.15 pF
+       (doc/failures/chop-amp-offset.md).
+     - ``chop_offset`` with 30 samples at every corner, on the schematic and on the extracted core
+       (signoff/ptat_core.toml); ``make offset-3sigma`` runs the 3-sigma known-answer case at slow and prints the
+       residual beside ``even_order_uv``; ``stability_ptat`` in both chop phases.
+   * - R12
+     - vcm_ref's dump buffer had no stability bench, and stability_int loaded the integrator with about four
+       times the macro's load. With the top's wire loads and the real steering and comparator the integrator
+       crossed over near 25 MHz at tt with 41.3 degrees of margin.
+     - serious
+     - 0.5 pF of cap_cmim on the integrator's output (doc/failures/integrator-margin-real-load.md). vcm_ref is
+       split into vcm_stack and dump_buffer, so the follower's loop can be broken at its inverting gate.
+     - ``stability_int`` and ``stability_dump`` (row dump_buffer_pm) at every corner with the macro's loads,
+       and at the crossings (doc/crossed_corners.md).
+   * - R13
+     - A whole-circuit conversion took 44.8 CPU minutes in a clean-clone CI run (16.5 in the landed run).
+       About 200 of the 240 time points of each half clock period came from breakpoints every 0.2 ns after
+       each edge.
+     - serious
+     - Breakpoints every 0.8 ns and the KLU solver in ``benches/macro_rig.inc``. The tolerances are kept,
+       because every relaxed tolerance tried stopped a run. The CPU time fell by about a quarter, not to the
+       third aimed at (pending row conversion_cpu). The typical 27 C reading shares its run with
+       reading_corners, so CI runs five conversions.
+     - Side-by-side timing of a 300 us deck (CPU ratio 0.734, median of three pairs) and full conversions at
+       tt, slow and fast within 0.01 C of the earlier readings (doc/cpu_time.md).
+   * - R14
+     - conversion_post takes the count from the sampled bs and only echoes rtl_count, so a counter that
+       counts the wrong window would pass the reading rows.
+     - minor
+     - The reading takes ct_control's count (rtl_count), as the product does, and fails when it differs from
+       the decisions of bs sampled at the clock edges.
+     - ``tests/test_conversion_post.py`` (a count one high and one low must fail, a missing count must fail);
+       the conversion bench. The logic fault (a window shifted by one cycle) comes with the logic bench.
+   * - R15
+     - bs rose to 1.46 V and fell to -0.22 V at each decision at tt.
+     - minor
+     - 20 fF of cparasitic on bs in the whole-circuit benches and about 4 ns of RC (rppd, cap_cmim) at
+       level_down's input (doc/failures/bs-overshoot.md).
+     - ``conversion`` prints bs_max_v and bs_min_v at every corner.
+   * - R16
+     - startup and stability_ptat loaded pg with 14 units and no wire, stability_vbe's stand-in Iptat ignored
+       rppd, and the start-up threshold margin was 1.25 at ff, rppd wcs, -40 C, 3.6 V.
+     - minor
+     - pg carries the macro's 16 units, vbe_conv's clamp and 100 fF, and stability_vbe runs on a real core.
+       A halved threshold sink gave a margin of 2.49 but stalled chop_offset's start-up at two cold crossings,
+       so it was taken back and the margin stays open (pending row crossed_startup_threshold,
+       doc/failures/startup-threshold-margin.md).
+     - startup (which prints the threshold margin), stability_ptat and stability_vbe at the locked corners and
+       the crossings.
+   * - R17
+     - The whole circuit stopped with 'timestep too small' at 18.8 us at tt, -40 C, 3.6 V. The comparator,
+       enabled by en during the wake while its inputs were still below threshold, resolved in the middle of a
+       clock phase where the step was long.
+     - serious
+     - The comparator is enabled by the integrator's release (rst_hb, rst_h) instead of en
+       (doc/failures/comparator-decision-during-wake.md).
+     - The supply bench at every crossing (doc/crossed_corners.md) and the conversion at tt_m40c_3v6.

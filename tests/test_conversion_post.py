@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-6
 
 
-def synthetic_run(folder, a, b, cycles=256, start=55e-6, glitches=()):
-    """An ideal modulator written as wrdata columns: clk, bs, rst_int, out, vcm, sum."""
+def synthetic_run(folder, a, b, cycles=256, start=55e-6, glitches=(), count_error=0):
+    """An ideal modulator written as wrdata columns (clk, bs, rst_int, out, vcm, sum) and ct_control's count."""
+    ones = 0
     rows = []
     level, vcm = 1.40, 1.40
     bit = 0
@@ -21,6 +22,7 @@ def synthetic_run(folder, a, b, cycles=256, start=55e-6, glitches=()):
     samples = []
     for k, edge in enumerate(edges[:-1]):
         bit = 1 if level < vcm else 0
+        ones += bit
         step = b if bit else -a
         for fraction in (0.0, 1e-4, 0.01, 0.02, 0.5, 0.51, 0.99, 1 - 1e-4):
             if k == 0 and fraction < 0.01:
@@ -42,6 +44,7 @@ def synthetic_run(folder, a, b, cycles=256, start=55e-6, glitches=()):
     with open(folder / "conversion.dat", "w") as stream:
         for t, *values in samples:
             stream.write(" ".join(f"{t:.12e} {value:.12e}" for value in values) + "\n")
+    (folder / "run.log").write_text(f"rtl_count = {ones + count_error}\nrtl_done = 1\n")
 
 
 def run_post(folder, temperature):
@@ -91,3 +94,20 @@ def test_conversion_that_never_ends_fails(tmp_path):
     result, _ = run_post(tmp_path, 27.0)
     assert result.returncode != 0
     assert "cycles" in result.stderr
+
+
+@pytest.mark.parametrize("count_error", [1, -1])
+def test_counter_that_disagrees_with_bs_fails(tmp_path, count_error):
+    synthetic_run(tmp_path, 0.24, 0.26, count_error=count_error)
+    result, figures = run_post(tmp_path, 27.0)
+    assert result.returncode != 0
+    assert "ct_control counted" in result.stderr
+    assert not figures
+
+
+def test_missing_counter_fails(tmp_path):
+    synthetic_run(tmp_path, 0.24, 0.26)
+    (tmp_path / "run.log").write_text("rtl_done = 1\n")
+    result, _ = run_post(tmp_path, 27.0)
+    assert result.returncode != 0
+    assert "rtl_count" in result.stderr

@@ -62,7 +62,7 @@ ngspice found no operating point, and "stalled" that the transient stopped with 
 The rows at the crossings are those of the locked limits (startup within 1 %, every PM at least 45 degrees,
 chop_offset within 100 uV) and two of our own: the threshold margin at least 2, and the supply bench's
 typical converting bound (80 uA) and fast powered-down bound (1 uA) at every crossing. The dvbe ratio has
-no row here. Its locked row is out of reach (doc/dvbe_ratio_attempts.md), and the crossings give the same
+no row here. Its locked row is out of reach (doc/attempts/dvbe_ratio_1.md), and the crossings give the same
 1.3 % cold and 3.8 % hot.
 
 The dump buffer's vdump - vcm is -12 to -21 mV with the Ibe/2 sink on vdump and +18 to +28 mV with the Iptat
