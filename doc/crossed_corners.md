@@ -117,6 +117,36 @@ Ibe/2 sink on vdump, past the 30 mV that the buffer was sized for.
   devices halved the sink and gave a margin of 2.49, but the chop_offset start-up transient then stalled
   at 4.1 us at tt_m40c_3v0 and ss_bcs_m40c ('timestep too small' on xcore.xqa1), so that change was taken
   back.
+- The supply bench stalls at ff_wcs_m40c_3v6 with the comparator enabled by the integrator's release (below).
+  The stall is at 0.45 us, in the 2 us supply ramp, and names xcore.xqa1. A scratch copy of that run with
+  a 5 us ramp went past 40 us, so the ramp rate moves it. We have not found the node that diverges, and
+  the bench keeps its 2 us ramp.
+
+## Supply bench with the comparator enabled by the release
+
+Before the comparator was enabled by the integrator's release instead of en (finding R17,
+doc/failures/comparator-decision-during-wake.md), the supply bench stalled during the wake at 6 of the 12
+crossings. With that change, and otherwise the committed circuits and benches, it ran to the end at 11 of
+them (`signoff sim crossed/cold_trim_crossed.toml supply --corner NAME`, one run each, 2026-12-20 05:11 to
+05:40 UTC, schematics):
+
+| Crossing | converting | powered down |
+|---|---|---|
+| ss_105c_3v0 | 37.4 uA | 0.041 uA |
+| ff_m40c_3v6 | 30.8 uA | 0.052 uA |
+| ff_105c_3v0 | 45.7 uA | 0.052 uA |
+| tt_m40c_3v0 | 27.5 uA | 0.038 uA |
+| tt_105c_3v0 | 41.1 uA | 0.044 uA |
+| tt_m40c_3v6 | 27.7 uA | 0.049 uA |
+| tt_105c_3v6 | 41.3 uA | 0.057 uA |
+| ss_bcs_m40c | 30.5 uA | 0.040 uA |
+| ss_bcs_105c | 45.6 uA | 0.045 uA |
+| ff_wcs_m40c | 25.2 uA | 0.048 uA |
+| ff_wcs_105c | 37.6 uA | 0.061 uA |
+| ff_wcs_m40c_3v6 | stalled at 0.45 us | |
+
+The earlier history of the stall, before that change, follows.
+
 - The supply bench stalls during start-up at some cold crossings (6 of 12: ff_m40c_3v6, tt_m40c_3v6, tt_105c_3v6, ss_bcs_m40c, ff_wcs_m40c and ff_wcs_m40c_3v6, each with 'timestep too small' naming xcore.xqa1), as in the design
   review's finding on whole-circuit start-up. The stall moves between crossings with small changes of the
   start-up path. Before the integrator's 0.5 pF on out it stalled at tt_m40c_3v6 and ff_wcs_m40c only
