@@ -118,9 +118,10 @@ Ibe/2 sink on vdump, past the 30 mV that the buffer was sized for.
   at 4.1 us at tt_m40c_3v0 and ss_bcs_m40c ('timestep too small' on xcore.xqa1), so that change was taken
   back.
 - The supply bench stalls at ff_wcs_m40c_3v6 with the comparator enabled by the integrator's release (below).
-  The stall is at 0.45 us, in the 2 us supply ramp, and names xcore.xqa1. A scratch copy of that run with
-  a 5 us ramp went past 40 us, so the ramp rate moves it. We have not found the node that diverges, and
-  the bench keeps its 2 us ramp.
+  The stall is at 0.45 us, in the 2 us supply ramp, and names xcore.xqa1. The node that diverges is an
+  inner node of the start-up block's threshold stack, at 11.2 V while avdd is at 0.8 V
+  (doc/failures/startup-stack-floating-node.md). A 5 us ramp, or one long device in place of the stack,
+  passes this point, but the long device moved the startup row at slow past 1 %, so neither was taken.
 
 ## Supply bench with the comparator enabled by the release
 
