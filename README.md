@@ -49,8 +49,8 @@ The rows that are not met, and every part not built yet, are listed in `signoff/
 
 ## Running
 
-One typical conversion of the whole macro, which prints its reading (`error_c`, `mu`, `n1`, the residue and
-the integrator's excursion):
+One typical conversion of the whole macro at -40, 27 and 105 C, which prints its reading (`error_c`, `mu`,
+`n1`, the residue, the integrator's excursion and the extremes of bs):
 
 ```
 make convert
@@ -62,19 +62,31 @@ The tests, as CI runs them (pytest, then `signoff run` on each configuration in 
 make test
 ```
 
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the PTAT core (build/ptat_core.gds) and writes its extracted netlist (build/ptat_core.spice) |
+| `make offset-3sigma` | chop_offset at slow with a 3-sigma amplifier offset on one load device, on the schematic |
+| `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
+| `make fit` | the fixed conversion fit, coldtrim/conversion_fit.json |
+
 The project needs the sign-off command `signoff` (installed on this machine under /opt/signoff), ngspice 45
-with its d_cosim code model and Icarus Verilog 13 with libvvp, Python 3.11 with pytest, and the IHP SG13G2 kit
-under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+with its d_cosim code model, Icarus Verilog 13 with libvvp, Magic and Netgen for the core's extraction,
+Python 3.11 with pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; `cold_trim.spice` is the top level |
+| layout/ | the core's layout script and the script that draws its picture |
 | rtl/ | `ct_control.sv`, the conversion control and counter |
 | benches/ | ngspice decks, their post scripts, and the d_cosim wrapper of ct_control |
 | coldtrim/ | reading, conversion fit (`make fit`), chop-offset arithmetic |
 | tests/ | pytest tests; `tests/faults/` holds the planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table, design failure notes, CPU times |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| crossed/ | the configuration of the crossed corners, outside CI |
+| doc/ | design review table, layout notes, crossed corners, design failure notes, attempts, CPU times |
