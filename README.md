@@ -23,29 +23,43 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) and from run A: `.ci/run` on a clean clone,
-started 2026-12-19 22:38 UTC, whose `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN.
+The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
+extracted layout, and every other block is simulated from its schematic with estimated wire loads. The figures
+come from run B: `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 05:54 UTC on 8 cores. Its
+`signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with every transistor row met but dvbe_ratio, and its
+`signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
 
-| Row | Limit | Result | Where | Run |
+| Row | Limit | Result | Where | Core |
 |---|---|---|---|---|
-| reading_typical | ±2 C | +0.023, +0.023, +0.014 C | tt at -40, 27, 105 C | A |
-| reading_corners | ±6 C | -0.83 C (slow), +0.02 C (tt), +1.39 C (fast) | every corner | A |
-| dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet | worst at fast | A |
-| chop_offset | ±100 uV | -71.6 uV (3 sigma, 30 samples) | worst at slow | A |
-| startup | ±1 % | -0.009 % | worst at slow | A |
-| supply_converting | ≤ 80 uA | 34.0 uA | tt | A |
-| supply_powerdown | ≤ 1 uA | 0.068 uA, clock running | fast | A |
-| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 60.9 deg | worst at fast | A |
-| vbe_loop_pm | ≥ 45 deg | 68.7 deg | worst at slow | A |
-| integrator_pm | ≥ 45 deg | 73.7 deg | worst at fast | A |
+| reading_typical | ±2 C | -0.024, -0.030 C | tt at -40, 105 C | extracted |
+| reading_typical_27 | ±2 C | -0.023 C | tt at 27 C | extracted |
+| reading_corners | ±6 C | -0.87 C (slow), -0.02 C (tt), +1.34 C (fast) | every corner | extracted |
+| dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted |
+| chop_offset | ±100 uV | -14.4 uV (3 sigma, 30 samples) | worst at slow | extracted |
+| chop_offset, ptat_core configuration | ±100 uV | -14.4 uV (3 sigma, 30 samples) | worst at slow | extracted |
+| startup | ±1 % | +0.92 % | worst at slow | extracted |
+| supply_converting | ≤ 80 uA | 34.0 uA | tt | extracted |
+| supply_powerdown | ≤ 1 uA | 0.067 uA, clock running | fast | extracted |
+| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 55.3 deg | worst at fast | extracted |
+| vbe_loop_pm | ≥ 45 deg | 69.8 deg | worst at slow | extracted |
+| integrator_pm | ≥ 45 deg | 66.7 deg | worst at fast | extracted |
+| dump_buffer_pm | ≥ 45 deg | 78.8 deg | worst at fast | extracted |
 | model_agreement, trimmed_error_* | | not built yet (the real-number model) | | |
 | logic_bench, logic_reset, flow_* | | not built yet | | |
 
-A 256-cycle conversion at tt, 27 C gives mu = 0.5113 (131 ones and a residue of -0.108), and the integrator
-stays within +0.35 and -0.28 V of vcm. The longest whole-circuit conversion in run A took 16.5 CPU minutes
-(doc/cpu_time.md).
+The drawn core has no DRC error in the kit's deck, and its 71 devices and 12 ports match the schematic. Both
+planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, and a
+mirror unit's drain on the wrong branch fails LVS.
 
-The rows that are not met, and every part not built yet, are listed in `signoff/pending`.
+A 256-cycle conversion at tt, 27 C gives mu = 0.5112 (131 ones and a residue of -0.126), and the integrator
+stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.015 V at every corner. The startup row at
+slow has little margin on the drawn core (0.92 % against 1 %, -0.01 % on the schematic). Thinner step control and
+the KLU solver cut a conversion's CPU time to about 0.73 of what it was, and the drawn core adds to it: the
+longest conversion in run B took 32.8 minutes (doc/cpu_time.md). `make convert` runs three conversions at once,
+tt at -40, 27 and 105 C, and takes about half an hour on this machine.
+
+The crossings of process, supply and temperature that the specification's ranges allow are in
+doc/crossed_corners.md. The rows that are not met, and every part not built yet, are listed in `signoff/pending`.
 
 ## Running
 

@@ -5,19 +5,20 @@ do not edit this part. Each ngspice run is single-threaded, so its wall time bet
 command and the last write of its log stands for its CPU time. Runs of planted faults are not included.
 Sections below the table are kept when it is generated again.
 
-Run: .ci/run on a clean clone with an empty HOME, started 2026-12-19 22:38 UTC on 8 cores; its whole signoff run took about 24 minutes of wall time.
+Run: .ci/run on a clean clone with an empty HOME (run B), started 2026-12-20 05:54 UTC on 8 cores; its signoff run of cold_trim took about 33 minutes of wall time.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| chop_offset | 90 | 12.2 | 0.2 |
-| conversion | 6 | 97.4 | 16.5 |
-| dvbe | 90 | 4.1 | 0.1 |
-| stability_int | 3 | 0.1 | 0.0 |
-| stability_ptat | 3 | 0.0 | 0.0 |
-| stability_vbe | 3 | 0.0 | 0.0 |
-| startup | 3 | 0.1 | 0.1 |
-| supply | 2 | 4.7 | 2.4 |
-| all | 200 | 118.7 | |
+| chop_offset | 90 | 30.8 | 0.4 |
+| conversion | 5 | 156.6 | 32.8 |
+| dvbe | 90 | 13.0 | 0.2 |
+| stability_dump | 3 | 3.4 | 1.6 |
+| stability_int | 3 | 7.3 | 3.9 |
+| stability_ptat | 3 | 1.0 | 0.7 |
+| stability_vbe | 3 | 0.6 | 0.4 |
+| startup | 3 | 0.3 | 0.1 |
+| supply | 2 | 7.0 | 3.5 |
+| all | 202 | 219.9 | |
 
 ## Time points of the whole-circuit conversion
 
@@ -95,3 +96,11 @@ The change cuts a conversion's CPU time by about a quarter, far from the aim of 
 the truncation error through the switching stages at each edge, which no tolerance we tried could relax
 without a stop. Scaled by the same ratio, the 44.8-minute conversion of the slowest machine seen would take
 about 33 minutes, and the loaded runs above took 34.7 minutes at most.
+
+## The drawn core and the bench limit
+
+Run B's conversions simulate the drawn core, whose extraction adds about 2 pF of wiring, and ran five at once
+beside the 90-run benches on 8 cores. The longest took 32.8 minutes. One conversion with the drawn core and
+the earlier step control took 47 minutes on a loaded machine of this kind (tt, 27 C, 2026-12-20). The
+conversion bench's limit is 90 minutes, about twice that slowest run. The plan's 8 minutes a conversion is not
+met, and neither is the third of the earlier time that we aimed at (signoff/pending, conversion_cpu).
