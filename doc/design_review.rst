@@ -100,9 +100,10 @@ machine of the same kind. Each finding came with a failing case.
      - Mirror load w=10u l=32u in strong inversion (0.45 of its mismatch reaches the input), second stage at the
        load's W/L so y rests at gn, Miller cap 3.0 pF, power-up lift cap 0.15 pF
        (doc/failures/chop-amp-offset.md).
-     - ``chop_offset`` with 30 samples at every corner, on the schematic and on the extracted core
-       (signoff/ptat_core.toml); ``make offset-3sigma`` runs the 3-sigma known-answer case at slow and prints the
-       residual beside ``even_order_uv``; ``stability_ptat`` in both chop phases.
+     - ``chop_offset`` with 30 samples at every corner on the extracted core, in both configurations (-14.4 uV
+       worst, at slow, in the clean-clone run of 2026-12-20 05:54 UTC); ``make offset-3sigma`` runs the 3-sigma
+       known-answer case at slow and prints the residual beside ``even_order_uv``; ``stability_ptat`` in both
+       chop phases.
    * - R12
      - vcm_ref's dump buffer had no stability bench, and stability_int loaded the integrator with about four
        times the macro's load. With the top's wire loads and the real steering and comparator the integrator
