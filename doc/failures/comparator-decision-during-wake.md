@@ -29,20 +29,18 @@ discharged d1 and d2 in the comparator moved it to 0.5 us, and reltol = 1e-3 or 
 
 ## Fix
 
-The comparator is to be enabled by the integrator's reset instead of en, so it idles with op and om precharged
-and q held low for the whole wake. Its first decision is then the one at the edge that releases the reset,
-and it should start a few nanoseconds late, once the release has passed through the logic and the level
-shifter. No full conversion at a locked corner has been run with the change yet. A 300 us scratch deck of
-the conversion at tt, 27 C (the wake and 24 cycles) took the same 24 decisions with and without it, and the
-integrator's level at each edge moved by about 3 mV throughout, which the reading removes with the level
-taken at the reset release.
+The comparator is enabled by the integrator's reset instead of en (instance XCMP in spice/cold_trim.spice), so
+it idles with op and om precharged and q held low for the whole wake. Its first decision is then the one at the
+edge that releases the reset, and it starts a few nanoseconds late, once the release has passed through the
+logic and the level shifter. A 300 us scratch deck of the conversion at tt, 27 C (the wake and 24 cycles) took
+the same 24 decisions with and without it, and the integrator's level at each edge moved by about 3 mV
+throughout, which the reading removes with the level taken at the reset release. The clean-clone run of
+2026-12-20 05:54 UTC converted at every locked corner with it.
 
-The change is one line of the top netlist (instance XCMP in spice/cold_trim.spice) and is not in that file
-yet.
-Until it is, the supply bench at tt_m40c_3v6 stops as described above, at 19.1 us with the breakpoints now in
+Without the change, the supply bench at tt_m40c_3v6 stopped at 19.1 us with the breakpoints now in
 benches/macro_rig.inc (2026-12-20 04:43 UTC).
 
-With the branch's other changes and that one line in a scratch copy of the tree, the supply bench ran to the
+With that line in a scratch copy of the tree, before the integrator's 0.5 pF on out, the supply bench ran to the
 end at all eleven crossings of crossed/cold_trim_crossed.toml (`signoff sim crossed/cold_trim_crossed.toml
 supply --corner C -j 1`, 2026-12-20, 04:12 to 04:42 UTC):
 
