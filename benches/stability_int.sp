@@ -52,8 +52,9 @@ Vi out otao dc 0 ac 0
 Ii 0 otao dc 0 ac 0
 
 * OPERATING POINT GUESS
-* 10 GOhm from every node to ground carries the solver over the singular start. With the drawn core the
-* default path failed to converge at slow, and the shunt is still a thousand times the highest node impedance.
+* 10 GOhm from every node to ground carries the solver over the singular start. With the drawn core and
+* 1 TOhm the operating point failed at slow. Against 1 TOhm, the margins at tt and fast moved by 1.3 degrees
+* or less.
 .option rshunt=1e10
 .param vbe={0.63-(vdd-3.3)/3} vgn={0.56-(vdd-3.3)*0.35} vpg={vdd-1.32-(vdd-3.3)*0.2}
 .nodeset v(pg)={vpg} v(da)={vbe} v(db)={vbe+0.043} v(xstart.sense)={vdd-0.1} v(xstart.kick)=0
