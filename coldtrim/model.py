@@ -1,0 +1,184 @@
+"""Parameters of the real-number model from one sample's block runs, and its runs in Icarus."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import blocks, spice
+
+T0_K = 300.15
+CAP_F = 20e-12          # the integrator's 115 um square cap_cmim; the reading does not depend on it
+SOURCES = ["model/model_run.sv", "model/cold_trim_rnm.sv", "rtl/ct_control.sv"]
+STATE_INDEX = {(0, 0): 0, (0, 1): 1, (1, 0): 2, (1, 1): 3}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# FITS
+def _solve(matrix, rhs):
+    size = len(rhs)
+    rows = [list(matrix[i]) + [rhs[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise ModelError("block runs at too few distinct temperatures for the fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def least_squares(basis_rows, values):
+    """Coefficients c minimising |B c - v|, by the normal equations."""
+    size = len(basis_rows[0])
+    if len(basis_rows) < size:
+        raise ModelError(f"{len(basis_rows)} points cannot fix {size} coefficients")
+    matrix = [[sum(row[i] * row[j] for row in basis_rows) for j in range(size)] for i in range(size)]
+    rhs = [sum(row[i] * value for row, value in zip(basis_rows, values)) for i in range(size)]
+    return _solve(matrix, rhs)
+
+
+def quadratic(kelvins, values):
+    rows = [[1.0, t - T0_K, (t - T0_K) ** 2] for t in kelvins]
+    return least_squares(rows, values)
+
+
+def vbe_form(kelvins, values):
+    """VG0, VBE0 and eta of VBE = VG0 - (VG0 - VBE0) T/T0 - (eta - 1)(kT/q) ln(T/T0)."""
+    rows, rhs = [], []
+    for t, vbe in zip(kelvins, values):
+        thermal = blocks.BOLTZMANN_Q * t * math.log(t / T0_K)
+        # VBE + VT ln(T/T0) = VG0 (1 - T/T0) + VBE0 T/T0 - eta VT ln(T/T0)
+        rows.append([1.0 - t / T0_K, t / T0_K, -thermal])
+        rhs.append(vbe - thermal)
+    return least_squares(rows, rhs)
+
+
+def parameters(held, test_temperature=None):
+    """The model's parameters, in the order of its parameter file."""
+    temperatures = sorted({entry.temp_c for entry in held})
+    if len(temperatures) < 3:
+        raise ModelError(f"the fitted forms need block runs at three temperatures or more, got {temperatures}")
+    by_state = {index: [] for index in range(4)}
+    for entry in held:
+        by_state[STATE_INDEX[(entry.chop, entry.swap)]].append(entry)
+
+    lines = [("t0_k", T0_K)]
+    fitted_n = {}
+    for index in range(4):
+        entries = sorted(by_state[index], key=lambda entry: entry.temp_c)
+        kelvins = [entry.temp_c + blocks.KELVIN for entry in entries]
+        n = quadratic(kelvins, [entry.dvbe / (blocks.BOLTZMANN_Q * t * math.log(5)) for entry, t in zip(entries, kelvins)])
+        fitted_n[index] = n
+        vos = quadratic(kelvins, [entry.v_input for entry in entries])
+        conductance = quadratic(kelvins, [entry.i_ptat / (entry.dvbe + entry.v_input) for entry in entries])
+        vbe = vbe_form(kelvins, [entry.vbe3 for entry in entries])
+        r2 = quadratic(kelvins, [entry.vbe3 / entry.i_be for entry in entries])
+        lines += [("n_c0", n[0]), ("n_c1", n[1]), ("n_c2", n[2]),
+                  ("vos_c0", vos[0]), ("vos_c1", vos[1]), ("vos_c2", vos[2]),
+                  ("g_c0", conductance[0]), ("g_c1", conductance[1]), ("g_c2", conductance[2]),
+                  ("vg0", vbe[0]), ("vbe0", vbe[1]), ("eta", vbe[2]),
+                  ("r2_c0", r2[0]), ("r2_c1", r2[1]), ("r2_c2", r2[2])]
+
+    # test pins against the fitted dVBE at the tester's temperature
+    for swap in (0, 1):
+        readings = [entry for entry in held if entry.chop == 0 and entry.swap == swap and entry.pins is not None]
+        if test_temperature is None:
+            lines.append(("pin_error", 0.0))
+            continue
+        if len(readings) != 1:
+            raise ModelError(f"expected one test-pin reading in swap state {swap}, found {len(readings)}")
+        entry = readings[0]
+        t = entry.temp_c + blocks.KELVIN
+        c0, c1, c2 = fitted_n[STATE_INDEX[(0, swap)]]
+        core = (c0 + c1 * (t - T0_K) + c2 * (t - T0_K) ** 2) * blocks.BOLTZMANN_Q * t * math.log(5)
+        lines.append(("pin_error", entry.pins - core))
+
+    # ladder segments over R2 and the ladder at code 32, kept (in) and bypassed (out)
+    kept, bypassed = [[] for _ in range(6)], [[] for _ in range(6)]
+    for entry in held:
+        current32, drops32 = entry.ladder["32"]
+        current31, drops31 = entry.ladder["31"]
+        if current32 <= 0 or current31 <= 0:
+            raise ModelError(f"ladder current is not positive at {entry.temp_c} C")
+        total = entry.r2_top / current32
+        for segment in range(6):
+            at32 = drops32[segment] / current32 / total
+            at31 = drops31[segment] / current31 / total
+            (kept if segment == 5 else bypassed)[segment].append(at32)
+            (bypassed if segment == 5 else kept)[segment].append(at31)
+    for segment in range(6):
+        lines += [("segment_in", sum(kept[segment]) / len(kept[segment])),
+                  ("segment_out", sum(bypassed[segment]) / len(bypassed[segment]))]
+
+    lines += [("cap_f", CAP_F), ("comparator_offset", 0.0)]
+    return lines
+
+
+def write(lines, path):
+    Path(path).write_text("".join(f"{name} {value:.12e}\n" for name, value in lines))
+
+
+# ICARUS
+def compile(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder.resolve() / "model_run.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(spice.ROOT / source) for source in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def simulate(binary, params, folder, name, **plusargs):
+    """One vvp run; returns its lines. A run that does not reach its end raises."""
+    arguments = [f"+params={params}"]
+    for key, value in plusargs.items():
+        arguments.append(f"+{key}" if value is True else f"+{key}={value}")
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True,
+                            cwd=folder, timeout=3600)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "model_run: done" not in log:
+        raise ModelError(f"model run {name} failed: {log.strip().splitlines()[-1] if log.strip() else 'no output'}")
+    return log.splitlines()
+
+
+CONVERSION = re.compile(r"conversion temp_c = (\S+) cycles = (\d+) count = (\d+) level = (\S+)")
+EDGE = re.compile(r"edge (\d+) ([01]) (\S+)")
+
+
+def conversions(lines):
+    found = []
+    for line in lines:
+        match = CONVERSION.match(line)
+        if match:
+            found.append((float(match[1]), int(match[2]), int(match[3]), float(match[4])))
+    if not found:
+        raise ModelError("the model run printed no conversion")
+    return found
+
+
+def edges(lines):
+    """Decisions and integrator levels of each counted edge, in order."""
+    bits, levels = [], []
+    for line in lines:
+        match = EDGE.match(line)
+        if match:
+            bits.append(int(match[2]))
+            levels.append(float(match[3]))
+    return bits, levels
+
+
+def pins(lines):
+    found = spice.values("\n".join(lines))
+    try:
+        return found["pins_swap0"], found["pins_swap1"]
+    except KeyError as error:
+        raise ModelError(f"the model run printed no {error}") from error

@@ -1,0 +1,199 @@
+// Real-number model of the cold-trim macro, with its parameters read from a block-run file.
+`timescale 1ns/1ps
+module cold_trim_rnm (
+  input  logic       en,
+  input  logic       clk,
+  input  logic       chop,
+  input  logic       swap,
+  input  logic       rst_int,
+  input  logic [5:0] trim,
+  input  logic       test_en,
+  output logic       bs
+);
+
+  localparam real K_Q    = 8.617333262e-5;  // k/q, V/K
+  localparam real KELVIN = 273.15;
+  localparam real LN5    = 1.6094379124341003;
+
+  // DIE AND INTEGRATOR STATE
+  real    temp_c = 27.0;       // die temperature, set by the testbench
+  real    out;                 // integrator output less vcm, V
+  real    slope;               // dout/dt, V/s
+  real    last_time;           // of the last update, s
+  real    dvbe_pins;           // dvbe_p less dvbe_n, valid while test_en
+  integer ones;                // own count of the decisions that steered Ibe in a conversion
+  integer decisions;           // cycles counted
+  real    edge_level;          // out at the last counted edge
+  event   counted;
+
+  localparam real DECISION_NS = 2.0;
+
+  // PARAMETERS, PER CHOP AND SWAP STATE {chop, swap}
+  real t0_k;                                     // reference temperature of the fitted forms
+  real n_c0 [0:3], n_c1 [0:3], n_c2 [0:3];       // emission coefficient of dVBE
+  real vos_c0 [0:3], vos_c1 [0:3], vos_c2 [0:3];  // amplifier input difference
+  real g_c0 [0:3], g_c1 [0:3], g_c2 [0:3];       // Iptat copy per volt across R1 (1/R1 times the copy)
+  real vg0 [0:3], vbe0 [0:3], eta [0:3];         // Q3
+  real r2_c0 [0:3], r2_c1 [0:3], r2_c2 [0:3];    // VBE over the Ibe copy at code 32
+  real pin_error [0:1];                          // test pins against the core's dVBE, per swap state
+  real segment_in [0:5], segment_out [0:5];      // ladder segments over R2 at code 32, kept and bypassed
+  real cap_f;                                    // integrator feedback capacitor
+  real comparator_offset;                        // V, at the output
+
+  // PARAMETER FILE
+  // Each line holds a name and a value in this exact order, so a missing or reordered line stops the run.
+  integer file;
+  reg [8*32-1:0] found;
+
+  task automatic read(input [8*32-1:0] name, output real value);
+    integer items;
+    items = $fscanf(file, "%s %f\n", found, value);
+    if (items != 2 || found != name) begin
+      $display("model: parameter file has %0s where %0s is expected", found, name);
+      $fatal(1);
+    end
+  endtask
+
+  initial begin : load
+    string path;
+    integer s, k;
+    if (!$value$plusargs("params=%s", path)) begin
+      $display("model: no +params=FILE");
+      $fatal(1);
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("model: cannot open %0s", path);
+      $fatal(1);
+    end
+    read("t0_k", t0_k);
+    for (s = 0; s < 4; s++) begin
+      read("n_c0", n_c0[s]);     read("n_c1", n_c1[s]);     read("n_c2", n_c2[s]);
+      read("vos_c0", vos_c0[s]); read("vos_c1", vos_c1[s]); read("vos_c2", vos_c2[s]);
+      read("g_c0", g_c0[s]);     read("g_c1", g_c1[s]);     read("g_c2", g_c2[s]);
+      read("vg0", vg0[s]);       read("vbe0", vbe0[s]);     read("eta", eta[s]);
+      read("r2_c0", r2_c0[s]);   read("r2_c1", r2_c1[s]);   read("r2_c2", r2_c2[s]);
+    end
+    read("pin_error", pin_error[0]);
+    read("pin_error", pin_error[1]);
+    for (k = 0; k < 6; k++) begin
+      read("segment_in", segment_in[k]);
+      read("segment_out", segment_out[k]);
+    end
+    read("cap_f", cap_f);
+    read("comparator_offset", comparator_offset);
+    $fclose(file);
+  end
+
+  // DEVICE EQUATIONS
+  function automatic real kelvin();
+    return temp_c + KELVIN;
+  endfunction
+
+  function automatic real poly(input real c0, input real c1, input real c2);
+    real x;
+    x = kelvin() - t0_k;
+    return c0 + c1 * x + c2 * x * x;
+  endfunction
+
+  function automatic real dvbe(input integer s);
+    return poly(n_c0[s], n_c1[s], n_c2[s]) * K_Q * kelvin() * LN5;
+  endfunction
+
+  function automatic real iptat(input integer s);
+    return (dvbe(s) + poly(vos_c0[s], vos_c1[s], vos_c2[s])) * poly(g_c0[s], g_c1[s], g_c2[s]);
+  endfunction
+
+  function automatic real vbe3(input integer s);
+    real t;
+    t = kelvin();
+    return vg0[s] - (vg0[s] - vbe0[s]) * t / t0_k - (eta[s] - 1.0) * K_Q * t * $ln(t / t0_k);
+  endfunction
+
+  // R2 and the ladder over R2 and the ladder at code 32
+  function automatic real ladder(input logic [5:0] code);
+    real ratio;
+    integer k;
+    ratio = 1.0 - segment_in[5];
+    for (k = 0; k < 5; k++) ratio -= segment_out[k];
+    for (k = 0; k < 6; k++) ratio += code[k] ? segment_in[k] : segment_out[k];
+    return ratio;
+  endfunction
+
+  function automatic real ibe(input integer s);
+    return vbe3(s) / (poly(r2_c0[s], r2_c1[s], r2_c2[s]) * ladder(trim));
+  endfunction
+
+  // INTEGRATOR
+  // The output moves at a constant slope between events, so it is brought up to date before any change.
+  function automatic integer state();
+    return {chop, swap};
+  endfunction
+
+  task automatic advance();
+    real now;
+    now = $realtime * 1e-9;
+    out += slope * (now - last_time);
+    last_time = now;
+  endtask
+
+  task automatic steer();
+    if (!en || rst_int) begin
+      out   = 0.0;
+      slope = 0.0;
+    end else if (bs) begin
+      slope = ibe(state()) / cap_f;
+    end else begin
+      slope = -iptat(state()) / cap_f;
+    end
+  endtask
+
+  initial begin
+    out = 0.0;
+    slope = 0.0;
+    last_time = 0.0;
+    bs = 1'b0;
+    ones = 0;
+    decisions = 0;
+    dvbe_pins = 0.0;
+  end
+
+  // The latch takes a few nanoseconds, so ct_control's register samples the decision of the previous edge
+  task automatic decide();
+    bs <= #(DECISION_NS) (out < comparator_offset);
+  endtask
+
+  // The comparator wakes with the integrator's release, while clk is still high, and decides at once
+  always @(negedge rst_int) begin
+    advance();
+    ones = 0;
+    decisions = 0;
+    if (en && clk) decide();
+    steer();
+  end
+
+  always @(posedge clk) begin
+    advance();
+    if (en && !rst_int) begin
+      edge_level = out;
+      decisions += 1;
+      if (bs) ones += 1;
+      -> counted;
+      decide();
+    end
+  end
+
+  always @(posedge rst_int or en or bs or chop or swap or trim or temp_c) begin
+    advance();
+    steer();
+  end
+
+  // TEST PINS
+  always @(test_en or en or swap or temp_c) begin
+    if (test_en && en)
+      dvbe_pins = (swap ? -1.0 : 1.0) * (dvbe({1'b0, swap}) + pin_error[swap]);
+    else
+      dvbe_pins = 0.0;
+  end
+
+endmodule
