@@ -33,8 +33,12 @@ convert: cosim
 offset-3sigma:
 	signoff sim $(SIGNOFF_CONFIG) chop_offset_3sigma --corner slow --schematic
 
-fit:
-	$(PYTHON) -m coldtrim.fit
+# conversion fit, n(T) of the pins, trim step table and the model's typical parameters, from tt block runs
+FIT_RUN := build/signoff/cold_trim.sim.fit/spec/fit/tt
+fit: layout
+	signoff sim $(SIGNOFF_CONFIG) fit --corner tt
+	cp $(FIT_RUN)/conversion_fit.json $(FIT_RUN)/dvbe_fit.json $(FIT_RUN)/trim_steps.json coldtrim/
+	cp $(FIT_RUN)/typical.params model/typical.params
 
 pytest:
 	$(PYTHON) -m pytest -q tests

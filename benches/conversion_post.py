@@ -14,9 +14,8 @@ LOGIC_THRESHOLD = 0.6
 RESET_SETTLE = 50e-9
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+def figures(folder, temperature):
+    """The transistors' reading of conversion.dat and ct_control's count in run.log."""
     times, columns = waveform.read(folder / "conversion.dat", ["clk", "bs", "rst_int", "out", "vcm", "sum"])
 
     # conversion window
@@ -52,7 +51,7 @@ def main():
 
     inside = [value - vcm for t, value, vcm in zip(times, columns["out"], columns["vcm"]) if window[0] <= t <= window[-1]]
     decision = [value for t, value in zip(times, columns["bs"]) if window[0] <= t <= window[-1]]
-    figures = {
+    return {
         "error_c": celsius - temperature,
         "reading_c": celsius,
         "mu": result.mu,
@@ -65,7 +64,11 @@ def main():
         "bs_max_v": max(decision),
         "bs_min_v": min(decision),
     }
-    for name, value in figures.items():
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in figures(folder, float(os.environ["SIGNOFF_TEMP"])).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -23,13 +23,13 @@ class BlockError(ValueError):
     pass
 
 
-def control(temperatures, test_temperature=None):
+def control(temperatures, pin_temperatures=()):
     """The run section of the deck: one transient for each temperature and state, in one session."""
     lines = []
     for index, temp in enumerate(temperatures):
         for state in STATES:
             chop, swap = state
-            pins = test_temperature is not None and temp == test_temperature and chop == "0"
+            pins = temp in pin_temperatures and chop == "0"
             lines += [
                 f"alterparam chopv={chop}",
                 f"alterparam swapv={swap}",
@@ -70,12 +70,12 @@ def control(temperatures, test_temperature=None):
     return "\n".join(lines)
 
 
-def deck(header, netlist, temperatures, test_temperature=None):
+def deck(header, netlist, temperatures, pin_temperatures=()):
     """Header and netlist files from signoff, with the block deck's circuit and its runs."""
     body = DECK.read_text().splitlines()
     runs = body.index("* RUNS")
     return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:runs],
-                      control(temperatures, test_temperature), *body[runs + 1:]]) + "\n"
+                      control(temperatures, pin_temperatures), *body[runs + 1:]]) + "\n"
 
 
 @dataclass
@@ -94,7 +94,7 @@ class Held:
     pins: float = None
 
 
-def parse(log, temperatures, test_temperature=None):
+def parse(log, temperatures, pin_temperatures=()):
     found = spice.values(log)
     held = []
     for index, temp in enumerate(temperatures):
@@ -106,7 +106,7 @@ def parse(log, temperatures, test_temperature=None):
                 for code in ("32", "31"):
                     entry.ladder[code] = (found[f"i_ladder_{code}_{key}"],
                                           [found[f"segment{segment}_{code}_{key}"] for segment in range(SEGMENTS)])
-                if test_temperature is not None and temp == test_temperature and state[0] == "0":
+                if temp in pin_temperatures and state[0] == "0":
                     entry.pins = found[f"pins_{key}"]
             except KeyError as error:
                 raise BlockError(f"the block runs printed no {error}") from error
@@ -118,6 +118,6 @@ def parse(log, temperatures, test_temperature=None):
     return held
 
 
-def run(header, netlist, temperatures, folder, test_temperature=None, name="blocks"):
-    log = spice.run(deck(header, netlist, temperatures, test_temperature), Path(folder), name)
-    return parse(log, temperatures, test_temperature)
+def run(header, netlist, temperatures, folder, pin_temperatures=(), name="blocks"):
+    log = spice.run(deck(header, netlist, temperatures, pin_temperatures), Path(folder), name)
+    return parse(log, temperatures, pin_temperatures)

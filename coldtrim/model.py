@@ -87,7 +87,8 @@ def parameters(held, test_temperature=None):
 
     # test pins against the fitted dVBE at the tester's temperature
     for swap in (0, 1):
-        readings = [entry for entry in held if entry.chop == 0 and entry.swap == swap and entry.pins is not None]
+        readings = [entry for entry in held if entry.chop == 0 and entry.swap == swap and entry.pins is not None
+                    and entry.temp_c == test_temperature]
         if test_temperature is None:
             lines.append(("pin_error", 0.0))
             continue
@@ -99,7 +100,16 @@ def parameters(held, test_temperature=None):
         core = (c0 + c1 * (t - T0_K) + c2 * (t - T0_K) ** 2) * blocks.BOLTZMANN_Q * t * math.log(5)
         lines.append(("pin_error", entry.pins - core))
 
-    # ladder segments over R2 and the ladder at code 32, kept (in) and bypassed (out)
+    kept, bypassed = ladder_segments(held)
+    for segment in range(6):
+        lines += [("segment_in", kept[segment]), ("segment_out", bypassed[segment])]
+
+    lines += [("cap_f", CAP_F), ("comparator_offset", 0.0)]
+    return lines
+
+
+def ladder_segments(held):
+    """Each segment over R2 and the ladder at code 32, kept (in) and bypassed, averaged over the runs."""
     kept, bypassed = [[] for _ in range(6)], [[] for _ in range(6)]
     for entry in held:
         current32, drops32 = entry.ladder["32"]
@@ -112,16 +122,19 @@ def parameters(held, test_temperature=None):
             at31 = drops31[segment] / current31 / total
             (kept if segment == 5 else bypassed)[segment].append(at32)
             (bypassed if segment == 5 else kept)[segment].append(at31)
-    for segment in range(6):
-        lines += [("segment_in", sum(kept[segment]) / len(kept[segment])),
-                  ("segment_out", sum(bypassed[segment]) / len(bypassed[segment]))]
-
-    lines += [("cap_f", CAP_F), ("comparator_offset", 0.0)]
-    return lines
+    return ([sum(values) / len(values) for values in kept], [sum(values) / len(values) for values in bypassed])
 
 
-def write(lines, path):
-    Path(path).write_text("".join(f"{name} {value:.12e}\n" for name, value in lines))
+def ladder(segments, code):
+    """R2 and the ladder at a code over their value at code 32, as the model computes it."""
+    kept, bypassed = segments
+    ratio = 1.0 - kept[5] - sum(bypassed[:5])
+    return ratio + sum(kept[k] if code >> k & 1 else bypassed[k] for k in range(6))
+
+
+def write(lines, path, header=None):
+    text = "".join(f"{name} {value:.12e}\n" for name, value in lines)
+    Path(path).write_text((f"{header}\n" if header else "") + text)
 
 
 # ICARUS
@@ -146,7 +159,8 @@ def simulate(binary, params, folder, name, **plusargs):
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0 or "model_run: done" not in log:
-        raise ModelError(f"model run {name} failed: {log.strip().splitlines()[-1] if log.strip() else 'no output'}")
+        said = [line for line in log.splitlines() if line.startswith(("model:", "model_run:"))]
+        raise ModelError(f"model run {name} failed: {(said or log.strip().splitlines() or ['no output'])[-1]}")
     return log.splitlines()
 
 

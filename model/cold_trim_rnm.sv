@@ -42,12 +42,18 @@ module cold_trim_rnm (
 
   // PARAMETER FILE
   // Each line holds a name and a value in this exact order, so a missing or reordered line stops the run.
+  // Lines that begin with # are skipped.
   integer file;
-  reg [8*32-1:0] found;
+  reg [8*32-1:0]  found;
+  reg [8*160-1:0] line;
 
   task automatic read(input [8*32-1:0] name, output real value);
     integer items;
-    items = $fscanf(file, "%s %f\n", found, value);
+    do begin
+      line = "";
+      found = "";
+      items = ($fgets(line, file) > 0) ? $sscanf(line, "%s %f", found, value) : -1;
+    end while (items >= 0 && (found == "#" || found == ""));
     if (items != 2 || found != name) begin
       $display("model: parameter file has %0s where %0s is expected", found, name);
       $fatal(1);

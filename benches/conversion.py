@@ -1,0 +1,80 @@
+"""Whole-circuit conversion, then the model's conversion at the same point from block runs there."""
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from coldtrim import blocks, conversion, model, reading, spice, waveform  # noqa: E402
+import conversion_post  # noqa: E402
+
+CYCLES = 256
+BLOCK_TEMPERATURES = [-40, 27, 105]
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def whole_deck(folder):
+    """conversion.sp with the rig inlined, on signoff's header and netlist and the kit's standard cells."""
+    root = spice.ROOT
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    if not cells.exists():
+        raise spice.SimulationError(f"standard cells not found at {cells}")
+    shutil.copy(root / "build" / "ct_cosim.vvp", folder / "ct_cosim.vvp")
+    rig = (root / "benches" / "macro_rig.inc").read_text()
+    rig = rig.replace(".include spice/cold_trim.spice", f".include {root / 'spice' / 'cold_trim.spice'}")
+    rig = rig.replace("$ROOT/build/ct_cosim.vvp", "./ct_cosim.vvp")
+    lines = (root / "benches" / "conversion.sp").read_text().splitlines()
+    body = [rig if line.strip() == ".include benches/macro_rig.inc" else line for line in lines[1:]]
+    return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {cells}", *body]) + "\n"
+
+
+def model_reading(folder, temperature):
+    """Block runs at three temperatures with this corner's header, then 256 cycles of the model."""
+    temperatures = sorted(set(BLOCK_TEMPERATURES) | {temperature})
+    held = blocks.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures, folder)
+    params = folder / "model.params"
+    model.write(model.parameters(held), params)
+    binary = model.compile(folder / "model")
+    lines = model.simulate(binary, params.resolve(), folder / "model", "conversion", temp=temperature,
+                           cycles=CYCLES, edges=True)
+    (_, _, count, _), = model.conversions(lines)
+    bits, levels = model.edges(lines)
+    if len(bits) != CYCLES or sum(bits) != count:
+        raise reading.ReadingError(f"the model's edge record holds {len(bits)} decisions and {sum(bits)} ones, "
+                                   f"its count is {count}")
+    levels = [0.0] + levels
+    step_ptat, step_be = reading.steps(bits, levels)
+    result = reading.reading(count, CYCLES, levels[0], levels[-1], step_ptat, step_be)
+    return result, conversion.temperature(result.mu)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    # TRANSISTORS
+    spice.run(whole_deck(folder), folder, "run", timeout=5400)
+    figures = conversion_post.figures(folder, temperature)
+
+    # MODEL AT THE SAME POINT
+    result, celsius = model_reading(folder, temperature)
+    figures.update({
+        "model_reading_c": celsius,
+        "model_mu": result.mu,
+        "model_n1": result.count,
+        "diff_c": celsius - figures["reading_c"],
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, spice.SimulationError, blocks.BlockError, model.ModelError, reading.ReadingError,
+            conversion.ConversionError, waveform.WaveformError, OSError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        sys.exit(1)

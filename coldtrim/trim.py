@@ -1,0 +1,81 @@
+"""Production trim: die temperature from the tester's dVBE, then the code from the step table."""
+
+import json
+import math
+from pathlib import Path
+
+from . import conversion
+
+DVBE_FIT_FILE = Path(__file__).with_name("dvbe_fit.json")
+STEP_FILE = Path(__file__).with_name("trim_steps.json")
+BOLTZMANN_Q = 8.617333262e-5
+KELVIN = 273.15
+CENTER_CODE = 32
+CODES = 64
+
+
+class TrimError(ValueError):
+    pass
+
+
+def _load(path, key, length=None):
+    try:
+        data = json.loads(Path(path).read_text())
+        values = [float(value) for value in data[key]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TrimError(f"cannot read {key} from {path}: {error}") from error
+    if length is not None and len(values) != length:
+        raise TrimError(f"{path}: {key} has {len(values)} entries, expected {length}")
+    return values, data
+
+
+def emission(path=DVBE_FIT_FILE):
+    """n(T) = c0 + c1 (T - T0) + c2 (T - T0)^2 of the pins' dVBE, and T0 in kelvin."""
+    coefficients, data = _load(path, "coefficients", 3)
+    try:
+        return coefficients, float(data["t0_k"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrimError(f"{path}: no t0_k") from error
+
+
+def steps(path=STEP_FILE):
+    """Reading shift of each code against code 32 at the trim temperature, C."""
+    shifts, _ = _load(path, "shift_c", CODES)
+    if any(later <= earlier for earlier, later in zip(shifts, shifts[1:])):
+        raise TrimError(f"{path}: the step table is not monotonic")
+    return shifts
+
+
+def die_temperature(pins_swap0, pins_swap1, fit=None):
+    """Solve dVBE = n(T)(kT/q)ln5 for T in C, dVBE the mean of both swap states' magnitudes."""
+    (c0, c1, c2), t0 = fit if fit is not None else emission()
+    dvbe = (pins_swap0 - pins_swap1) / 2
+    if not (pins_swap0 > 0 > pins_swap1):
+        raise TrimError(f"pin readings {pins_swap0} and {pins_swap1} V do not change sign with the swap")
+    kelvin = dvbe / (BOLTZMANN_Q * math.log(5) * c0)
+    for _ in range(50):
+        x = kelvin - t0
+        n = c0 + c1 * x + c2 * x * x
+        slope = BOLTZMANN_Q * math.log(5) * (n + kelvin * (c1 + 2 * c2 * x))
+        change = (n * BOLTZMANN_Q * kelvin * math.log(5) - dvbe) / slope
+        kelvin -= change
+        if abs(change) < 1e-9:
+            return kelvin - KELVIN
+    raise TrimError(f"dVBE of {dvbe} V gives no temperature")
+
+
+def reading(counts, cycles, coefficients=None):
+    """The product's reading of averaged count-only conversions, C."""
+    if not counts or any(not 0 <= count <= cycles for count in counts):
+        raise TrimError(f"counts {counts} do not fit in {cycles} cycles")
+    return conversion.temperature(sum(counts) / (len(counts) * cycles), coefficients)
+
+
+def code(die_c, read_c, shifts=None):
+    """The code whose shift best cancels the reading's error; an error beyond the ends fails."""
+    shifts = shifts if shifts is not None else steps()
+    wanted = die_c - read_c
+    half_step = (shifts[-1] - shifts[0]) / (CODES - 1) / 2
+    if not shifts[0] - half_step <= wanted <= shifts[-1] + half_step:
+        raise TrimError(f"reading is {-wanted:+.2f} C off, beyond the trim's {shifts[0]:+.2f} to {shifts[-1]:+.2f} C")
+    return min(range(CODES), key=lambda candidate: abs(shifts[candidate] - wanted))
