@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma fit test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma fit logic test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -35,6 +35,10 @@ offset-3sigma:
 
 fit:
 	$(PYTHON) -m coldtrim.fit
+
+# ct_control against the model, and its reset in Icarus
+logic:
+	$(PYTHON) tb/logic.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,288 @@
+// Self-checking testbench of ct_control, driving the real-number model of the macro.
+`timescale 1ns/1ps
+module ct_control_tb;
+
+  localparam real HALF_PERIOD_NS = 5000.0;   // 100 kHz
+  localparam int  WAKE_CYCLES    = 4;
+  localparam int  HELD_CYCLES    = 3;        // in DONE before start is dropped
+  localparam int  WATCHDOG       = 16;       // cycles past the expected end of a conversion
+  localparam int  CATEGORIES     = 6;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic        long_conv = 1'b0;
+  logic        test_mode = 1'b0;
+  logic        test_swap = 1'b0;
+  logic [5:0]  trim = 6'd32;
+  logic        bs, en, rst_int, chop, swap, test_en, done;
+  logic [12:0] count;
+
+  ct_control control (.*);
+  cold_trim_rnm macro (.en, .clk, .chop, .swap, .rst_int, .trim, .test_en, .bs);
+
+  always #(HALF_PERIOD_NS) clk = ~clk;
+
+  // FAILURES
+  integer failures = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %0s", what);
+  endtask
+
+  // EXPECTED OUTPUTS
+  // Period p is the clock period that begins at the p-th rising edge after start is raised (p = 0 is the
+  // edge that first samples it), counted here and never read from the controller.
+  localparam int EN = 4, RST_INT = 3, CHOP = 2, SWAP = 1, DONE = 0;   // bits of {en, rst_int, chop, swap, done}
+
+  function automatic logic [4:0] expected(input int p, input int cycles, input int stop);
+    int k;
+    if (p < 0 || p >= stop) return 5'b01000;
+    if (p < WAKE_CYCLES) return 5'b11000;
+    k = p - WAKE_CYCLES;
+    if (k < cycles) return {1'b1, 1'b0, k >= cycles / 2, k >= cycles / 4 && k < 3 * cycles / 4, 1'b0};
+    return 5'b01001;
+  endfunction
+
+  function automatic string signal_name(input int index);
+    case (index)
+      EN:      return "en";
+      RST_INT: return "rst_int";
+      CHOP:    return "chop";
+      SWAP:    return "swap";
+      default: return "done";
+    endcase
+  endfunction
+
+  function automatic string period_name(input int p, input int cycles);
+    if (p < 0) return "before start";
+    if (p < WAKE_CYCLES) return $sformatf("wake cycle %0d", p);
+    if (p < WAKE_CYCLES + cycles) return $sformatf("conversion cycle %0d", p - WAKE_CYCLES);
+    return $sformatf("cycle %0d after the last", p - WAKE_CYCLES - cycles);
+  endfunction
+
+  // MISMATCH RECORD
+  // Mismatches are gathered per category over a whole run, and each category that has any is one failure.
+  localparam int WAKE = 0, CONVERSION = 1, CHOP_WINDOW = 2, SWAP_WINDOW = 3, DONE_STATE = 4, ABORT = 5;
+
+  int    wrong [0:CATEGORIES-1];
+  string first [0:CATEGORIES-1];
+
+  function automatic string category_name(input int category);
+    case (category)
+      WAKE:        return "wake";
+      CONVERSION:  return "conversion";
+      CHOP_WINDOW: return "chop window";
+      SWAP_WINDOW: return "swap window";
+      DONE_STATE:  return "done";
+      default:     return "abort";
+    endcase
+  endfunction
+
+  function automatic int category_of(input int index, input int p, input int cycles, input int stop);
+    if (p >= stop && stop < WAKE_CYCLES + cycles) return ABORT;
+    if (index == CHOP) return CHOP_WINDOW;
+    if (index == SWAP) return SWAP_WINDOW;
+    if (index == DONE || p >= WAKE_CYCLES + cycles) return DONE_STATE;
+    if (p <= WAKE_CYCLES) return WAKE;
+    return CONVERSION;
+  endfunction
+
+  task automatic note(input int category, input string what);
+    if (wrong[category] == 0) first[category] = what;
+    wrong[category]++;
+  endtask
+
+  task automatic clear_record();
+    for (int c = 0; c < CATEGORIES; c++) begin
+      wrong[c] = 0;
+      first[c] = "";
+    end
+  endtask
+
+  task automatic report(input string label);
+    for (int c = 0; c < CATEGORIES; c++)
+      if (wrong[c] > 0)
+        fail($sformatf("%0s, %0s: %0s (%0d mismatches)", category_name(c), label, first[c], wrong[c]));
+  endtask
+
+  task automatic compare_period(input int p, input int cycles, input int stop);
+    logic [4:0] want, seen;
+    want = expected(p, cycles, stop);
+    seen = {en, rst_int, chop, swap, done};
+    for (int i = 0; i < 5; i++)
+      if (seen[i] !== want[i])
+        note(category_of(i, p, cycles, stop),
+             $sformatf("%0s %0s, expected %b, seen %b", signal_name(i), period_name(p, cycles), want[i], seen[i]));
+    if (test_en !== 1'b0)
+      note(category_of(EN, p, cycles, stop), $sformatf("test_en %0s, expected 0, seen %b", period_name(p, cycles), test_en));
+  endtask
+
+  // CONVERSION
+  // A run drops start after abort_cycle conversion cycles, or after HELD_CYCLES in DONE when abort_cycle is negative.
+  // Every period is sampled at the falling edge, half a period after the registers load.
+  task automatic conversion(input real temp_c, input int cycles, input int abort_cycle);
+    string label;
+    int    p, stop, end_period, checked_count;
+    logic [12:0] held;
+
+    label = $sformatf("N %0d at %0.1f C", cycles, temp_c);
+    if (abort_cycle >= 0) label = {label, $sformatf(", aborted in conversion cycle %0d", abort_cycle)};
+    clear_record();
+    macro.temp_c = temp_c;
+
+    @(negedge clk);
+    long_conv = (cycles == 4096);
+    compare_period(-1, cycles, 1 << 30);
+    start = 1'b1;
+
+    end_period = WAKE_CYCLES + cycles;
+    stop = abort_cycle >= 0 ? WAKE_CYCLES + abort_cycle + 1 : end_period + HELD_CYCLES;
+    checked_count = 0;
+    held = 'x;
+    p = 0;
+    while (p < stop + 3 || (abort_cycle < 0 && !checked_count && p < end_period + WATCHDOG)) begin
+      @(negedge clk);
+      compare_period(p, cycles, stop);
+
+      // count and DONE
+      if (abort_cycle < 0 && !checked_count && done === 1'b1 && p >= end_period) begin
+        checked_count = 1;
+        held = count;
+        if (count !== macro.ones)
+          fail($sformatf("count, %0s: ct_control counted %0d, the model %0d", label, count, macro.ones));
+        if (macro.decisions != cycles)
+          fail($sformatf("count, %0s: the model counted %0d decisions, not %0d", label, macro.decisions, cycles));
+        if (macro.ones == 0 || macro.ones == cycles)
+          fail($sformatf("count, %0s: the model's bitstream never toggled (%0d ones), so the count proves nothing",
+                         label, macro.ones));
+        $display("conversion %0s: count %0d, model %0d", label, count, macro.ones);
+      end
+      if (checked_count && p < stop && count !== held)
+        note(DONE_STATE, $sformatf("count %0s, expected %0d held, seen %0d", period_name(p, cycles), held, count));
+
+      if (p == stop - 1) start = 1'b0;
+      p++;
+    end
+
+    if (abort_cycle < 0 && !checked_count)
+      fail($sformatf("count, %0s: done never came within %0d cycles of start, so the count was not checked",
+                     label, end_period + WATCHDOG));
+    report(label);
+  endtask
+
+  // TEST MODE
+  task automatic test_pins();
+    logic [7:0] pattern = 8'b01011000;   // test_swap, one value a cycle from bit 0
+    logic       applied;
+    int         bad = 0;
+    string      what;
+
+    @(negedge clk);
+    test_mode = 1'b1;
+    test_swap = pattern[0];
+    for (int p = 0; p < 10; p++) begin
+      applied = test_swap;
+      @(negedge clk);
+      what = "";
+      if (p < 8) begin
+        if (en !== 1'b1 || test_en !== 1'b1 || rst_int !== 1'b1 || swap !== applied || chop !== 1'b0 || done !== 1'b0)
+          what = $sformatf("cycle %0d of test mode, test_swap %b: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b",
+                           p, applied, en, test_en, rst_int, swap, chop, done);
+        if (p < 7) test_swap = pattern[p + 1];
+        else begin
+          test_mode = 1'b0;
+          test_swap = 1'b0;
+        end
+      end else if (en !== 1'b0 || test_en !== 1'b0 || rst_int !== 1'b1 || swap !== 1'b0 || chop !== 1'b0 || done !== 1'b0)
+        what = $sformatf("cycle %0d after test mode: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b",
+                         p - 8, en, test_en, rst_int, swap, chop, done);
+      if (what != "") begin
+        if (bad == 0) fail($sformatf("test mode: %0s", what));
+        bad++;
+      end
+    end
+  endtask
+
+  // RESET
+  task automatic idle_outputs(input string label, input string when);
+    if (en !== 1'b0 || rst_int !== 1'b1 || chop !== 1'b0 || swap !== 1'b0 || test_en !== 1'b0 || done !== 1'b0 || count !== '0)
+      fail($sformatf("reset, %0s, %0s: en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b, count %0d",
+                     label, when, en, rst_int, chop, swap, test_en, done, count));
+  endtask
+
+  // rst_n falls a quarter period after a rising edge, and the outputs must clear at once, with no edge.
+  task automatic reset_in(input string label, input logic [4:0] intended, input logic test_intended);
+    @(posedge clk);
+    #(HALF_PERIOD_NS / 2);
+    if ({en, rst_int, chop, swap, done} !== intended || test_en !== test_intended)
+      fail($sformatf("reset, %0s: the state before reset is not the one intended (en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b)",
+                     label, en, rst_int, chop, swap, test_en, done));
+    rst_n = 1'b0;
+    #1;
+    idle_outputs(label, "as rst_n falls");
+    repeat (2) begin
+      @(negedge clk);
+      idle_outputs(label, "with rst_n held low");
+    end
+    start = 1'b0;
+    test_mode = 1'b0;
+    test_swap = 1'b0;
+    rst_n = 1'b1;
+    repeat (2) begin
+      @(negedge clk);
+      idle_outputs(label, "after rst_n rises");
+    end
+  endtask
+
+  task automatic resets();
+    // mid-conversion, with chop and swap high
+    macro.temp_c = 27.0;
+    @(negedge clk);
+    long_conv = 1'b0;
+    start = 1'b1;
+    repeat (WAKE_CYCLES + 3 * 256 / 4 - 8) @(negedge clk);
+    reset_in("in conversion", 5'b10110, 1'b0);
+
+    // in DONE
+    @(negedge clk);
+    start = 1'b1;
+    repeat (WAKE_CYCLES + 256 + 2) @(negedge clk);
+    reset_in("in DONE", 5'b01001, 1'b0);
+
+    // in test mode
+    @(negedge clk);
+    test_mode = 1'b1;
+    test_swap = 1'b1;
+    repeat (3) @(negedge clk);
+    reset_in("in test mode", 5'b11010, 1'b1);
+  endtask
+
+  // SEQUENCE
+  initial begin
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    idle_outputs("power-up", "after rst_n rises");
+
+    conversion(-40.0, 256, -1);
+    conversion(27.0, 256, -1);
+    conversion(105.0, 256, -1);
+    conversion(-40.0, 4096, -1);
+    conversion(27.0, 4096, -1);
+    conversion(105.0, 4096, -1);
+
+    conversion(27.0, 256, 150);
+    conversion(27.0, 4096, 1100);
+    conversion(27.0, 256, -1);
+
+    test_pins();
+    resets();
+    conversion(27.0, 256, -1);
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
