@@ -4,7 +4,7 @@ module ct_control (
   input  logic        rst_n,
   input  logic        start,       // level: held high for a conversion, low to abort or acknowledge
   input  logic        long_conv,   // 1: 4096 cycles, 0: 256 cycles
-  input  logic        test_mode,   // tester: macro on, test pins connected
+  input  logic        test_mode,   // tester, from IDLE: macro on, test pins connected
   input  logic        test_swap,   // diode swap state held in test mode
   input  logic        bs,
   output logic        en,
@@ -73,7 +73,7 @@ module ct_control (
   always_comb begin
     converting_next = 1'b0;
     next_cycle      = '0;
-    if (start && !test_mode) begin
+    if (start) begin
       if (state == WAKE && cycle == WAKE_CYCLES - 1) begin
         converting_next = 1'b1;
         next_cycle      = '0;
@@ -84,6 +84,10 @@ module ct_control (
     end
   end
 
+  // test_mode acts only from IDLE, so raising it during a conversion changes nothing
+  logic testing;
+  assign testing = test_mode && state == IDLE;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en      <= 1'b0;
@@ -93,14 +97,13 @@ module ct_control (
       test_en <= 1'b0;
       done    <= 1'b0;
     end else begin
-      en      <= (start && !test_mode && state != DONE && !(state == CONVERT && cycle == last))
-                 || (test_mode && state == IDLE);
+      en      <= (start && !testing && state != DONE && !(state == CONVERT && cycle == last)) || testing;
       rst_int <= !converting_next;
       chop    <= converting_next && (next_cycle >= (quarter << 1));
       swap    <= converting_next ? (next_cycle >= quarter && next_cycle < 3 * quarter)
-                                 : (test_mode && state == IDLE && test_swap);
-      test_en <= test_mode && state == IDLE;
-      done    <= start && !test_mode && ((state == CONVERT && cycle == last) || state == DONE);
+                                 : (testing && test_swap);
+      test_en <= testing;
+      done    <= start && ((state == CONVERT && cycle == last) || state == DONE);
     end
   end
 

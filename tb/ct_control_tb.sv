@@ -121,14 +121,17 @@ module ct_control_tb;
 
   // CONVERSION
   // A run drops start after abort_cycle conversion cycles, or after HELD_CYCLES in DONE when abort_cycle is negative.
+  // With test_from at 0 or more, test_mode and test_swap are raised for ten cycles from that conversion cycle,
+  // and the conversion must not notice.
   // Every period is sampled at the falling edge, half a period after the registers load.
-  task automatic conversion(input real temp_c, input int cycles, input int abort_cycle);
+  task automatic conversion(input real temp_c, input int cycles, input int abort_cycle, input int test_from);
     string label;
     int    p, stop, end_period, checked_count;
     logic [12:0] held;
 
     label = $sformatf("N %0d at %0.1f C", cycles, temp_c);
     if (abort_cycle >= 0) label = {label, $sformatf(", aborted in conversion cycle %0d", abort_cycle)};
+    if (test_from >= 0) label = {label, $sformatf(", test_mode raised in conversion cycle %0d", test_from)};
     clear_record();
     macro.temp_c = temp_c;
 
@@ -163,6 +166,8 @@ module ct_control_tb;
         note(DONE_STATE, $sformatf("count %0s, expected %0d held, seen %0d", period_name(p, cycles), held, count));
 
       if (p == stop - 1) start = 1'b0;
+      if (test_from >= 0 && p == WAKE_CYCLES + test_from - 1) {test_mode, test_swap} = 2'b11;
+      if (test_from >= 0 && p == WAKE_CYCLES + test_from + 9) {test_mode, test_swap} = 2'b00;
       p++;
     end
 
@@ -266,20 +271,21 @@ module ct_control_tb;
     @(negedge clk);
     idle_outputs("power-up", "after rst_n rises");
 
-    conversion(-40.0, 256, -1);
-    conversion(27.0, 256, -1);
-    conversion(105.0, 256, -1);
-    conversion(-40.0, 4096, -1);
-    conversion(27.0, 4096, -1);
-    conversion(105.0, 4096, -1);
+    conversion(-40.0, 256, -1, -1);
+    conversion(27.0, 256, -1, -1);
+    conversion(105.0, 256, -1, -1);
+    conversion(-40.0, 4096, -1, -1);
+    conversion(27.0, 4096, -1, -1);
+    conversion(105.0, 4096, -1, -1);
 
-    conversion(27.0, 256, 150);
-    conversion(27.0, 4096, 1100);
-    conversion(27.0, 256, -1);
+    conversion(27.0, 256, 150, -1);
+    conversion(27.0, 4096, 1100, -1);
+    conversion(27.0, 256, -1, -1);
+    conversion(27.0, 256, -1, 97);
 
     test_pins();
     resets();
-    conversion(27.0, 256, -1);
+    conversion(27.0, 256, -1, -1);
 
     $display("failures = %0d", failures);
     $finish;
