@@ -1,34 +1,15 @@
-blocks: PTAT core and VBE converter held in each chop and swap state, the model's block runs
-.param chopv=0 swapv=0 testv=0
+blocks: PTAT core and VBE converter held in each chop and swap state in turn, the model's block runs
 
-* SUPPLY AND HELD CONTROL LINES
+* SUPPLY AND ENABLE
 * As in chop_offset: the supply ramps from zero and each transient runs with uic.
 Vavdd avdd 0 pwl(0 0 1u {vdd})
 Ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 Ren en_source en 1k
 Venb enb_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)
 Renb enb_source enb 1k
-Vchop chop_source 0 {chopv*vdd}
-Rchop chop_source chop 1k
-Vchopb chopb_source 0 {(1-chopv)*vdd}
-Rchopb chopb_source chopb 1k
-Vswap swap_source 0 {swapv*vdd}
-Rswap swap_source swap 1k
-Vswapb swapb_source 0 {(1-swapv)*vdd}
-Rswapb swapb_source swapb 1k
 Vlow low 0 0
 
-* TRIM CODE 32, THEN 31
-* Codes 32 and 31 put each segment once in and once bypassed, so the ladder is known at every code.
-Vcode31 code31 0 pwl(0 0 80u 0 80.01u {vdd})
-Vcode32 code32 0 pwl(0 {vdd} 80u {vdd} 80.01u 0)
-
-* TEST PINS
-* The tester's mode holds chop at 0, so the pins are read only in those states.
-Vtest test_source 0 pwl(0 0 90u 0 90.01u {testv*vdd})
-Rtest test_source test 1k
-Vtestb testb_source 0 pwl(0 {vdd} 90u {vdd} 90.01u {(1-testv)*vdd})
-Rtestb testb_source testb 1k
+* SCHEDULE
 
 * BLOCKS
 XCORE avdd 0 en enb chop chopb swap swapb pg pg da db ptat_core

@@ -155,9 +155,9 @@ def test_block_run_output_garbled_fails():
     lines = []
     for state in blocks.STATES:
         lines += [f"{name}_0_{state} = 1e-6" for name in names]
-        for code in ("32", "31"):
-            lines.append(f"i_ladder_{code}_0_{state} = 1e-6")
-            lines += [f"segment{k}_{code}_0_{state} = 1e-3" for k in range(6)]
+    for code in ("32", "31"):
+        lines.append(f"i_ladder_{code}_0 = 1e-6")
+        lines += [f"segment{k}_{code}_0 = 1e-3" for k in range(6)]
     good = "\n".join(lines)
     assert len(blocks.parse(good, [27])) == 4
     with pytest.raises(blocks.BlockError):
