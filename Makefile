@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma fit test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma fit flow test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -35,6 +35,10 @@ offset-3sigma:
 
 fit:
 	$(PYTHON) -m coldtrim.fit
+
+# ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
