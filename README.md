@@ -84,6 +84,7 @@ Other targets:
 | `make offset-3sigma` | chop_offset at slow with a 3-sigma amplifier offset on one load device, on the schematic |
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
 | `make fit` | the fixed conversion fit, coldtrim/conversion_fit.json |
+| `make flow` | ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast (doc/flow.md) |
 
 The project needs the sign-off command `signoff` (installed on this machine under /opt/signoff), ngspice 45
 with its d_cosim code model, Icarus Verilog 13 with libvvp, Magic and Netgen for the core's extraction,
@@ -98,6 +99,7 @@ that failed is on the pending list.
 | spice/ | one block a file; `cold_trim.spice` is the top level |
 | layout/ | the core's layout script and the script that draws its picture |
 | rtl/ | `ct_control.sv`, the conversion control and counter |
+| flow/ | the OpenROAD flow's configuration, constraints and script for ct_control |
 | benches/ | ngspice decks, their post scripts, and the d_cosim wrapper of ct_control |
 | coldtrim/ | reading, conversion fit (`make fit`), chop-offset arithmetic |
 | tests/ | pytest tests; `tests/faults/` holds the planted faults |
