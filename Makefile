@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma fit logic test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma fit logic flow test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -43,6 +43,10 @@ fit: layout
 # ct_control against the model, and its reset in Icarus
 logic:
 	$(PYTHON) tb/logic.py
+
+# ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
