@@ -14,10 +14,12 @@ EDGE = 10e-9
 
 # SCHEDULE
 # Each state is held until the loop has settled and is read just before it ends. The first hold includes
-# the start-up. Code 31 follows the last state, and the pins are read in both swap states at the end.
-HOLDS = [("00", 0, 50e-6), ("01", 50e-6, 65e-6), ("10", 65e-6, 80e-6), ("11", 80e-6, 95e-6)]
-LADDER = (95e-6, 100e-6)
-PINS = [("00", 100e-6, 110e-6), ("01", 110e-6, 120e-6)]
+# the start-up. Holds of 30 us left the amplifier's input 2 uV short of a run that started in each state
+# (0.005 % of Iptat), and 45 us agree within 0.001 %. Code 31 follows the last state, and the pins are read
+# in both swap states at the end.
+HOLDS = [("00", 0, 70e-6), ("01", 70e-6, 115e-6), ("10", 115e-6, 160e-6), ("11", 160e-6, 205e-6)]
+LADDER = (205e-6, 210e-6)
+PINS = [("00", 210e-6, 220e-6), ("01", 220e-6, 230e-6)]
 READ_BEFORE_END = 0.5e-6
 
 BOLTZMANN_Q = 8.617333262e-5           # k/q, V/K
