@@ -2,7 +2,8 @@ blocks: PTAT core and VBE converter held in each chop and swap state in turn, th
 
 * SUPPLY AND ENABLE
 * As in chop_offset: the supply ramps from zero and each transient runs with uic.
-Vavdd avdd 0 pwl(0 0 1u {vdd})
+.param ramp=1u
+Vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 Ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 Ren en_source en 1k
 Venb enb_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)

@@ -34,7 +34,7 @@ def whole_deck(folder):
 def model_reading(folder, temperature):
     """Block runs at three temperatures with this corner's header, then 256 cycles of the model."""
     temperatures = sorted(set(BLOCK_TEMPERATURES) | {temperature})
-    held = blocks.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures, folder)
+    held, reruns = blocks.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures, folder)
     params = folder / "model.params"
     model.write(model.parameters(held), params)
     binary = model.compile(folder / "model")
@@ -48,7 +48,7 @@ def model_reading(folder, temperature):
     levels = [0.0] + levels
     step_ptat, step_be = reading.steps(bits, levels)
     result = reading.reading(count, CYCLES, levels[0], levels[-1], step_ptat, step_be)
-    return result, conversion.temperature(result.mu)
+    return result, conversion.temperature(result.mu), reruns
 
 
 def main():
@@ -60,12 +60,13 @@ def main():
     figures = conversion_post.figures(folder, temperature)
 
     # MODEL AT THE SAME POINT
-    result, celsius = model_reading(folder, temperature)
+    result, celsius, reruns = model_reading(folder, temperature)
     figures.update({
         "model_reading_c": celsius,
         "model_mu": result.mu,
         "model_n1": result.count,
         "diff_c": celsius - figures["reading_c"],
+        "block_reruns": reruns,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -20,7 +20,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # BLOCK RUNS AND PARAMETERS
-    held = blocks.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], BLOCK_TEMPERATURES, folder,
+    held, reruns = blocks.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], BLOCK_TEMPERATURES, folder,
                       pin_temperatures=[TRIM_TEMPERATURE])
     params = (folder / "model.params").resolve()
     model.write(model.parameters(held, TRIM_TEMPERATURE), params)
@@ -55,6 +55,7 @@ def main():
         "untrimmed_c": read_c - TRIM_TEMPERATURE,
         "die_error_c": die_c - TRIM_TEMPERATURE,
         "trim_code": code,
+        "block_reruns": reruns,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

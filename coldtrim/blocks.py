@@ -22,6 +22,11 @@ LADDER = (205e-6, 210e-6)
 PINS = [("00", 210e-6, 220e-6), ("01", 220e-6, 230e-6)]
 READ_BEFORE_END = 0.5e-6
 
+# A session that stalls with 'timestep too small' while the supply ramps, with every block still off, is run
+# again with a faster ramp. It was seen once in 90 samples (tt, 105 C, Q3 at zero current before en), and the
+# held states agreed with the slower ramp's to every printed digit wherever both ran.
+RAMPS = ["1u", "0.5u"]
+
 BOLTZMANN_Q = 8.617333262e-5           # k/q, V/K
 KELVIN = 273.15
 
@@ -103,9 +108,10 @@ def control(temperatures, pin_temperatures=()):
     return "\n".join(lines)
 
 
-def deck(header, netlist, temperatures, pin_temperatures=()):
+def deck(header, netlist, temperatures, pin_temperatures=(), ramp=RAMPS[0]):
     """Header and netlist files from signoff, with the block deck's circuit and its runs."""
-    body = DECK.read_text().splitlines()
+    body = [f".param ramp={ramp}" if line.startswith(".param ramp=") else line
+            for line in DECK.read_text().splitlines()]
     body[body.index("* SCHEDULE")] = "* SCHEDULE\n" + schedule()
     runs = body.index("* RUNS")
     return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:runs],
@@ -153,5 +159,12 @@ def parse(log, temperatures, pin_temperatures=()):
 
 
 def run(header, netlist, temperatures, folder, pin_temperatures=(), name="blocks"):
-    log = spice.run(deck(header, netlist, temperatures, pin_temperatures), Path(folder), name)
-    return parse(log, temperatures, pin_temperatures)
+    """Held states of every temperature, and the number of sessions that were run again."""
+    for attempt, ramp in enumerate(RAMPS):
+        try:
+            log = spice.run(deck(header, netlist, temperatures, pin_temperatures, ramp), Path(folder),
+                            name if attempt == 0 else f"{name}_ramp{attempt}")
+            return parse(log, temperatures, pin_temperatures), attempt
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(RAMPS) - 1:
+                raise
