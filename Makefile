@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma fit logic flow test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma fit logic flow plots test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -47,6 +47,10 @@ logic:
 # ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast
 flow:
 	$(PYTHON) flow/run.py
+
+# datasheet curves from the last `signoff run` of the macro
+plots:
+	$(PYTHON) -m coldtrim.plots build/signoff/cold_trim --out doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

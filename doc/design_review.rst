@@ -35,14 +35,19 @@ repository, or the part that it waits for.
      - serious
      - Q3 of 16 separate units, QA and QB of two unit pairs each, mirror units of about 400 um2 with 0.5 V or more
        of overdrive; the budget carries corner shifts linearly.
-     - Unit counts are in ``spice/vbe_conv.spice`` and ``spice/ptat_core.spice``. The model bench with 30 samples
-       and the trim-procedure test wait for the real-number model.
+     - Unit counts are in ``spice/vbe_conv.spice`` and ``spice/ptat_core.spice``. The ``model`` bench, 30
+       samples at every corner (rows trimmed_error_high and trimmed_error_low, doc/model.md);
+       ``tests/test_trim.py`` trims an ideal sensor with a 0.206 VT shift of VBE and expects -0.6 to -1.0 C at
+       105 C.
    * - R4
      - A 10 MOhm meter across Da and Db shifts dVBE by -134 uV, so the tester reads 0.95 C low and the trim copies
        it into the sensor.
      - serious
      - The tester's meter is 1 GOhm or more, the benches use that load, and n(T) is fitted under it.
-     - ``dvbe`` bench prints ``meter_load_uv`` (1 GOhm against open). The trim-procedure test waits for the model.
+     - ``dvbe`` bench prints ``meter_load_uv`` (1 GOhm against open). ``tests/test_trim.py`` puts a 10 MOhm
+       meter on an ideal sensor and expects the die temperature and the trim to move by the computed -0.95 C,
+       and a 1 GOhm meter to leave less than 0.12 C. n(T) is fitted at the pins under 1 GOhm
+       (``coldtrim/dvbe_fit.json``, ``make fit``).
    * - R5
      - 64 codes of 0.2 C around code 32 reach -6.4 to +6.2 C.
      - minor
@@ -58,7 +63,8 @@ repository, or the part that it waits for.
      - A count-only 4096-cycle trim reading is off by up to 0.12 C, and code rounding adds 0.1 C.
      - minor
      - The trim averages four 4096-cycle conversions.
-     - Waits for the model bench.
+     - The ``model`` bench trims each sample from four count-only 4096-cycle conversions, as the product reads
+       them. The model draws no noise, so the four counts of one die are equal there (doc/model.md).
    * - R8
      - Swapping the diodes with the chop leaves a cross term of 2 mu delta Vos/dVBE: -194 uV for delta = 7.9 mV
        and Vos = 1 mV.
@@ -75,7 +81,8 @@ repository, or the part that it waits for.
      - The Iptat and Ibe copies and the NMOS sink were missing from the budget.
      - minor
      - Copies are made of the core's own unit devices.
-     - Unit sizes are in ``spice/steering.spice``; the model Monte Carlo waits for the model.
+     - Unit sizes are in ``spice/steering.spice``. The ``model`` bench's block runs measure the copies'
+       currents into the virtual ground with each sample's mismatch, so the copies are in the trimmed error.
 
 Review of the first landing
 ---------------------------
@@ -123,7 +130,9 @@ machine of the same kind. Each finding came with a failing case.
        third aimed at (pending row conversion_cpu). The typical 27 C reading shares its run with
        reading_corners, so CI runs five conversions.
      - Side-by-side timing of a 300 us deck (CPU ratio 0.734, median of three pairs) and full conversions at
-       tt, slow and fast within 0.01 C of the earlier readings (doc/cpu_time.md).
+       tt, slow and fast within 0.01 C of the earlier readings (doc/cpu_time.md). The ``conversion`` bench is a
+       command that runs the whole circuit, then block runs and the model at the same point, and prints diff_c
+       (row model_agreement).
    * - R14
      - conversion_post takes the count from the sampled bs and only echoes rtl_count, so a counter that
        counts the wrong window would pass the reading rows.
@@ -131,7 +140,9 @@ machine of the same kind. Each finding came with a failing case.
      - The reading takes ct_control's count (rtl_count), as the product does, and fails when it differs from
        the decisions of bs sampled at the clock edges.
      - ``tests/test_conversion_post.py`` (a count one high and one low must fail, a missing count must fail);
-       the conversion bench. The logic fault (a window shifted by one cycle) comes with the logic bench.
+       the conversion bench. The ``logic`` bench checks ct_control's count against the model's own count of
+       its bitstream at both N and three temperatures, and the planted fault
+       ``tests/faults/swap_at_half.patch`` (swap decoded from N/2) must fail it.
    * - R15
      - bs rose to 1.46 V and fell to -0.22 V at each decision at tt.
      - minor

@@ -1,0 +1,104 @@
+# cold-trim datasheet
+
+cold-trim is a BJT temperature sensor macro for IHP SG13G2. A chopped PTAT core and a VBE-to-current
+converter feed a first-order current-mode sigma-delta modulator, whose bitstream leaves on a 1.2 V line to
+the conversion control ct_control. It reads -40 to 105 C and is trimmed once, at one temperature, from the
+tester's reading of ΔVBE at two test pins. The macro wakes for each conversion and draws less than 1 uA between
+conversions.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| avdd, vss | supply | 3.0 to 3.6 V | analog supply and common ground |
+| dvdd | supply | 1.08 to 1.32 V | input side of the level shifters and the bitstream driver |
+| en | in | 1.2 V | 1 powers the macro up |
+| clk | in | 1.2 V | 100 kHz comparator strobe |
+| chop | in | 1.2 V | amplifier chop phase |
+| swap | in | 1.2 V | diode swap phase |
+| rst_int | in | 1.2 V | 1 holds the integrator in reset |
+| trim[5:0] | in | 1.2 V | trim code, 0.203 C per code at 27 C |
+| test_en | in | 1.2 V | connects the diodes to dvbe_p and dvbe_n |
+| bs | out | 1.2 V | bitstream |
+| dvbe_p, dvbe_n | out | analog | ΔVBE for a meter of 1 GOhm or more |
+
+ct_control drives en, chop, swap, rst_int and test_en and counts bs. Its own ports are start, long_conv
+(4096 cycles, else 256), test_mode and test_swap, with count[12:0] and done.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| avdd | 3.0 V | 3.3 V | 3.6 V |
+| dvdd | 1.08 V | 1.2 V | 1.32 V |
+| Die temperature | -40 C | | 105 C |
+| clk | | 100 kHz | |
+| Tester's meter across dvbe_p and dvbe_n | 1 GOhm | | |
+
+## Electrical characteristics
+
+Each figure names its source: the whole circuit or a block on transistors (with the drawn core extracted),
+or the real-number model with parameters from block runs at the same corner and mismatch sample. Run C is
+`.ci/run` on a clean clone, described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives
+and HBT, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.65 (tt), +1.12 (slow), +1.08 (fast) C | ±2.0 C | model |
+| Error after trim, lowest | as above | -0.48 (tt), -1.32 (slow), -0.96 (fast) C | ±2.0 C | model |
+| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | RUN | ±2 C | transistors |
+| Reading before trim | slow, fast | RUN | ±6 C | transistors |
+| Model against transistors | residue-corrected reading, each corner | RUN | ±0.5 C | model and transistors |
+| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, every corner | RUN (unmet, the kit's NF) | ±0.4 % | extracted core |
+| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples | RUN | ±100 uV | extracted core |
+| Iptat settling | 20 us after en, against its final value | RUN | ±1 % | transistors |
+| Supply current, converting | tt | RUN | 80 uA | transistors |
+| Supply current, powered down | fast, 105 C, clock running | RUN | 1 uA | transistors |
+| Phase margin | PTAT loop, VBE loop, integrator, dump buffer, worst corner | RUN | 45 deg | transistors |
+| Trim step | tt, 27 C | 0.203 C per code | | block runs |
+| Trim range | codes 0 and 63 against 32, tt, 27 C | -6.62 C, +6.17 C | | block runs |
+
+The stretch rows (±1.0 C after trim) are missed at slow and fast, which the budget expects without curvature
+correction and dynamic element matching.
+
+## Trim procedure
+
+The tester holds ct_control in test mode (test_mode = 1) with the die at one temperature near 30 C, reads ΔVBE
+through a meter of 1 GOhm or more in both swap states (test_swap = 0 and 1), and averages the two magnitudes.
+coldtrim/trim.py solves ΔVBE = n(T)(kT/q)ln5 for the die temperature with n(T) from coldtrim/dvbe_fit.json,
+averages four 4096-cycle conversions at code 32, maps the mean count through coldtrim/conversion_fit.json, and
+picks the code from coldtrim/trim_steps.json. doc/model.md gives the procedure and its figures. A meter of
+10 MOhm would read 0.95 C low, and the trim would copy that error into the sensor.
+
+## Timing
+
+| Phase | Cycles of clk | Time at 100 kHz |
+|---|---|---|
+| Wake (en = 1, rst_int = 1) | 4 | 40 us |
+| Conversion, product | 4096 | 41.0 ms |
+| Conversion, transistor benches | 256 | 2.56 ms |
+| Swap = 1 | N/4 to 3N/4 | |
+| Chop = 1 | N/2 to N | |
+
+After the last cycle ct_control holds done and the count and drops en until start falls. Raising test_mode
+during a conversion does nothing. The product reads the 4096-cycle count alone, through the fixed
+second-order conversion T = c0 + c1 μ + c2 μ².
+
+## Power
+
+Converting, the macro draws about 34 uA from avdd and dvdd at tt. Powered down, every bias node is clamped off
+and the macro draws leakage only. The logic's own power is not included.
+
+## Curves
+
+![Error after trim](trimmed_error.png)
+
+![Bitstream mean](mu.png)
+
+![Supply current](supply.png)
+
+![PTAT core layout](ptat_core_layout.png)
+
+The curves are drawn by `make plots` (coldtrim/plots.py) from a signoff run's folders.
+
+## Runs

@@ -1,0 +1,105 @@
+# Real-number model and production trim
+
+The model (model/cold_trim_rnm.sv) stands in for the analog macro wherever a record is too long for
+transistors: the production trim with four 4096-cycle conversions, and the trimmed error over -40 to 105 C.
+It has the macro's control and bitstream ports, runs in Icarus with the RTL of ct_control around it
+(model/model_run.sv), and takes every parameter from block runs that the same bench makes at the same corner,
+with the same mismatch sample.
+
+## Equations
+
+T is the die temperature in kelvin, VT = kT/q, T0 = 300.15 K, and s is the chop and swap state that ct_control
+drives. Each quadratic below is c0 + c1 (T - T0) + c2 (T - T0)^2 with its own coefficients.
+
+| Quantity | Model |
+|---|---|
+| ΔVBE of the core | ΔVBE_s = n_s(T) VT ln5, n_s quadratic |
+| Amplifier input difference | Vos_s(T), quadratic |
+| Iptat copy into the integrator | (ΔVBE_s + Vos_s) g_s(T), g_s (1/R1 times the copy) quadratic |
+| VBE of Q3 | VG0_s - (VG0_s - VBE0_s) T/T0 - (η_s - 1) VT ln(T/T0) |
+| Ibe copy out of the integrator | VBE3_s / (R2_s(T) L(code)), R2_s quadratic |
+| Trim ladder | L(code) = 1 + Σ_k (kept_k if bit k else bypassed_k) - L32, the segments as fractions of R2 and the ladder at code 32 |
+| Integrator | slope -Iptat/C while bs = 0, +Ibe/C while bs = 1, held at vcm while rst_int |
+| Comparator | bs = (out < offset) at each rising clk and at the release of rst_int, 2 ns after the edge |
+| Test pins | ±(ΔVBE_{0,swap} + pin_error_swap) while test_en |
+
+The VBE form is the usual one for a PTAT-biased diode. With the bias an Iptat copy, η absorbs the current's
+own temperature dependence, so the fitted η is not the kit's XTI.
+
+## Parameters from block runs
+
+benches/blocks.sp holds the PTAT core, the start-up, the VBE converter, the trim ladder, the test mux and the
+steering, with the steering's outputs at 1.4 V, and is run by coldtrim/blocks.py on the header and netlist that
+signoff writes for the bench's run. One ngspice session runs one transient per temperature:
+
+| Time | State | Read at the end |
+|---|---|---|
+| 0 to 70 us | supply ramp, en at 2 us, chop 0 swap 0 | Iptat and Ibe copies, Vos, ΔVBE at the diodes, VBE3, top of R2 |
+| 70 to 205 us | chop and swap 01, 10, 11, 45 us each | the same |
+| 205 to 210 us | code 31 | each ladder segment's drop and current |
+| 210 to 230 us | test_en, chop 0, swap 0 then 1 | dvbe_p less dvbe_n through the 1 GOhm meter |
+
+Holds of 45 us agree within 0.001 % with runs that start in each state. The pins are read only at the
+tester's temperature. coldtrim/model.py fits each quadratic and the VBE form by least squares through the
+temperatures (exactly, with three) and writes the parameter file that the model reads by name and order.
+
+The conversion bench uses -40, 27 and 105 C. The model bench uses -40, 31.5 and 105 C, and reads the pins at
+31.5 C. A sample's runs share one mismatch draw: `reset` and a change of temperature keep it. With an earlier version
+of the block deck (one transient per state) we ran one sample (tt, seed 7) at 105 C in a session of its own and
+in a session after -40 and 31.5 C, and the currents, voltages and ladder figures that both printed were equal.
+
+A session that stalls with 'timestep too small' during the supply ramp, before en rises, is run once more with
+a 0.5 us ramp, and the bench prints block_reruns. One stall was seen in 90 samples (tt, sample 2, 105 C, on Q3
+at zero current). Ramps of 0.5 and 1.5 us, and en rising with the supply, all ran there and gave the same Iptat
+in states 00 and 11 to six digits.
+
+## What the model leaves out
+
+- Noise. ngspice's devices are silent in transient, and the model draws none, so the four trim conversions of
+  one die give equal counts.
+- Charge injected by the steering switches, junction leakage and the integrator OTA's finite gain. They show
+  up as the difference between the model and the whole-circuit conversion (diff_c).
+- The integrator capacitor is fixed at 20 pF (cap_cmim, 115 um square). The reading is a ratio of the two
+  currents and does not depend on it.
+- The comparator offset is zero. The comparator is not in the block runs, and a fixed offset moves the count by
+  one cycle at most at the start of a conversion.
+
+## Production trim
+
+coldtrim/trim.py is the tester's procedure, and the model bench runs it on each die.
+
+1. The die sits at 31.5 C, which the procedure is not told. ct_control's test mode holds the macro on with the
+   pins connected, and ΔVBE is read through the 1 GOhm meter in both swap states and averaged.
+2. The die temperature is the solution of ΔVBE = n(T)(kT/q)ln5, with n(T) quadratic, fitted to typical block
+   runs at the pins under the same meter (coldtrim/dvbe_fit.json).
+3. Four 4096-cycle conversions at code 32 are counted as the product counts them, averaged, and mapped
+   through the fixed conversion (coldtrim/conversion_fit.json).
+4. The code is the one whose entry in the step table (coldtrim/trim_steps.json, the reading shift of each
+   code at 27 C, typical) comes nearest to the difference. A difference beyond codes 0 and 63 by more than
+   half a step fails.
+
+`make fit` makes all three files and model/typical.params from one typical run of the fit bench, and writes
+that they are generated. The fit bench's last run (08:21 UTC on 2026-12-20, 11 temperatures from -40 to
+105 C) gave a largest conversion fit error of 0.001 C, a largest n(T) fit error of 0.0015 C, and 0.2031 C
+per code, with codes 0 and 63 at -6.62 and +6.17 C.
+
+## Trimmed error
+
+The model bench runs the block runs, the trim and then one 4096-cycle conversion every 5 C from -40 to
+105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from
+`signoff sim signoff/cold_trim.toml model`, 30 samples at each corner, started 08:30 UTC on 2026-12-20:
+
+| Corner | Highest, mean | 3 sigma | Lowest, mean | 3 sigma | Codes |
+|---|---|---|---|---|---|
+| tt | +0.17 C | +0.65 C | -0.13 C | -0.48 C | 25 to 38 |
+| slow | +0.55 C | +1.12 C | -0.78 C | -1.32 C | 33 to 46 |
+| fast | +0.51 C | +1.08 C | -0.34 C | -0.96 C | 21 to 34 |
+
+The ±2.0 C rows are met at every corner with 0.7 C to spare. The stretch rows (±1.0 C) are missed at slow and
+fast, as the budget expects without curvature correction and dynamic element matching. The tester's
+temperature is within 0.13 C (one sigma) of the die's, and the untrimmed reading at 31.5 C spreads by 0.72 C
+(one sigma).
+
+The planted fault tests/faults/ladder_segment_length.patch draws the 16-LSB segment at the 8-LSB segment's
+length. On a scratch copy it moved the lowest error to -3.7 C at fast (6 samples) and -3.4 C at tt (8 samples),
+because every code with bit 4 set sits 1.6 C below the step table that the trim uses.
