@@ -35,10 +35,11 @@ def fit(mus, temperatures):
     sums = [sum(mu ** power for mu in mus) for power in range(5)]
     rhs = [sum(t * mu ** power for mu, t in zip(mus, temperatures)) for power in range(3)]
     matrix = [[sums[row + column] for column in range(3)] for row in range(3)]
-    return _solve(matrix, rhs)
+    return solve(matrix, rhs)
 
 
-def _solve(matrix, rhs):
+def solve(matrix, rhs):
+    """Gauss-Jordan with partial pivoting; degenerate points raise."""
     size = len(rhs)
     rows = [list(matrix[i]) + [rhs[i]] for i in range(size)]
     for column in range(size):

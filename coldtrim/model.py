@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import blocks, spice
+from . import blocks, conversion, spice
 
 T0_K = 300.15
 CAP_F = 20e-12          # the integrator's 115 um square cap_cmim; the reading does not depend on it
@@ -18,21 +18,6 @@ class ModelError(RuntimeError):
 
 
 # FITS
-def _solve(matrix, rhs):
-    size = len(rhs)
-    rows = [list(matrix[i]) + [rhs[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise ModelError("block runs at too few distinct temperatures for the fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(size):
-            if row != column:
-                factor = rows[row][column] / rows[column][column]
-                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    return [rows[i][size] / rows[i][i] for i in range(size)]
-
-
 def least_squares(basis_rows, values):
     """Coefficients c minimising |B c - v|, by the normal equations."""
     size = len(basis_rows[0])
@@ -40,7 +25,7 @@ def least_squares(basis_rows, values):
         raise ModelError(f"{len(basis_rows)} points cannot fix {size} coefficients")
     matrix = [[sum(row[i] * row[j] for row in basis_rows) for j in range(size)] for i in range(size)]
     rhs = [sum(row[i] * value for row, value in zip(basis_rows, values)) for i in range(size)]
-    return _solve(matrix, rhs)
+    return conversion.solve(matrix, rhs)
 
 
 def quadratic(kelvins, values):
