@@ -83,11 +83,15 @@ Other targets:
 | `make layout` | draws the PTAT core (build/ptat_core.gds) and writes its extracted netlist (build/ptat_core.spice) |
 | `make offset-3sigma` | chop_offset at slow with a 3-sigma amplifier offset on one load device, on the schematic |
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
-| `make fit` | the fixed conversion fit, coldtrim/conversion_fit.json |
+| `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T), the trim's step table and the model's typical parameters |
+| `make logic` | ct_control's testbench against the model, and its reset test in Icarus |
+| `make flow` | ct_control through OpenROAD-flow-scripts, timed at slow and fast (doc/flow.md) |
+| `make plots` | the datasheet's curves from the last `signoff run` of the macro (needs matplotlib) |
 | `make flow` | ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast (doc/flow.md) |
 
 The project needs the sign-off command `signoff` (installed on this machine under /opt/signoff), ngspice 45
 with its d_cosim code model, Icarus Verilog 13 with libvvp, Magic and Netgen for the core's extraction,
+OpenROAD-flow-scripts with OpenROAD and Yosys (under `$FLOW_HOME`) for ct_control,
 Python 3.11 with pytest and the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
@@ -99,9 +103,12 @@ that failed is on the pending list.
 | spice/ | one block a file; `cold_trim.spice` is the top level |
 | layout/ | the core's layout script and the script that draws its picture |
 | rtl/ | `ct_control.sv`, the conversion control and counter |
+| model/ | the real-number model of the macro, its conversion runner and its typical parameters |
+| tb/ | ct_control's self-checking testbench, its reset test and their runner |
+| flow/ | the OpenROAD flow's configuration and its script |
 | flow/ | the OpenROAD flow's configuration, constraints and script for ct_control |
-| benches/ | ngspice decks, their post scripts, and the d_cosim wrapper of ct_control |
-| coldtrim/ | reading, conversion fit (`make fit`), chop-offset arithmetic |
+| benches/ | ngspice decks, their post scripts, the command benches (conversion, model) and the d_cosim wrapper of ct_control |
+| coldtrim/ | reading, block runs, model parameters, trim procedure, fits (`make fit`), chop-offset arithmetic, plots |
 | tests/ | pytest tests; `tests/faults/` holds the planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | crossed/ | the configuration of the crossed corners, outside CI |

@@ -109,9 +109,12 @@ Ibe/2 sink on vdump, past the 30 mV that the buffer was sized for.
 
 ## Open at the crossings
 
-- stability_int and stability_dump find no operating point at tt_m40c_3v0 and ss_bcs_m40c. Gmin and source
-  stepping fail, and ngspice's transient fallback stops with 'timestep too small' after the PSP models
-  return NaN on the steering's gates. Those two points are not measured.
+- stability_int and stability_dump found no operating point at tt_m40c_3v0 and ss_bcs_m40c in the runs of
+  the table, which were made before the 10 GOhm shunt of those two decks. Gmin and source stepping failed,
+  and ngspice's transient fallback stopped with 'timestep too small' after the PSP models returned NaN on the
+  steering's gates. With the committed decks both points run (`signoff sim crossed/cold_trim_crossed.toml
+  stability_int` and `stability_dump` at each of the two crossings, 2026-12-20 08:43 UTC): integrator 68.4
+  and 67.5 degrees, dump buffer 80.6 and 79.8 degrees at tt_m40c_3v0 and ss_bcs_m40c.
 - The start-up threshold margin is 1.25 at ff_wcs_m40c_3v6 and 1.5 to 1.6 at ff_m40c_3v6, tt_m40c_3v6 and
   ff_wcs_m40c, under our row of 2. The startup row holds there (0.39 % at ff_wcs_m40c_3v6). A stack of ten
   devices halved the sink and gave a margin of 2.49, but the chop_offset start-up transient then stalled
