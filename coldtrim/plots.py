@@ -97,19 +97,23 @@ def mu(spec, image):
 
 
 def supply(spec, image):
+    """Both supply figures at each corner the supply bench ran."""
     converting, powered_down = {}, {}
     for corner in CORNERS:
         log = spec / "supply" / corner / "run.log"
-        if not log.exists():
-            raise PlotError(f"{log} is missing")
-        found = figures(log)
-        converting[corner] = found["converting_ua"]
-        powered_down[corner] = found["powerdown_ua"]
+        if log.exists():
+            found = figures(log)
+            converting[corner] = found["converting_ua"]
+            powered_down[corner] = found["powerdown_ua"]
+    if not converting:
+        raise PlotError(f"no supply bench runs under {spec}")
+    corners = list(converting)
+    colours = [COLOURS[c] for c in corners]
     fig, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0))
-    left.bar(CORNERS, [converting[c] for c in CORNERS], color=[COLOURS[c] for c in CORNERS])
+    left.bar(corners, [converting[c] for c in corners], color=colours)
     left.axhline(80, color="black", linestyle="--", linewidth=0.8)
     left.set_ylabel("Converting (uA)")
-    right.bar(CORNERS, [powered_down[c] for c in CORNERS], color=[COLOURS[c] for c in CORNERS])
+    right.bar(corners, [powered_down[c] for c in corners], color=colours)
     right.axhline(1, color="black", linestyle="--", linewidth=0.8)
     right.set_ylabel("Powered down (uA)")
     fig.suptitle("Supply current, avdd and dvdd, whole circuit")

@@ -24,42 +24,47 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C
 ## Results
 
 The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
-extracted layout, and every other block is simulated from its schematic with estimated wire loads. The figures
-come from run B: `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 05:54 UTC on 8 cores. Its
-`signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with every transistor row met but dvbe_ratio, and its
-`signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
+extracted layout, and every other block is simulated from its schematic with estimated wire loads. The trimmed
+error comes from the real-number model (doc/model.md), whose parameters come from block runs at the same corner
+and mismatch sample. The figures come from run D: `.ci/run` on a clean clone of commit 3063bc7 with an empty
+HOME, started 2026-12-20 08:57 UTC on 8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with
+every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run signoff/ptat_core.toml`
+ended SIGNOFF PASS. doc/datasheet.md gives the figures with their sources and conditions.
 
-| Row | Limit | Result | Where | Core |
+| Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| reading_typical | ±2 C | -0.024, -0.030 C | tt at -40, 105 C | extracted |
-| reading_typical_27 | ±2 C | -0.023 C | tt at 27 C | extracted |
-| reading_corners | ±6 C | -0.87 C (slow), -0.02 C (tt), +1.34 C (fast) | every corner | extracted |
-| dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted |
-| chop_offset | ±100 uV | -14.4 uV (3 sigma, 30 samples) | worst at slow | extracted |
-| chop_offset, ptat_core configuration | ±100 uV | -14.4 uV (3 sigma, 30 samples) | worst at slow | extracted |
-| startup | ±1 % | +0.92 % | worst at slow | extracted |
-| supply_converting | ≤ 80 uA | 34.0 uA | tt | extracted |
-| supply_powerdown | ≤ 1 uA | 0.067 uA, clock running | fast | extracted |
-| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 55.3 deg | worst at fast | extracted |
-| vbe_loop_pm | ≥ 45 deg | 69.8 deg | worst at slow | extracted |
-| integrator_pm | ≥ 45 deg | 66.7 deg | worst at fast | extracted |
-| dump_buffer_pm | ≥ 45 deg | 78.8 deg | worst at fast | extracted |
-| model_agreement, trimmed_error_* | | not built yet (the real-number model) | | |
-| logic_bench, logic_reset, flow_* | | not built yet | | |
+| reading_typical | ±2 C | -0.001, -0.012 C | tt at -40, 105 C | transistors |
+| reading_typical_27 | ±2 C | -0.003 C | tt at 27 C | transistors |
+| reading_corners | ±6 C | -0.85 C (slow), 0.00 C (tt), +1.36 C (fast) | every corner | transistors |
+| model_agreement | ±0.5 C | +0.023 C | worst at fast | model and transistors |
+| trimmed_error_high, _low | ±2.0 C | +1.12 C, -1.32 C (3 sigma, 30 samples) | worst at slow | model |
+| trimmed_error stretch rows | ±1.0 C | +1.12 C, -1.32 C, missed (printed, not gating) | slow | model |
+| dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
+| chop_offset | ±100 uV | -14.4 uV (3 sigma, 30 samples) | worst at slow | extracted core |
+| startup | ±1 % | +0.92 % | worst at slow | transistors |
+| supply_converting | ≤ 80 uA | 34.0 uA | tt | transistors |
+| supply_powerdown | ≤ 1 uA | 0.067 uA, clock running | fast | transistors |
+| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 55.3 deg | worst at fast | transistors |
+| vbe_loop_pm | ≥ 45 deg | 69.8 deg | worst at slow | transistors |
+| integrator_pm | ≥ 45 deg | 66.7 deg | worst at fast | transistors |
+| dump_buffer_pm | ≥ 45 deg | 78.8 deg | worst at fast | transistors |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown output bits | RTL | Icarus |
+| flow_violations, setup, hold | 0, ≥ 0, ≥ 0 | 0 violations, 6997.7 ns, 0.105 ns | slow and fast, 5 % derate | routed ct_control |
 
-The drawn core has no DRC error in the kit's deck, and its 71 devices and 12 ports match the schematic. Both
-planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, and a
-mirror unit's drain on the wrong branch fails LVS.
+The drawn core has no DRC error in the kit's deck, and its 71 devices and 12 ports match the schematic. The
+four planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, a
+mirror unit's drain on the wrong branch fails LVS, the trim ladder's 16-LSB segment drawn at the 8-LSB length
+fails trimmed_error_low, and ct_control's swap decoded from N/2 fails the logic bench.
 
-A 256-cycle conversion at tt, 27 C gives mu = 0.5112 (131 ones and a residue of -0.126), and the integrator
-stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.015 V at every corner. The startup row at
-slow has little margin on the drawn core (0.92 % against 1 %, -0.01 % on the schematic). Thinner step control and
-the KLU solver cut a conversion's CPU time to about 0.73 of what it was, and the drawn core adds to it: the
-longest conversion in run B took 32.8 minutes (doc/cpu_time.md). `make convert` runs three conversions at once,
-tt at -40, 27 and 105 C, and takes about half an hour on this machine.
+A 256-cycle conversion at tt, 27 C gives mu = 0.5112 (131 ones and a residue of -0.126), the model gives the
+same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.015 V at
+every corner. The startup row at slow has little margin on the drawn core (0.92 % against 1 %). The longest
+conversion took about half an hour (doc/cpu_time.md). `make convert` runs three conversions at once, tt at
+-40, 27 and 105 C.
 
 The crossings of process, supply and temperature that the specification's ranges allow are in
-doc/crossed_corners.md. The rows that are not met, and every part not built yet, are listed in `signoff/pending`.
+doc/crossed_corners.md. The rows that are not met, and the project's own open items, are listed in
+`signoff/pending`.
 
 ## Running
 

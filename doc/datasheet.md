@@ -38,25 +38,25 @@ ct_control drives en, chop, swap, rst_int and test_en and counts bs. Its own por
 ## Electrical characteristics
 
 Each figure names its source: the whole circuit or a block on transistors (with the drawn core extracted),
-or the real-number model with parameters from block runs at the same corner and mismatch sample. Run C is
-`.ci/run` on a clean clone, described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives
+or the real-number model with parameters from block runs at the same corner and mismatch sample. Every figure
+but the trim step and range comes from run D, described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives
 and HBT, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
 | Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.65 (tt), +1.12 (slow), +1.08 (fast) C | ±2.0 C | model |
 | Error after trim, lowest | as above | -0.48 (tt), -1.32 (slow), -0.96 (fast) C | ±2.0 C | model |
-| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | RUN | ±2 C | transistors |
-| Reading before trim | slow, fast | RUN | ±6 C | transistors |
-| Model against transistors | residue-corrected reading, each corner | RUN | ±0.5 C | model and transistors |
-| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, every corner | RUN (unmet, the kit's NF) | ±0.4 % | extracted core |
-| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples | RUN | ±100 uV | extracted core |
-| Iptat settling | 20 us after en, against its final value | RUN | ±1 % | transistors |
-| Supply current, converting | tt | RUN | 80 uA | transistors |
-| Supply current, powered down | fast, 105 C, clock running | RUN | 1 uA | transistors |
-| Phase margin | PTAT loop, VBE loop, integrator, dump buffer, worst corner | RUN | 45 deg | transistors |
-| Trim step | tt, 27 C | 0.203 C per code | | block runs |
-| Trim range | codes 0 and 63 against 32, tt, 27 C | -6.62 C, +6.17 C | | block runs |
+| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | -0.001, -0.003, -0.012 C | ±2 C | transistors |
+| Reading before trim | slow, fast | -0.85 C, +1.36 C | ±6 C | transistors |
+| Model against transistors | residue-corrected reading, the five conversions above | -0.001 to +0.023 C | ±0.5 C | model and transistors |
+| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.87 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
+| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples, worst at slow | -14.4 uV | ±100 uV | extracted core |
+| Iptat settling | 20 us after en, against its final value, worst at slow | +0.92 % | ±1 % | transistors |
+| Supply current, converting | tt | 34.0 uA | 80 uA | transistors |
+| Supply current, powered down | fast, 105 C, clock running | 0.067 uA | 1 uA | transistors |
+| Phase margin | PTAT loop, VBE loop, integrator, dump buffer, each at its worst corner | 55.3, 69.8, 66.7, 78.8 deg | 45 deg | transistors |
+| Trim step | tt, 27 C | 0.203 C per code | | block runs (fit bench) |
+| Trim range | codes 0 and 63 against 32, tt, 27 C | -6.62 C, +6.17 C | | block runs (fit bench) |
 
 The stretch rows (±1.0 C after trim) are missed at slow and fast, which the budget expects without curvature
 correction and dynamic element matching.
@@ -102,3 +102,9 @@ and the macro draws leakage only. The logic's own power is not included.
 The curves are drawn by `make plots` (coldtrim/plots.py) from a signoff run's folders.
 
 ## Runs
+
+- Run D: `.ci/run` on a clean clone of commit 3063bc7 with an empty HOME, started 2026-12-20 08:57 UTC on
+  8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN (dvbe_ratio unmet, recorded as out of
+  reach), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS. The curves above were drawn from its
+  folders by `python3 -m coldtrim.plots <clone>/build/signoff/cold_trim --out doc`.
+- The fit bench: `make fit`, started 2026-12-20 08:18 UTC, typical corner, 11 temperatures from -40 to 105 C.

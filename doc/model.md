@@ -39,7 +39,9 @@ signoff writes for the bench's run. One ngspice session runs one transient per t
 | 205 to 210 us | code 31 | each ladder segment's drop and current |
 | 210 to 230 us | test_en, chop 0, swap 0 then 1 | dvbe_p less dvbe_n through the 1 GOhm meter |
 
-Holds of 45 us agree within 0.001 % with runs that start in each state. The pins are read only at the
+Holds of 45 us agree within 0.001 % with runs that start in each state, and cost a third of them: one
+sample's three temperatures took 18.8 s of CPU time against 59.7 s with one transient per state (the median of
+three pairs run in turn on one machine, ratio 0.34, 2026-12-20 08:57 UTC). The pins are read only at the
 tester's temperature. coldtrim/model.py fits each quadratic and the VBE form by least squares through the
 temperatures (exactly, with three) and writes the parameter file that the model reads by name and order.
 
@@ -79,15 +81,25 @@ coldtrim/trim.py is the tester's procedure, and the model bench runs it on each 
    half a step fails.
 
 `make fit` makes all three files and model/typical.params from one typical run of the fit bench, and writes
-that they are generated. The fit bench's last run (08:21 UTC on 2026-12-20, 11 temperatures from -40 to
+that they are generated. The fit bench's last run (started 08:18 UTC on 2026-12-20, 11 temperatures from -40 to
 105 C) gave a largest conversion fit error of 0.001 C, a largest n(T) fit error of 0.0015 C, and 0.2031 C
 per code, with codes 0 and 63 at -6.62 and +6.17 C.
+
+## Agreement with the transistors
+
+The conversion bench runs the whole circuit for 256 cycles, then the block runs at -40, 27 and 105 C (and at
+its own temperature) with the same header, and the model's 256-cycle conversion at the same point. Both
+readings are residue-corrected, with the steps a and b measured from the integrator's levels at the clock
+edges in the same way. In run D the model's count equalled the transistors' count at all five points, and
+diff_c was +0.001 (tt, -40 C), +0.004 (tt, 27 C), +0.013 (tt, 105 C), -0.001 (slow) and +0.023 C (fast),
+against the specification's 0.5 C.
 
 ## Trimmed error
 
 The model bench runs the block runs, the trim and then one 4096-cycle conversion every 5 C from -40 to
-105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from
-`signoff sim signoff/cold_trim.toml model`, 30 samples at each corner, started 08:30 UTC on 2026-12-20:
+105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from run D, the
+clean-clone `.ci/run` of commit 3063bc7 started 08:57 UTC on 2026-12-20, 30 samples at each corner. An earlier
+`signoff sim signoff/cold_trim.toml model` of the same circuits (08:30 UTC) gave the same figures.
 
 | Corner | Highest, mean | 3 sigma | Lowest, mean | 3 sigma | Codes |
 |---|---|---|---|---|---|
