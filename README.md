@@ -29,7 +29,8 @@ error comes from the real-number model (doc/model.md), whose parameters come fro
 and mismatch sample. The figures come from run D: `.ci/run` on a clean clone of commit 3063bc7 with an empty
 HOME, started 2026-12-20 08:57 UTC on 8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with
 every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run signoff/ptat_core.toml`
-ended SIGNOFF PASS. doc/datasheet.md gives the figures with their sources and conditions.
+ended SIGNOFF PASS. In the Source column, "transistors" is the extracted core with the other blocks'
+schematics. doc/datasheet.md gives the figures with their sources and conditions.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|

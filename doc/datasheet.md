@@ -37,8 +37,8 @@ ct_control drives en, chop, swap, rst_int and test_en and counts bs. Its own por
 
 ## Electrical characteristics
 
-Each figure names its source: the whole circuit or a block on transistors (with the drawn core extracted),
-or the real-number model with parameters from block runs at the same corner and mismatch sample. Every figure
+Each figure names its source: the whole circuit or a block on transistors (the drawn core extracted, every
+other block from its schematic with estimated wire loads), or the real-number model with parameters from block runs at the same corner and mismatch sample. Every figure
 but the trim step and range comes from run D, described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives
 and HBT, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
 
