@@ -13,7 +13,12 @@ Vlow low 0 0
 * SCHEDULE
 
 * BLOCKS
-XCORE avdd 0 en enb chop chopb swap swapb pg pg da db ptat_core
+* Mirror pair 0 holds the 1I node. The model takes the other positions from each pair's current.
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+XCORE avdd 0 en enb chop chopb swap swapb dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pg pg da db ptat_core
 XSTART avdd 0 en enb pg startup
 XVBE avdd 0 en enb pg vg vg ladtop nb vbe_conv
 Vladder ladtop ladin 0

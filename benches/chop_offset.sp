@@ -21,8 +21,14 @@ Rswapb swapb_source swapb 1k
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
+* MIRROR PAIR 0 HELD ON THE 1I NODE
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+
 * BLOCKS
-XCORE avdd 0 en enb chop chopb swap swapb pg pg da db ptat_core
+XCORE avdd 0 en enb chop chopb swap swapb dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pg pg da db ptat_core
 XSTART avdd 0 en enb pg startup
 XVBE avdd 0 en enb pg vg vg ladtop nb vbe_conv
 XTRIM avdd 0 ladtop low low low low low high high high high high high low trim_ladder

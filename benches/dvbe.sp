@@ -16,8 +16,14 @@ Rswapb swapb_source swapb 1k
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
+* MIRROR PAIR 0 HELD ON THE 1I NODE
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+
 * CORE AND TEST PINS
-XCORE avdd 0 en enb low high swap swapb pg pg da db ptat_core
+XCORE avdd 0 en enb low high swap swapb dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pg pg da db ptat_core
 XSTART avdd 0 en enb pg startup
 XMUX avdd 0 high low da db dvbe_p dvbe_n test_mux
 * The meter reads across the pins, so it draws dVBE/1 GOhm

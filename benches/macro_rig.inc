@@ -33,12 +33,15 @@ Vstep1 step1 0 pulse(0 1 5.0032u 0.8n 0.8n 0.8n 5u)
 
 * CONVERSION CONTROL, RTL IN ICARUS
 * A single threshold: an unknown level between two thresholds reaches Verilog as x and counts as an extra edge.
-Atologic [bs low low low start rstn clk_ref] [dbs dswap_test dtest_mode dlong dstart drstn dclk] tologic
+Atologic [low low low bs low low low start rstn clk_ref]
++ [dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong dstart drstn dclk] tologic
 .model tologic adc_bridge(in_low=0.6 in_high=0.6)
-Acontrol [dbs dswap_test dtest_mode dlong dstart drstn dclk]
-+ [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone dtest dswap dchop drst den] control
+Acontrol [dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong dstart drstn dclk]
++ [ddem5 ddem4 ddem3 ddem2 ddem1 ddem0 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone dtest dswap dchop drst den] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/ct_cosim.vvp"]
-Atocell [den drst dchop dswap dtest] [en_logic rst_logic chop_logic swap_logic test_logic] tocell
+Atocell [den drst dchop dswap dtest ddem0 ddem1 ddem2 ddem3 ddem4 ddem5]
++ [en_logic rst_logic chop_logic swap_logic test_logic dem_logic0 dem_logic1 dem_logic2 dem_logic3 dem_logic4
++ dem_logic5] tocell
 Acount [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone]
 + [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] tocell
 .model tocell dac_bridge(out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n)
@@ -49,12 +52,19 @@ XBRST rst_int rst_logic cells vss sg13g2_buf_1
 XBCHOP chop chop_logic cells vss sg13g2_buf_1
 XBSWAP swap swap_logic cells vss sg13g2_buf_1
 XBTEST test_en test_logic cells vss sg13g2_buf_1
+XBDEM0 dem0 dem_logic0 cells vss sg13g2_buf_1
+XBDEM1 dem1 dem_logic1 cells vss sg13g2_buf_1
+XBDEM2 dem2 dem_logic2 cells vss sg13g2_buf_1
+XBDEM3 dem3 dem_logic3 cells vss sg13g2_buf_1
+XBDEM4 dem4 dem_logic4 cells vss sg13g2_buf_1
+XBDEM5 dem5 dem_logic5 cells vss sg13g2_buf_1
 XTIEHI trim_high cells vss sg13g2_tiehi
 XTIELO trim_low cells vss sg13g2_tielo
 XBBS bs_buffered bs cells vss sg13g2_buf_1
 XWBS bs vss cparasitic c=20f                       ; route from the macro to the logic
 
 * MACRO, TRIM CODE 32, METER ON THE TEST PINS
-XDUT avdd dvdd vss en clk chop swap rst_int trim_high trim_low trim_low trim_low trim_low trim_low
+XDUT avdd dvdd vss en clk chop swap rst_int dem5 dem4 dem3 dem2 dem1 dem0
++ trim_high trim_low trim_low trim_low trim_low trim_low
 + test_en bs dvbe_p dvbe_n cold_trim
 Rmeter dvbe_p dvbe_n 1G

@@ -13,8 +13,14 @@ Ebsb bsbx avdd bsset 0 {-vdd}
 Rbs bsx q 1k
 Rbsb bsbx qb 1k
 
+* MIRROR PAIR 0 HELD ON THE 1I NODE
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+
 * PTAT CORE AND START-UP
-Xcore avdd 0 en enb low high low high pg pg da db ptat_core
+Xcore avdd 0 en enb low high low high dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pg pg da db ptat_core
 Xstart avdd 0 en enb pg startup
 
 * VBE CONVERTER AND TRIM CODE 32

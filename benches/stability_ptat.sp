@@ -11,9 +11,15 @@ Echopb chopb avdd chopset 0 {-vdd}
 Eswap swap 0 swapset 0 {vdd}
 Eswapb swapb avdd swapset 0 {-vdd}
 
+* MIRROR PAIR 0 HELD ON THE 1I NODE
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+
 * DEVICE UNDER TEST
 * The loop is broken between pgo and pg by the probe pair below.
-Xcore avdd 0 en enb chop chopb swap swapb pgo pg da db ptat_core
+Xcore avdd 0 en enb chop chopb swap swapb dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pgo pg da db ptat_core
 Xstart avdd 0 en enb pg startup
 
 * IPTAT COPIES OF THE OTHER BLOCKS

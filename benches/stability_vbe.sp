@@ -9,10 +9,16 @@ Vtrimb5 tb5 0 0
 Vtrim lo 0 0
 Vtrimb hi 0 {vdd}
 
+* MIRROR PAIR 0 HELD ON THE 1I NODE
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+
 * PTAT CORE AND START-UP
 * Iptat comes from the real core, so it follows the rppd and hbt corners, and pg carries the macro's
 * other units (integrator 3, steering 2, vcm_ref 1) and its 100 fF of wire.
-Xcore avdd 0 en enb lo hi lo hi pg pg da db ptat_core
+Xcore avdd 0 en enb lo hi lo hi dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pg pg da db ptat_core
 Xstart avdd 0 en enb pg startup
 Vcopy copy 0 0.7
 XC1 copy pg avdd avdd sg13_hv_pmos w=6u l=66u

@@ -13,8 +13,14 @@ Vchopb chopb 0 {vdd}
 Vswap swap 0 0
 Vswapb swapb 0 {vdd}
 
+* MIRROR PAIR 0 HELD ON THE 1I NODE
+Vdemon dem_on 0 {vdd}
+Vdemoff dem_off 0 0
+
 * DEVICE UNDER TEST
-Xcore avdd 0 en enb chop chopb swap swapb pg pg da db ptat_core
+Xcore avdd 0 en enb chop chopb swap swapb dem_on dem_off dem_off dem_off dem_off dem_off
++ dem_off dem_on dem_on dem_on dem_on dem_on
++ pg pg da db ptat_core
 Xstart avddstart 0 en enb pg startup
 * Once started, the start-up block draws its threshold current from avdd, read here
 Vstart avdd avddstart 0

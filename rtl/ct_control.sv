@@ -6,12 +6,14 @@ module ct_control (
   input  logic        long_conv,   // 1: 4096 cycles, 0: 256 cycles
   input  logic        test_mode,   // tester, from IDLE: macro on, test pins connected
   input  logic        test_swap,   // diode swap state held in test mode
+  input  logic [2:0]  test_dem,    // mirror pair held in test mode; 6 and 7 select pairs 0 and 1
   input  logic        bs,
   output logic        en,
   output logic        rst_int,
   output logic        chop,
   output logic        swap,
   output logic        test_en,
+  output logic [5:0]  dem,         // one-hot: the mirror pair that feeds the 1I node
   output logic        done,
   output logic [12:0] count
 );
@@ -88,6 +90,22 @@ module ct_control (
   logic testing;
   assign testing = test_mode && state == IDLE;
 
+  // MIRROR PAIR
+  // Every quarter is cut into six slots of 10 or 11 cycles, one for each pair, so that each pair sees every
+  // chop and swap state equally. Out of a conversion pair 0 holds, because the core needs one pair on its 1I
+  // node whenever it is enabled.
+  logic [11:0] in_quarter;
+  logic [13:0] sixfold;
+  logic [2:0]  slot;
+  logic [2:0]  position;
+
+  assign in_quarter = long_conv ? {2'b00, next_cycle[9:0]} : {6'd0, next_cycle[5:0]};
+  assign sixfold    = {in_quarter, 2'b00} + {1'b0, in_quarter, 1'b0};
+  assign slot       = long_conv ? sixfold[12:10] : sixfold[8:6];
+  assign position   = converting_next ? slot
+                    : testing ? ((test_dem >= 3'd6) ? test_dem - 3'd6 : test_dem)
+                    : 3'd0;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en      <= 1'b0;
@@ -95,6 +113,7 @@ module ct_control (
       chop    <= 1'b0;
       swap    <= 1'b0;
       test_en <= 1'b0;
+      dem     <= 6'b000001;
       done    <= 1'b0;
     end else begin
       en      <= (start && !testing && state != DONE && !(state == CONVERT && cycle == last)) || testing;
@@ -103,6 +122,7 @@ module ct_control (
       swap    <= converting_next ? (next_cycle >= quarter && next_cycle < 3 * quarter)
                                  : (testing && test_swap);
       test_en <= testing;
+      dem     <= 6'b000001 << position;
       done    <= start && ((state == CONVERT && cycle == last) || state == DONE);
     end
   end

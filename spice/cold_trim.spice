@@ -1,4 +1,5 @@
-.subckt cold_trim avdd dvdd vss en clk chop swap rst_int trim5 trim4 trim3 trim2 trim1 trim0 test_en bs dvbe_p dvbe_n
+.subckt cold_trim avdd dvdd vss en clk chop swap rst_int dem5 dem4 dem3 dem2 dem1 dem0
++ trim5 trim4 trim3 trim2 trim1 trim0 test_en bs dvbe_p dvbe_n
 
 * CONTROL LINES TO AVDD
 XLEN dvdd avdd vss en en_h en_hb level_up
@@ -13,9 +14,16 @@ XLT2 dvdd avdd vss trim2 trim_h2 trim_hb2 level_up
 XLT3 dvdd avdd vss trim3 trim_h3 trim_hb3 level_up
 XLT4 dvdd avdd vss trim4 trim_h4 trim_hb4 level_up
 XLT5 dvdd avdd vss trim5 trim_h5 trim_hb5 level_up
+XLD0 dvdd avdd vss dem0 dem_h0 dem_hb0 level_up_bare
+XLD1 dvdd avdd vss dem1 dem_h1 dem_hb1 level_up_bare
+XLD2 dvdd avdd vss dem2 dem_h2 dem_hb2 level_up_bare
+XLD3 dvdd avdd vss dem3 dem_h3 dem_hb3 level_up_bare
+XLD4 dvdd avdd vss dem4 dem_h4 dem_hb4 level_up_bare
+XLD5 dvdd avdd vss dem5 dem_h5 dem_hb5 level_up_bare
 
 * PTAT CORE AND START-UP
-XCORE avdd vss en_h en_hb chop_h chop_hb swap_h swap_hb pg pg da db ptat_core
+XCORE avdd vss en_h en_hb chop_h chop_hb swap_h swap_hb dem_h0 dem_h1 dem_h2 dem_h3 dem_h4 dem_h5
++ dem_hb0 dem_hb1 dem_hb2 dem_hb3 dem_hb4 dem_hb5 pg pg da db ptat_core
 XSTART avdd vss en_h en_hb pg startup
 
 * VBE CONVERTER AND TRIM
@@ -51,6 +59,18 @@ XWCHOP chop_h vss cparasitic c=30f
 XWCHOPB chop_hb vss cparasitic c=30f
 XWSWAP swap_h vss cparasitic c=30f
 XWSWAPB swap_hb vss cparasitic c=30f
+XWDEM0 dem_h0 vss cparasitic c=30f
+XWDEM1 dem_h1 vss cparasitic c=30f
+XWDEM2 dem_h2 vss cparasitic c=30f
+XWDEM3 dem_h3 vss cparasitic c=30f
+XWDEM4 dem_h4 vss cparasitic c=30f
+XWDEM5 dem_h5 vss cparasitic c=30f
+XWDEMB0 dem_hb0 vss cparasitic c=30f
+XWDEMB1 dem_hb1 vss cparasitic c=30f
+XWDEMB2 dem_hb2 vss cparasitic c=30f
+XWDEMB3 dem_hb3 vss cparasitic c=30f
+XWDEMB4 dem_hb4 vss cparasitic c=30f
+XWDEMB5 dem_hb5 vss cparasitic c=30f
 XWEN en_h vss cparasitic c=60f
 XWENB en_hb vss cparasitic c=60f
 .ends cold_trim

@@ -1,21 +1,38 @@
-.subckt ptat_core avdd vss en enb chop chopb swap swapb pgo pg da db
+.subckt ptat_core avdd vss en enb chop chopb swap swapb dem0 dem1 dem2 dem3 dem4 dem5
++ demb0 demb1 demb2 demb3 demb4 demb5 pgo pg da db
 
 * MIRROR ROW
-* Row order D A A A A A B B A A A A A D, A for the 5I branch and B for the 1I branch.
+* Six pairs of units, each pair placed symmetrically about the row's centre: D 0 1 2 3 4 5 5 4 3 2 1 0 D.
 XMD1 avdd avdd avdd avdd sg13_hv_pmos w=6u l=66u   ; dummy
-XMA1 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 396 um2 at 0.65 V overdrive for the 1:5 ratio
-XMA2 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA3 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA4 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA5 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMB1 i1 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMB2 i1 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA6 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA7 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA8 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA9 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
-XMA10 i5 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM0A p0 pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 396 um2 at 0.65 V overdrive for the 1:5 ratio
+XM1A p1 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM2A p2 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM3A p3 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM4A p4 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM5A p5 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM5B p5 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM4B p4 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM3B p3 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM2B p2 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM1B p1 pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM0B p0 pg avdd avdd sg13_hv_pmos w=6u l=66u
 XMD2 avdd avdd avdd avdd sg13_hv_pmos w=6u l=66u   ; dummy
+
+* DYNAMIC ELEMENT MATCHING
+* demK high sends pair K to the 1I node and the other five pairs to the 5I node. Exactly one demK is high
+* whenever en is high, or the 1I node has no source and the loop drives pg to its rail.
+XE0I p0 dem0 i1 vss sg13_hv_nmos w=1u l=0.45u   ; in series with a current source, like the swap switches
+XE0F p0 demb0 i5 vss sg13_hv_nmos w=1u l=0.45u
+XE1I p1 dem1 i1 vss sg13_hv_nmos w=1u l=0.45u
+XE1F p1 demb1 i5 vss sg13_hv_nmos w=1u l=0.45u
+XE2I p2 dem2 i1 vss sg13_hv_nmos w=1u l=0.45u
+XE2F p2 demb2 i5 vss sg13_hv_nmos w=1u l=0.45u
+XE3I p3 dem3 i1 vss sg13_hv_nmos w=1u l=0.45u
+XE3F p3 demb3 i5 vss sg13_hv_nmos w=1u l=0.45u
+XE4I p4 dem4 i1 vss sg13_hv_nmos w=1u l=0.45u
+XE4F p4 demb4 i5 vss sg13_hv_nmos w=1u l=0.45u
+XE5I p5 dem5 i1 vss sg13_hv_nmos w=1u l=0.45u
+XE5F p5 demb5 i5 vss sg13_hv_nmos w=1u l=0.45u
 
 * POWER DOWN CLAMP
 XPC pg en avdd avdd sg13_hv_pmos w=1u l=0.45u   ; holds pg at avdd while en=0

@@ -14,8 +14,10 @@ module ct_control_tb;
   logic        long_conv = 1'b0;
   logic        test_mode = 1'b0;
   logic        test_swap = 1'b0;
+  logic [2:0]  test_dem = 3'd0;
   logic [5:0]  trim = 6'd32;
   logic        bs, en, rst_int, chop, swap, test_en, done;
+  logic [5:0]  dem;
   logic [12:0] count;
 
   ct_control control (.*);

@@ -6,7 +6,9 @@ module reset_test;
   localparam int  BITS           = 19;
 
   logic        clk, rst_n, start, long_conv, test_mode, test_swap, bs;   // x until driven
+  logic [2:0]  test_dem;                                              // x until driven
   logic        en, rst_int, chop, swap, test_en, done;
+  logic [5:0]  dem;
   logic [12:0] count;
 
   ct_control control (.*);
