@@ -50,6 +50,7 @@ flow:
 
 # datasheet curves from the last `signoff run` of the macro
 plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m coldtrim.plots build/signoff/cold_trim --out doc
 
 pytest:

@@ -32,8 +32,6 @@ Vsum sum 0 1.4
 Vdump dump 0 1.4
 
 .control
-save i(Vsum) i(Vdump) i(Vladder) v(xcore.sp) v(xcore.sn) v(da) v(db) v(dvbe_p) v(dvbe_n)
-+ v(xvbe.vbe) v(xvbe.top) v(ladin) v(xtrim.n5) v(xtrim.n4) v(xtrim.n3) v(xtrim.n2) v(xtrim.n1)
 * RUNS
 .endc
 .end

@@ -9,6 +9,7 @@ from . import spice
 DECK = spice.ROOT / "benches" / "blocks.sp"
 STATES = ("00", "01", "10", "11")      # chop, swap, in the order they are held
 SEGMENTS = 6
+PAIRS = 6                              # mirror pairs; the deck holds pair 0 on the 1I node
 STEP = 0.1e-6
 EDGE = 10e-9
 
@@ -33,6 +34,41 @@ KELVIN = 273.15
 
 class BlockError(ValueError):
     pass
+
+
+# MIRROR UNITS
+# Each pair's current is read from its two units' drain currents, found in the netlist by their drain net
+# (p0 to p5) and gate (pg). The drawn core's extraction names its instances X0, X1, ..., so the names
+# come from whichever netlist signoff hands over.
+def mirror_units(netlist_text):
+    """Instance names of each mirror pair's two units in the subcircuit ptat_core, pair by pair."""
+    lines, inside = [], False
+    for raw in netlist_text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith(".subckt"):
+            inside = line.split()[1:2] == ["ptat_core"]
+        elif line.startswith(".ends"):
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line.startswith("x"):
+            lines.append(line)
+    units = [[] for _ in range(PAIRS)]
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_hv_pmos" and words[2] == "pg":
+            drain = words[1]
+            if drain[:1] == "p" and drain[1:].isdigit() and int(drain[1:]) < PAIRS:
+                units[int(drain[1:])].append(words[0])
+    for pair, found in enumerate(units):
+        if len(found) != 2:
+            raise BlockError(f"ptat_core has {len(found)} mirror units on p{pair}, not two")
+    return units
+
+
+def unit_current(instance):
+    """The ngspice vector of a mirror unit's drain current in the block deck."""
+    return f"@n.xcore.{instance}.nsg13_hv_pmos[ids]"
 
 
 def _pwl(levels):
@@ -60,14 +96,32 @@ def schedule():
     return "\n".join(lines)
 
 
-def control(temperatures, pin_temperatures=()):
+SAVED = ["i(vsum)", "i(vdump)", "i(vladder)", "v(xcore.sp)", "v(xcore.sn)", "v(da)", "v(db)", "v(dvbe_p)",
+         "v(dvbe_n)", "v(xvbe.vbe)", "v(xvbe.top)", "v(ladin)", "v(xtrim.n5)", "v(xtrim.n4)", "v(xtrim.n3)",
+         "v(xtrim.n2)", "v(xtrim.n1)"]
+
+
+def control(temperatures, units, pin_temperatures=()):
     """The run section of the deck: one transient for each temperature, in one session."""
     lines = []
+    currents = [unit_current(instance) for pair in units for instance in pair]
     for index, temp in enumerate(temperatures):
         pins = temp in pin_temperatures
         stop = PINS[-1][2] if pins else LADDER[1]
-        lines += ["reset", f"option temp={temp:g}", f"tran {STEP:g} {stop:g} 0 1u uic", "linearize"]
+        # reset drops the save list, so it is given again for each run
+        lines += ["reset", f"option temp={temp:g}", "save " + " ".join(SAVED + currents),
+                  f"tran {STEP:g} {stop:g} 0 1u uic", "linearize"]
         names = []
+
+        # each pair's current, at the end of the first hold
+        k = round((HOLDS[0][2] - READ_BEFORE_END) / STEP)
+        for pair, instances in enumerate(units):
+            terms = []
+            for unit, instance in enumerate(instances):
+                lines.append(f"let unit_{pair}_{unit} = {unit_current(instance)}")
+                terms.append(f"unit_{pair}_{unit}[{k}]")
+            lines.append(f"let pair{pair}_{index} = " + " + ".join(terms))
+            names.append(f"pair{pair}_{index}")
 
         def at(time):
             return round((time - READ_BEFORE_END) / STEP)
@@ -114,8 +168,12 @@ def deck(header, netlist, temperatures, pin_temperatures=(), ramp=RAMPS[0]):
             for line in DECK.read_text().splitlines()]
     body[body.index("* SCHEDULE")] = "* SCHEDULE\n" + schedule()
     runs = body.index("* RUNS")
+    try:
+        units = mirror_units(Path(netlist).read_text())
+    except OSError as error:
+        raise BlockError(f"cannot read the netlist {netlist}: {error}") from error
     return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:runs],
-                      control(temperatures, pin_temperatures), *body[runs + 1:]]) + "\n"
+                      control(temperatures, units, pin_temperatures), *body[runs + 1:]]) + "\n"
 
 
 @dataclass
@@ -132,6 +190,7 @@ class Held:
     r2_top: float
     ladder: dict = field(default_factory=dict)     # code -> (current, [segment drops 0..5])
     pins: float = None
+    pairs: list = None                             # each mirror pair's current at this temperature
 
 
 def parse(log, temperatures, pin_temperatures=()):
@@ -148,10 +207,11 @@ def parse(log, temperatures, pin_temperatures=()):
                                           [found[f"segment{segment}_{code}_{index}"] for segment in range(SEGMENTS)])
                 if temp in pin_temperatures and state[0] == "0":
                     entry.pins = found[f"pins_{key}"]
+                entry.pairs = [found[f"pair{pair}_{index}"] for pair in range(PAIRS)]
             except KeyError as error:
                 raise BlockError(f"the block runs printed no {error}") from error
-            for name in ("i_ptat", "i_be", "dvbe", "vbe3"):
-                value = getattr(entry, name)
+            for name, value in [(name, getattr(entry, name)) for name in ("i_ptat", "i_be", "dvbe", "vbe3")] + \
+                    [(f"pair {pair}", value) for pair, value in enumerate(entry.pairs)]:
                 if not math.isfinite(value) or value <= 0:
                     raise BlockError(f"{name} of state {state} at {temp} C is {value}")
             held.append(entry)

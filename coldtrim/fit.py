@@ -51,7 +51,7 @@ def main():
         emissions.append(dvbe / (blocks.BOLTZMANN_Q * kelvin * math.log(5)))
     emission = model.quadratic(kelvins, emissions)
     fit = (emission, model.T0_K)
-    pin_errors = [trim.die_temperature(n * blocks.BOLTZMANN_Q * k * math.log(5), -n * blocks.BOLTZMANN_Q * k * math.log(5), fit)
+    pin_errors = [trim.die_temperature([n * blocks.BOLTZMANN_Q * k * math.log(5)], [-n * blocks.BOLTZMANN_Q * k * math.log(5)], fit)
                   - (k - blocks.KELVIN) for n, k in zip(emissions, kelvins)]
     (folder / "dvbe_fit.json").write_text(json.dumps({
         "generated_by": GENERATED,

@@ -89,6 +89,13 @@ def parameters(held, test_temperature=None):
     for segment in range(6):
         lines += [("segment_in", kept[segment]), ("segment_out", bypassed[segment])]
 
+    # mirror pairs, each as its share of the mean pair's current
+    pairs = {entry.temp_c: entry.pairs for entry in held}
+    kelvins = [temp + blocks.KELVIN for temp in temperatures]
+    for pair in range(blocks.PAIRS):
+        weight = quadratic(kelvins, [pairs[temp][pair] * blocks.PAIRS / sum(pairs[temp]) for temp in temperatures])
+        lines += [("pair_c0", weight[0]), ("pair_c1", weight[1]), ("pair_c2", weight[2])]
+
     lines += [("cap_f", CAP_F), ("comparator_offset", 0.0)]
     return lines
 
@@ -176,8 +183,9 @@ def edges(lines):
 
 
 def pins(lines):
+    """The test pins with each mirror pair on the 1I node, in swap states 0 and 1."""
     found = spice.values("\n".join(lines))
     try:
-        return found["pins_swap0"], found["pins_swap1"]
+        return tuple([found[f"pins_swap{swap}_pair{pair}"] for pair in range(blocks.PAIRS)] for swap in (0, 1))
     except KeyError as error:
         raise ModelError(f"the model run printed no {error}") from error

@@ -47,11 +47,17 @@ def steps(path=STEP_FILE):
 
 
 def die_temperature(pins_swap0, pins_swap1, fit=None):
-    """Solve dVBE = n(T)(kT/q)ln5 for T in C, dVBE the mean of both swap states' magnitudes."""
+    """Solve dVBE = n(T)(kT/q)ln5 for T in C, dVBE the mean magnitude of every reading in both swap states.
+
+    Each argument holds one reading per mirror pair on the 1I node, so the mirror's mismatch averages out.
+    """
     (c0, c1, c2), t0 = fit if fit is not None else emission()
-    dvbe = (pins_swap0 - pins_swap1) / 2
-    if not (pins_swap0 > 0 > pins_swap1):
+    pins_swap0, pins_swap1 = list(pins_swap0), list(pins_swap1)
+    if not pins_swap0 or len(pins_swap0) != len(pins_swap1):
+        raise TrimError(f"{len(pins_swap0)} and {len(pins_swap1)} pin readings in the two swap states")
+    if not all(reading > 0 for reading in pins_swap0) or not all(reading < 0 for reading in pins_swap1):
         raise TrimError(f"pin readings {pins_swap0} and {pins_swap1} V do not change sign with the swap")
+    dvbe = (sum(pins_swap0) - sum(pins_swap1)) / (2 * len(pins_swap0))
     kelvin = dvbe / (BOLTZMANN_Q * math.log(5) * c0)
     for _ in range(50):
         x = kelvin - t0

@@ -5,6 +5,7 @@ module cold_trim_rnm (
   input  logic       clk,
   input  logic       chop,
   input  logic       swap,
+  input  logic [5:0] dem,
   input  logic       rst_int,
   input  logic [5:0] trim,
   input  logic       test_en,
@@ -14,6 +15,8 @@ module cold_trim_rnm (
   localparam real K_Q    = 8.617333262e-5;  // k/q, V/K
   localparam real KELVIN = 273.15;
   localparam real LN5    = 1.6094379124341003;
+  localparam int  PAIRS  = 6;
+  localparam int  HELD   = 0;                 // the mirror pair on the 1I node in the block runs
 
   // DIE AND INTEGRATOR STATE
   real    temp_c = 27.0;       // die temperature, set by the testbench
@@ -37,6 +40,7 @@ module cold_trim_rnm (
   real r2_c0 [0:3], r2_c1 [0:3], r2_c2 [0:3];    // VBE over the Ibe copy at code 32
   real pin_error [0:1];                          // test pins against the core's dVBE, per swap state
   real segment_in [0:5], segment_out [0:5];      // ladder segments over R2 at code 32, kept and bypassed
+  real pair_c0 [0:5], pair_c1 [0:5], pair_c2 [0:5];  // each mirror pair's current over the mean pair's
   real cap_f;                                    // integrator feedback capacitor
   real comparator_offset;                        // V, at the output
 
@@ -86,6 +90,9 @@ module cold_trim_rnm (
       read("segment_in", segment_in[k]);
       read("segment_out", segment_out[k]);
     end
+    for (k = 0; k < PAIRS; k++) begin
+      read("pair_c0", pair_c0[k]); read("pair_c1", pair_c1[k]); read("pair_c2", pair_c2[k]);
+    end
     read("cap_f", cap_f);
     read("comparator_offset", comparator_offset);
     $fclose(file);
@@ -102,18 +109,47 @@ module cold_trim_rnm (
     return c0 + c1 * x + c2 * x * x;
   endfunction
 
-  function automatic real dvbe(input integer s);
-    return poly(n_c0[s], n_c1[s], n_c2[s]) * K_Q * kelvin() * LN5;
+  // MIRROR PAIRS
+  // Pair p on the 1I node sets the mirror ratio, and pg moves so that pair p carries dVBE over R1, which
+  // scales every Iptat copy by the held pair's current over pair p's.
+  function automatic real share(input integer p);
+    return poly(pair_c0[p], pair_c1[p], pair_c2[p]);
   endfunction
 
-  function automatic real iptat(input integer s);
-    return (dvbe(s) + poly(vos_c0[s], vos_c1[s], vos_c2[s])) * poly(g_c0[s], g_c1[s], g_c2[s]);
+  function automatic real mirror_ratio(input integer p);
+    real total;
+    integer k;
+    total = 0.0;
+    for (k = 0; k < PAIRS; k++) total += share(k);
+    return (total - share(p)) / share(p);
   endfunction
 
-  function automatic real vbe3(input integer s);
+  function automatic integer pair();
+    integer k;
+    if ($isunknown(dem) || $countones(dem) != 1) begin
+      $display("model: dem = %b is not one-hot while the macro is on", dem);
+      $fatal(1);
+    end
+    for (k = 0; k < PAIRS; k++)
+      if (dem[k]) return k;
+  endfunction
+
+  // DEVICE EQUATIONS, PER CHOP AND SWAP STATE s AND MIRROR PAIR p
+  function automatic real dvbe(input integer s, input integer p);
+    return poly(n_c0[s], n_c1[s], n_c2[s]) * K_Q * kelvin() * (LN5 + $ln(mirror_ratio(p) / mirror_ratio(HELD)));
+  endfunction
+
+  function automatic real iptat(input integer s, input integer p);
+    return (dvbe(s, p) + poly(vos_c0[s], vos_c1[s], vos_c2[s])) * poly(g_c0[s], g_c1[s], g_c2[s])
+           * share(HELD) / share(p);
+  endfunction
+
+  // Q3 is biased by Iptat copies, so its VBE follows their ratio to the held pair's
+  function automatic real vbe3(input integer s, input integer p);
     real t;
     t = kelvin();
-    return vg0[s] - (vg0[s] - vbe0[s]) * t / t0_k - (eta[s] - 1.0) * K_Q * t * $ln(t / t0_k);
+    return vg0[s] - (vg0[s] - vbe0[s]) * t / t0_k - (eta[s] - 1.0) * K_Q * t * $ln(t / t0_k)
+           + poly(n_c0[s], n_c1[s], n_c2[s]) * K_Q * t * $ln(iptat(s, p) / iptat(s, HELD));
   endfunction
 
   // R2 and the ladder over R2 and the ladder at code 32
@@ -126,8 +162,8 @@ module cold_trim_rnm (
     return ratio;
   endfunction
 
-  function automatic real ibe(input integer s);
-    return vbe3(s) / (poly(r2_c0[s], r2_c1[s], r2_c2[s]) * ladder(trim));
+  function automatic real ibe(input integer s, input integer p);
+    return vbe3(s, p) / (poly(r2_c0[s], r2_c1[s], r2_c2[s]) * ladder(trim));
   endfunction
 
   // INTEGRATOR
@@ -143,14 +179,34 @@ module cold_trim_rnm (
     last_time = now;
   endtask
 
+  // The two currents change only with the state, the pair, the code and the temperature, so they are
+  // worked out again only then, not at every decision.
+  real        i_ptat_now, i_be_now;
+  integer     tuned_state = -1, tuned_pair = -1;
+  logic [5:0] tuned_trim;
+  real        tuned_temp;
+
+  task automatic tune();
+    integer s, p;
+    s = state();
+    p = pair();
+    if (s != tuned_state || p != tuned_pair || trim !== tuned_trim || temp_c != tuned_temp) begin
+      i_ptat_now  = iptat(s, p);
+      i_be_now    = ibe(s, p);
+      tuned_state = s;
+      tuned_pair  = p;
+      tuned_trim  = trim;
+      tuned_temp  = temp_c;
+    end
+  endtask
+
   task automatic steer();
-    if (!en || rst_int) begin
+    if (en !== 1'b1 || rst_int !== 1'b0) begin
       out   = 0.0;
       slope = 0.0;
-    end else if (bs) begin
-      slope = ibe(state()) / cap_f;
     end else begin
-      slope = -iptat(state()) / cap_f;
+      tune();
+      slope = bs ? i_be_now / cap_f : -i_ptat_now / cap_f;
     end
   endtask
 
@@ -189,15 +245,15 @@ module cold_trim_rnm (
     end
   end
 
-  always @(posedge rst_int or en or bs or chop or swap or trim or temp_c) begin
+  always @(posedge rst_int or en or bs or chop or swap or dem or trim or temp_c) begin
     advance();
     steer();
   end
 
   // TEST PINS
-  always @(test_en or en or swap or temp_c) begin
+  always @(test_en or en or swap or dem or temp_c) begin
     if (test_en && en)
-      dvbe_pins = (swap ? -1.0 : 1.0) * (dvbe({1'b0, swap}) + pin_error[swap]);
+      dvbe_pins = (swap ? -1.0 : 1.0) * (dvbe({1'b0, swap}, pair()) + pin_error[swap]);
     else
       dvbe_pins = 0.0;
   end

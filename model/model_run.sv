@@ -17,7 +17,7 @@ module model_run;
   logic [12:0] count;
 
   ct_control control (.*);
-  cold_trim_rnm macro (.en, .clk, .chop, .swap, .rst_int, .trim, .test_en, .bs);
+  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem, .rst_int, .trim, .test_en, .bs);
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
@@ -42,17 +42,23 @@ module model_run;
     repeat (2) @(negedge clk);
   endtask
 
+  // The tester reads dVBE with each mirror pair on the 1I node, in both swap states
   task automatic pins(input real temp_c);
+    integer p;
     macro.temp_c = temp_c;
     @(negedge clk) test_mode = 1'b1;
-    test_swap = 1'b0;
-    repeat (3) @(negedge clk);
-    $display("pins_swap0 = %.9e", macro.dvbe_pins);
-    test_swap = 1'b1;
-    repeat (3) @(negedge clk);
-    $display("pins_swap1 = %.9e", macro.dvbe_pins);
+    for (p = 0; p < 6; p++) begin
+      test_dem = p[2:0];
+      test_swap = 1'b0;
+      repeat (3) @(negedge clk);
+      $display("pins_swap0_pair%0d = %.9e", p, macro.dvbe_pins);
+      test_swap = 1'b1;
+      repeat (3) @(negedge clk);
+      $display("pins_swap1_pair%0d = %.9e", p, macro.dvbe_pins);
+    end
     test_mode = 1'b0;
     test_swap = 1'b0;
+    test_dem = 3'd0;
     repeat (2) @(negedge clk);
   endtask
 

@@ -78,7 +78,7 @@ XR2_24 r24 r25 vss rppd w=1u l=80u b=0
 XR2_25 r25 r26 vss rppd w=1u l=80u b=0
 XR2_26 r26 r27 vss rppd w=1u l=80u b=0
 XR2_27 r27 r28 vss rppd w=1u l=80u b=0
-XR2_28 r28 ladtop vss rppd w=1u l=66.31u b=0            ; fill, so that R2 and the ladder at code 32 make 30 units
+XR2_28 r28 ladtop vss rppd w=1u l=62.10u b=0            ; fill, so that R2 and the ladder at code 32 make 30 units
 
 * IBE OUTPUT COPY
 * NMOS unit w=3u l=133u (399 um2). At 0.5 uA its overdrive is 0.54, 0.64 and 0.78 V at -40, 27 and 105 C,

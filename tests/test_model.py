@@ -18,26 +18,39 @@ def read_params(path):
     return rows
 
 
-def equations(rows, temp_c, code=32):
-    """mu of a conversion from the parameter file, each state held for a quarter of it."""
+def slot_cycles(cycles):
+    """Cycles of each mirror pair in one quarter, as ct_control cuts it."""
+    quarter = cycles // 4
+    return [sum(1 for c in range(quarter) if 6 * c // quarter == pair) for pair in range(blocks.PAIRS)]
+
+
+def equations(rows, temp_c, code=32, cycles=4096):
+    """mu of a conversion from the parameter file, each state held for a quarter and each pair for its slots."""
     values = iter(rows)
     t0 = next(values)[1]
     kelvin = temp_c + blocks.KELVIN
     x = kelvin - t0
     thermal = blocks.BOLTZMANN_Q * kelvin
-    states = []
-    for _ in range(4):
-        n, vos, g, vbe, r2 = ([next(values)[1] for _ in range(3)] for _ in range(5))
-        quad = lambda c: c[0] + c[1] * x + c[2] * x * x
-        dvbe = quad(n) * thermal * math.log(5)
-        iptat = (dvbe + quad(vos)) * quad(g)
-        vbe3 = vbe[0] - (vbe[0] - vbe[1]) * kelvin / t0 - (vbe[2] - 1) * thermal * math.log(kelvin / t0)
-        states.append((iptat, vbe3, quad(r2)))
+    quad = lambda c: c[0] + c[1] * x + c[2] * x * x
+    states = [[next(values)[1] for _ in range(15)] for _ in range(4)]
     next(values), next(values)
     segments = [next(values)[1] for _ in range(12)]
+    shares = [quad([next(values)[1] for _ in range(3)]) for _ in range(blocks.PAIRS)]
     ladder = model.ladder((segments[0::2], segments[1::2]), code)
-    # each quarter balances its own charge
-    return sum(iptat / (iptat + vbe3 / (r2 * ladder)) for iptat, vbe3, r2 in states) / 4
+    ratio = [(sum(shares) - share) / share for share in shares]
+
+    def balance(state, pair):
+        n, vos, g, vbe, r2 = (state[3 * k:3 * k + 3] for k in range(5))
+        dvbe = quad(n) * thermal * (math.log(5) + math.log(ratio[pair] / ratio[0]))
+        iptat = (dvbe + quad(vos)) * quad(g) * shares[0] / shares[pair]
+        held = (quad(n) * thermal * math.log(5) + quad(vos)) * quad(g)
+        vbe3 = (vbe[0] - (vbe[0] - vbe[1]) * kelvin / t0 - (vbe[2] - 1) * thermal * math.log(kelvin / t0)
+                + quad(n) * thermal * math.log(iptat / held))
+        return iptat / (iptat + vbe3 / (quad(r2) * ladder))
+
+    # each pair's slot balances its own charge
+    weights = [count / (cycles // 4) for count in slot_cycles(cycles)]
+    return sum(weight * balance(state, pair) for state in states for pair, weight in enumerate(weights)) / 4
 
 
 @pytest.fixture(scope="module")
@@ -65,8 +78,32 @@ def test_higher_code_reads_higher(binary, tmp_path):
 def test_pins_follow_the_swap(binary, tmp_path):
     lines = model.simulate(binary, TYPICAL, tmp_path, "pins", temp=27, pins=True, cycles=256)
     swap0, swap1 = model.pins(lines)
-    assert swap0 > 0 > swap1
-    assert (swap0 - swap1) / 2 == pytest.approx(1.02 * blocks.BOLTZMANN_Q * 300.15 * math.log(5), rel=0.03)
+    assert len(swap0) == len(swap1) == blocks.PAIRS
+    for high, low in zip(swap0, swap1):
+        assert high > 0 > low
+        assert (high - low) / 2 == pytest.approx(1.02 * blocks.BOLTZMANN_Q * 300.15 * math.log(5), rel=0.03)
+
+
+def test_pins_follow_the_mirror_pair(binary, tmp_path):
+    # pair 2 strong by 0.6 %, the others weak, with no drift over temperature
+    shares = [0.9988] * 6
+    shares[2] = 1.006
+    rows, pair = [], 0
+    for name, value in read_params(TYPICAL):
+        if name.startswith("pair_c"):
+            value = shares[pair] if name == "pair_c0" else 0.0
+            pair += name == "pair_c2"
+        rows.append((name, value))
+    params = tmp_path / "pairs.params"
+    model.write(rows, params)
+    swap0, swap1 = model.pins(model.simulate(binary, params, tmp_path, "pins", temp=27, pins=True, cycles=256))
+    ratio = [(sum(shares) - share) / share for share in shares]
+    n = read_params(TYPICAL)[1][1]
+    for pair in range(6):
+        expected = n * blocks.BOLTZMANN_Q * 300.15 * math.log(ratio[pair] / ratio[0])
+        assert swap0[pair] - swap0[0] == pytest.approx(expected, abs=0.2e-6)
+        assert -(swap1[pair] - swap1[0]) == pytest.approx(expected, abs=0.2e-6)
+    assert swap0[2] < swap0[0] - 150e-6
 
 
 def test_garbled_or_short_parameter_file_fails(binary, tmp_path):

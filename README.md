@@ -91,8 +91,7 @@ Other targets:
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
 | `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T), the trim's step table and the model's typical parameters |
 | `make logic` | ct_control's testbench against the model, and its reset test in Icarus |
-| `make flow` | ct_control through OpenROAD-flow-scripts, timed at slow and fast (doc/flow.md) |
-| `make plots` | the datasheet's curves from the last `signoff run` of the macro (needs matplotlib) |
+| `make plots` | the datasheet's curves from the last `signoff run` of the macro (installs matplotlib with pip first) |
 | `make flow` | ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast (doc/flow.md) |
 
 The project needs the sign-off command `signoff` (installed on this machine under /opt/signoff), ngspice 45
@@ -111,7 +110,6 @@ that failed is on the pending list.
 | rtl/ | `ct_control.sv`, the conversion control and counter |
 | model/ | the real-number model of the macro, its conversion runner and its typical parameters |
 | tb/ | ct_control's self-checking testbench, its reset test and their runner |
-| flow/ | the OpenROAD flow's configuration and its script |
 | flow/ | the OpenROAD flow's configuration, constraints and script for ct_control |
 | benches/ | ngspice decks, their post scripts, the command benches (conversion, model) and the d_cosim wrapper of ct_control |
 | coldtrim/ | reading, block runs, model parameters, trim procedure, fits (`make fit`), chop-offset arithmetic, plots |
