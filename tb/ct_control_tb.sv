@@ -6,7 +6,8 @@ module ct_control_tb;
   localparam int  WAKE_CYCLES    = 4;
   localparam int  HELD_CYCLES    = 3;        // in DONE before start is dropped
   localparam int  WATCHDOG       = 16;       // cycles past the expected end of a conversion
-  localparam int  CATEGORIES     = 6;
+  localparam int  CATEGORIES     = 7;
+  localparam int  PAIRS          = 6;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -32,6 +33,31 @@ module ct_control_tb;
     failures++;
     $display("FAIL %0s", what);
   endtask
+
+  // MIRROR PAIRS
+  localparam logic [5:0] PAIR_0 = 6'b000001;
+
+  function automatic logic [5:0] pair_of_code(input logic [2:0] code);
+    return PAIR_0 << (code >= 3'd6 ? code - 3'd6 : code);
+  endfunction
+
+  // the pair that dem selects, or -1 when it is not one-hot
+  function automatic int pair_index(input logic [5:0] value);
+    for (int k = 0; k < PAIRS; k++)
+      if (value === PAIR_0 << k) return k;
+    return -1;
+  endfunction
+
+  // dem is checked at every falling edge, in reset too, because the core needs exactly one pair on its 1I
+  // node whenever it is enabled.
+  int    dem_wrong = 0;
+  string dem_first;
+
+  always @(negedge clk)
+    if (pair_index(dem) < 0) begin
+      if (dem_wrong == 0) dem_first = $sformatf("dem %b with en %b and rst_n %b at %0d us", dem, en, rst_n, $time / 1000);
+      dem_wrong++;
+    end
 
   // EXPECTED OUTPUTS
   // Period p is the clock period that begins at the p-th rising edge after start is raised (p = 0 is the
@@ -66,7 +92,8 @@ module ct_control_tb;
 
   // MISMATCH RECORD
   // Mismatches are gathered per category over a whole run, and each category that has any is one failure.
-  localparam int WAKE = 0, CONVERSION = 1, CHOP_WINDOW = 2, SWAP_WINDOW = 3, DONE_STATE = 4, ABORT = 5;
+  localparam int WAKE = 0, CONVERSION = 1, CHOP_WINDOW = 2, SWAP_WINDOW = 3, DONE_STATE = 4, ABORT = 5,
+                 PAIR_SHARE = 6;
 
   int    wrong [0:CATEGORIES-1];
   string first [0:CATEGORIES-1];
@@ -78,7 +105,8 @@ module ct_control_tb;
       CHOP_WINDOW: return "chop window";
       SWAP_WINDOW: return "swap window";
       DONE_STATE:  return "done";
-      default:     return "abort";
+      ABORT:       return "abort";
+      default:     return "mirror pair share";
     endcase
   endfunction
 
@@ -119,22 +147,63 @@ module ct_control_tb;
              $sformatf("%0s %0s, expected %b, seen %b", signal_name(i), period_name(p, cycles), want[i], seen[i]));
     if (test_en !== 1'b0)
       note(category_of(EN, p, cycles, stop), $sformatf("test_en %0s, expected 0, seen %b", period_name(p, cycles), test_en));
+    if ((p < WAKE_CYCLES || p >= WAKE_CYCLES + cycles || p >= stop) && dem !== PAIR_0)
+      note(category_of(EN, p, cycles, stop),
+           $sformatf("dem %0s, expected %b, seen %b", period_name(p, cycles), PAIR_0, dem));
+  endtask
+
+  // PAIR SHARES
+  // Each pair must hold for 10 or 11 cycles of every quarter at N = 256, and 170 or 171 at N = 4096, in one
+  // run. The quarters are counted here from start, so a quarter is also one chop and swap state.
+  int share [0:3][0:PAIRS-1];
+  int runs  [0:3][0:PAIRS-1];
+
+  task automatic clear_shares();
+    for (int q = 0; q < 4; q++)
+      for (int k = 0; k < PAIRS; k++) begin
+        share[q][k] = 0;
+        runs[q][k]  = 0;
+      end
+  endtask
+
+  task automatic tally(input int cycle, input int cycles, inout int previous);
+    int quarter, pair;
+    quarter = cycle / (cycles / 4);
+    pair = pair_index(dem);
+    if (pair >= 0) begin
+      share[quarter][pair]++;
+      if (cycle % (cycles / 4) == 0 || pair != previous) runs[quarter][pair]++;
+    end
+    previous = pair;
+  endtask
+
+  task automatic check_shares(input int cycles, input int completed);
+    int length, least;
+    length = cycles / 4;
+    least  = length / PAIRS;
+    for (int q = 0; q < 4 && (q + 1) * length <= completed; q++)
+      for (int k = 0; k < PAIRS; k++)
+        if (share[q][k] < least || share[q][k] > least + 1 || runs[q][k] != 1)
+          note(PAIR_SHARE, $sformatf("pair %0d in quarter %0d (chop %0d, swap %0d), expected %0d or %0d cycles in one run, seen %0d in %0d",
+                                     k, q, q >= 2, q == 1 || q == 2, least, least + 1, share[q][k], runs[q][k]));
   endtask
 
   // CONVERSION
   // A run drops start after abort_cycle conversion cycles, or after HELD_CYCLES in DONE when abort_cycle is negative.
   // With test_from at 0 or more, test_mode and test_swap are raised for ten cycles from that conversion cycle,
-  // and the conversion must not notice.
+  // test_dem changes at every cycle of the run, and the conversion must not notice.
   // Every period is sampled at the falling edge, half a period after the registers load.
   task automatic conversion(input real temp_c, input int cycles, input int abort_cycle, input int test_from);
     string label;
     int    p, stop, end_period, checked_count;
+    int    previous = -1;
     logic [12:0] held;
 
     label = $sformatf("N %0d at %0.1f C", cycles, temp_c);
     if (abort_cycle >= 0) label = {label, $sformatf(", aborted in conversion cycle %0d", abort_cycle)};
-    if (test_from >= 0) label = {label, $sformatf(", test_mode raised in conversion cycle %0d", test_from)};
+    if (test_from >= 0) label = {label, $sformatf(", test_mode raised in conversion cycle %0d, test_dem changing", test_from)};
     clear_record();
+    clear_shares();
     macro.temp_c = temp_c;
 
     @(negedge clk);
@@ -150,6 +219,7 @@ module ct_control_tb;
     while (p < stop + 3 || (abort_cycle < 0 && !checked_count && p < end_period + WATCHDOG)) begin
       @(negedge clk);
       compare_period(p, cycles, stop);
+      if (p >= WAKE_CYCLES && p < WAKE_CYCLES + cycles && p < stop) tally(p - WAKE_CYCLES, cycles, previous);
 
       // count and DONE
       if (abort_cycle < 0 && !checked_count && done === 1'b1 && p >= end_period) begin
@@ -170,62 +240,85 @@ module ct_control_tb;
       if (p == stop - 1) start = 1'b0;
       if (test_from >= 0 && p == WAKE_CYCLES + test_from - 1) {test_mode, test_swap} = 2'b11;
       if (test_from >= 0 && p == WAKE_CYCLES + test_from + 9) {test_mode, test_swap} = 2'b00;
+      if (test_from >= 0) test_dem = test_dem + 3'd3;
       p++;
     end
+    test_dem = 3'd0;
 
     if (abort_cycle < 0 && !checked_count)
       fail($sformatf("count, %0s: done never came within %0d cycles of start, so the count was not checked",
                      label, end_period + WATCHDOG));
+    check_shares(cycles, abort_cycle >= 0 ? abort_cycle + 1 : cycles);
     report(label);
   endtask
 
   // TEST MODE
+  // test_swap and test_dem change at every falling edge, and each value must show one clock later, not before.
   task automatic test_pins();
     logic [7:0] pattern = 8'b01011000;   // test_swap, one value a cycle from bit 0
+    logic [2:0] codes [0:7];             // test_dem, every code once, each pair unlike the one before
     logic       applied;
+    logic [2:0] code;
+    logic [5:0] shown;
     int         bad = 0;
     string      what;
 
+    codes = '{3'd3, 3'd6, 3'd2, 3'd7, 3'd5, 3'd0, 3'd4, 3'd1};
     @(negedge clk);
     test_mode = 1'b1;
     test_swap = pattern[0];
+    test_dem  = codes[0];
     for (int p = 0; p < 10; p++) begin
       applied = test_swap;
-      @(negedge clk);
+      code = test_dem;
+      shown = dem;
       what = "";
+      #(HALF_PERIOD_NS / 2);
+      if (dem !== shown)
+        what = $sformatf("cycle %0d of test mode, test_dem %0d: dem changed from %b to %b before the clock edge",
+                         p, code, shown, dem);
+      @(negedge clk);
       if (p < 8) begin
-        if (en !== 1'b1 || test_en !== 1'b1 || rst_int !== 1'b1 || swap !== applied || chop !== 1'b0 || done !== 1'b0)
-          what = $sformatf("cycle %0d of test mode, test_swap %b: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b",
-                           p, applied, en, test_en, rst_int, swap, chop, done);
-        if (p < 7) test_swap = pattern[p + 1];
-        else begin
+        if (what == "" && (en !== 1'b1 || test_en !== 1'b1 || rst_int !== 1'b1 || swap !== applied || chop !== 1'b0 ||
+                           done !== 1'b0 || dem !== pair_of_code(code)))
+          what = $sformatf("cycle %0d of test mode, test_swap %b, test_dem %0d: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b, dem %b",
+                           p, applied, code, en, test_en, rst_int, swap, chop, done, dem);
+        if (p < 7) begin
+          test_swap = pattern[p + 1];
+          test_dem  = codes[p + 1];
+        end else begin
           test_mode = 1'b0;
           test_swap = 1'b0;
+          test_dem  = 3'd5;
         end
-      end else if (en !== 1'b0 || test_en !== 1'b0 || rst_int !== 1'b1 || swap !== 1'b0 || chop !== 1'b0 || done !== 1'b0)
-        what = $sformatf("cycle %0d after test mode: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b",
-                         p - 8, en, test_en, rst_int, swap, chop, done);
+      end else if (what == "" && (en !== 1'b0 || test_en !== 1'b0 || rst_int !== 1'b1 || swap !== 1'b0 || chop !== 1'b0 ||
+                                  done !== 1'b0 || dem !== PAIR_0))
+        what = $sformatf("cycle %0d after test mode, test_dem %0d: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b, dem %b",
+                         p - 8, code, en, test_en, rst_int, swap, chop, done, dem);
       if (what != "") begin
         if (bad == 0) fail($sformatf("test mode: %0s", what));
         bad++;
       end
     end
+    test_dem = 3'd0;
   endtask
 
   // RESET
   task automatic idle_outputs(input string label, input string when);
-    if (en !== 1'b0 || rst_int !== 1'b1 || chop !== 1'b0 || swap !== 1'b0 || test_en !== 1'b0 || done !== 1'b0 || count !== '0)
-      fail($sformatf("reset, %0s, %0s: en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b, count %0d",
-                     label, when, en, rst_int, chop, swap, test_en, done, count));
+    if (en !== 1'b0 || rst_int !== 1'b1 || chop !== 1'b0 || swap !== 1'b0 || test_en !== 1'b0 || done !== 1'b0 ||
+        count !== '0 || dem !== PAIR_0)
+      fail($sformatf("reset, %0s, %0s: en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b, count %0d, dem %b",
+                     label, when, en, rst_int, chop, swap, test_en, done, count, dem));
   endtask
 
   // rst_n falls a quarter period after a rising edge, and the outputs must clear at once, with no edge.
-  task automatic reset_in(input string label, input logic [4:0] intended, input logic test_intended);
+  task automatic reset_in(input string label, input logic [4:0] intended, input logic test_intended,
+                          input logic [5:0] dem_intended);
     @(posedge clk);
     #(HALF_PERIOD_NS / 2);
-    if ({en, rst_int, chop, swap, done} !== intended || test_en !== test_intended)
-      fail($sformatf("reset, %0s: the state before reset is not the one intended (en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b)",
-                     label, en, rst_int, chop, swap, test_en, done));
+    if ({en, rst_int, chop, swap, done} !== intended || test_en !== test_intended || dem !== dem_intended)
+      fail($sformatf("reset, %0s: the state before reset is not the one intended (en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b, dem %b)",
+                     label, en, rst_int, chop, swap, test_en, done, dem));
     rst_n = 1'b0;
     #1;
     idle_outputs(label, "as rst_n falls");
@@ -236,6 +329,7 @@ module ct_control_tb;
     start = 1'b0;
     test_mode = 1'b0;
     test_swap = 1'b0;
+    test_dem = 3'd0;
     rst_n = 1'b1;
     repeat (2) begin
       @(negedge clk);
@@ -244,26 +338,27 @@ module ct_control_tb;
   endtask
 
   task automatic resets();
-    // mid-conversion, with chop and swap high
+    // mid-conversion, with chop and swap high and pair 5 in its slot
     macro.temp_c = 27.0;
     @(negedge clk);
     long_conv = 1'b0;
     start = 1'b1;
     repeat (WAKE_CYCLES + 3 * 256 / 4 - 8) @(negedge clk);
-    reset_in("in conversion", 5'b10110, 1'b0);
+    reset_in("in conversion", 5'b10110, 1'b0, 6'b100000);
 
     // in DONE
     @(negedge clk);
     start = 1'b1;
     repeat (WAKE_CYCLES + 256 + 2) @(negedge clk);
-    reset_in("in DONE", 5'b01001, 1'b0);
+    reset_in("in DONE", 5'b01001, 1'b0, PAIR_0);
 
-    // in test mode
+    // in test mode, with pair 4
     @(negedge clk);
     test_mode = 1'b1;
     test_swap = 1'b1;
+    test_dem = 3'd4;
     repeat (3) @(negedge clk);
-    reset_in("in test mode", 5'b11010, 1'b1);
+    reset_in("in test mode", 5'b11010, 1'b1, 6'b010000);
   endtask
 
   // SEQUENCE
@@ -284,11 +379,13 @@ module ct_control_tb;
     conversion(27.0, 4096, 1100, -1);
     conversion(27.0, 256, -1, -1);
     conversion(27.0, 256, -1, 97);
+    conversion(27.0, 4096, -1, 2000);
 
     test_pins();
     resets();
     conversion(27.0, 256, -1, -1);
 
+    if (dem_wrong > 0) fail($sformatf("one-hot dem: %0s (%0d falling edges)", dem_first, dem_wrong));
     $display("failures = %0d", failures);
     $finish;
   end

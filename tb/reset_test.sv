@@ -3,7 +3,7 @@
 module reset_test;
 
   localparam real HALF_PERIOD_NS = 5000.0;   // 100 kHz
-  localparam int  BITS           = 19;
+  localparam int  BITS           = 25;
 
   logic        clk, rst_n, start, long_conv, test_mode, test_swap, bs;   // x until driven
   logic [2:0]  test_dem;                                              // x until driven
@@ -19,19 +19,20 @@ module reset_test;
 
   function automatic string bit_name(input int index);
     case (index)
-      18:      return "en";
-      17:      return "rst_int";
-      16:      return "chop";
-      15:      return "swap";
-      14:      return "test_en";
-      13:      return "done";
-      default: return $sformatf("count[%0d]", index);
+      24:      return "en";
+      23:      return "rst_int";
+      22:      return "chop";
+      21:      return "swap";
+      20:      return "test_en";
+      19:      return "done";
+      default: if (index >= 13) return $sformatf("dem[%0d]", index - 13);
+               else return $sformatf("count[%0d]", index);
     endcase
   endfunction
 
   task automatic look(input string when);
     logic [BITS-1:0] outputs;
-    outputs = {en, rst_int, chop, swap, test_en, done, count};
+    outputs = {en, rst_int, chop, swap, test_en, done, dem, count};
     for (int i = BITS - 1; i >= 0; i--)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !unknown[i]) begin
         unknown[i] = 1'b1;
@@ -67,6 +68,7 @@ module reset_test;
     long_conv = 1'b0;
     test_mode = 1'b0;
     test_swap = 1'b0;
+    test_dem = 3'd0;
     bs = 1'b0;
     rst_n = 1'b1;
     cycles(3, "after rst_n rises");
@@ -80,6 +82,7 @@ module reset_test;
 
     test_mode = 1'b1;
     test_swap = 1'b1;
+    test_dem = 3'd7;
     cycles(3, "in test mode");
     test_mode = 1'b0;
     cycles(2, "after test mode");
