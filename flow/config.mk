@@ -22,7 +22,7 @@ export SETUP_SLACK_MARGIN = 0.1
 # The platform's power ring needs a core of about 100 um, 20 um inside the die.
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20.16 22.68 129.60 128.52
-export PLACE_DENSITY = 0.5
+export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
