@@ -22,7 +22,7 @@ module ct_control_tb;
   logic [12:0] count;
 
   ct_control control (.*);
-  cold_trim_rnm macro (.en, .clk, .chop, .swap, .rst_int, .trim, .test_en, .bs);
+  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem, .rst_int, .trim, .test_en, .bs);
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
