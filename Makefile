@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma fit logic flow plots test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma fit model-held logic flow plots test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -39,6 +39,10 @@ fit: layout
 	signoff sim $(SIGNOFF_CONFIG) fit --corner tt
 	cp $(FIT_RUN)/conversion_fit.json $(FIT_RUN)/dvbe_fit.json $(FIT_RUN)/trim_steps.json coldtrim/
 	cp $(FIT_RUN)/typical.params model/typical.params
+
+# the model bench's dice with mirror pair 0 held, as without DEM, at every corner
+model-held: layout
+	signoff sim $(SIGNOFF_CONFIG) model_held --corner tt,slow,fast --samples 30 -j $(or $(JOBS),2)
 
 # ct_control against the model, and its reset in Icarus
 logic:

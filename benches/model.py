@@ -1,5 +1,6 @@
 """One die through production trim and over temperature, on the model with this sample's block runs."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -17,6 +18,11 @@ SWEEP_FROM, SWEEP_STEP, SWEEP_POINTS = -40.0, 5.0, 30
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--held", action="store_true",
+                        help="mirror pair 0 held on the 1I node through trim and sweep, as without DEM")
+    held = parser.parse_args().held
+    pairs = 1 if held else blocks.PAIRS
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # BLOCK RUNS AND PARAMETERS
@@ -28,8 +34,8 @@ def main():
 
     # PRODUCTION TRIM
     lines = model.simulate(binary, params, folder / "model", "trim", temp=TRIM_TEMPERATURE, pins=True,
-                           repeat=TRIM_CONVERSIONS, cycles=CYCLES, code=trim.CENTER_CODE)
-    pins_swap0, pins_swap1 = model.pins(lines)
+                           repeat=TRIM_CONVERSIONS, cycles=CYCLES, code=trim.CENTER_CODE, held_pair=held)
+    pins_swap0, pins_swap1 = model.pins(lines, pairs)
     die_c = trim.die_temperature(pins_swap0, pins_swap1)
     counts = [count for _, _, count, _ in model.conversions(lines)]
     if len(counts) != TRIM_CONVERSIONS:
@@ -39,7 +45,7 @@ def main():
 
     # TRIMMED SWEEP
     lines = model.simulate(binary, params, folder / "model", "sweep", temp=SWEEP_FROM, temp_step=SWEEP_STEP,
-                           temps=SWEEP_POINTS, cycles=CYCLES, code=code)
+                           temps=SWEEP_POINTS, cycles=CYCLES, code=code, held_pair=held)
     results = model.conversions(lines)
     if len(results) != SWEEP_POINTS:
         raise model.ModelError(f"the sweep ran {len(results)} conversions, not {SWEEP_POINTS}")

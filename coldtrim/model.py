@@ -145,7 +145,8 @@ def simulate(binary, params, folder, name, **plusargs):
     """One vvp run; returns its lines. A run that does not reach its end raises."""
     arguments = [f"+params={params}"]
     for key, value in plusargs.items():
-        arguments.append(f"+{key}" if value is True else f"+{key}={value}")
+        if value is not False:
+            arguments.append(f"+{key}" if value is True else f"+{key}={value}")
     result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True,
                             cwd=folder, timeout=3600)
     log = result.stdout + result.stderr
@@ -182,10 +183,10 @@ def edges(lines):
     return bits, levels
 
 
-def pins(lines):
-    """The test pins with each mirror pair on the 1I node, in swap states 0 and 1."""
+def pins(lines, pairs=blocks.PAIRS):
+    """The test pins with each of the first pairs mirror pairs on the 1I node, in swap states 0 and 1."""
     found = spice.values("\n".join(lines))
     try:
-        return tuple([found[f"pins_swap{swap}_pair{pair}"] for pair in range(blocks.PAIRS)] for swap in (0, 1))
+        return tuple([found[f"pins_swap{swap}_pair{pair}"] for pair in range(pairs)] for swap in (0, 1))
     except KeyError as error:
         raise ModelError(f"the model run printed no {error}") from error

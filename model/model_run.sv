@@ -16,8 +16,13 @@ module model_run;
   logic [5:0] dem;
   logic [12:0] count;
 
+  // With +held_pair the macro keeps mirror pair 0 on its 1I node, as it would without DEM
+  logic       held_pair = 1'b0;
+  logic [5:0] macro_dem;
+  assign macro_dem = held_pair ? 6'b000001 : dem;
+
   ct_control control (.*);
-  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem, .rst_int, .trim, .test_en, .bs);
+  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem(macro_dem), .rst_int, .trim, .test_en, .bs);
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
@@ -47,7 +52,7 @@ module model_run;
     integer p;
     macro.temp_c = temp_c;
     @(negedge clk) test_mode = 1'b1;
-    for (p = 0; p < 6; p++) begin
+    for (p = 0; p < (held_pair ? 1 : 6); p++) begin
       test_dem = p[2:0];
       test_swap = 1'b0;
       repeat (3) @(negedge clk);
@@ -78,6 +83,7 @@ module model_run;
     end
     trim = code[5:0];
     record = $test$plusargs("edges");
+    held_pair = $test$plusargs("held_pair");
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     repeat (2) @(negedge clk);

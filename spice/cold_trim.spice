@@ -2,18 +2,20 @@
 + trim5 trim4 trim3 trim2 trim1 trim0 test_en bs dvbe_p dvbe_n
 
 * CONTROL LINES TO AVDD
+* Lines that hold still through a conversion (test, trim) or drive only small switch gates (dem) take the
+* shifter without output inverters, which spares devices in every whole-circuit run.
 XLEN dvdd avdd vss en en_h en_hb level_up
 XLCLK dvdd avdd vss clk clk_h clk_hb level_up
 XLCHOP dvdd avdd vss chop chop_h chop_hb level_up
 XLSWAP dvdd avdd vss swap swap_h swap_hb level_up
 XLRST dvdd avdd vss rst_int rst_h rst_hb level_up
-XLTEST dvdd avdd vss test_en test_h test_hb level_up
-XLT0 dvdd avdd vss trim0 trim_h0 trim_hb0 level_up
-XLT1 dvdd avdd vss trim1 trim_h1 trim_hb1 level_up
-XLT2 dvdd avdd vss trim2 trim_h2 trim_hb2 level_up
-XLT3 dvdd avdd vss trim3 trim_h3 trim_hb3 level_up
-XLT4 dvdd avdd vss trim4 trim_h4 trim_hb4 level_up
-XLT5 dvdd avdd vss trim5 trim_h5 trim_hb5 level_up
+XLTEST dvdd avdd vss test_en test_h test_hb level_up_bare
+XLT0 dvdd avdd vss trim0 trim_h0 trim_hb0 level_up_bare
+XLT1 dvdd avdd vss trim1 trim_h1 trim_hb1 level_up_bare
+XLT2 dvdd avdd vss trim2 trim_h2 trim_hb2 level_up_bare
+XLT3 dvdd avdd vss trim3 trim_h3 trim_hb3 level_up_bare
+XLT4 dvdd avdd vss trim4 trim_h4 trim_hb4 level_up_bare
+XLT5 dvdd avdd vss trim5 trim_h5 trim_hb5 level_up_bare
 XLD0 dvdd avdd vss dem0 dem_h0 dem_hb0 level_up_bare
 XLD1 dvdd avdd vss dem1 dem_h1 dem_hb1 level_up_bare
 XLD2 dvdd avdd vss dem2 dem_h2 dem_hb2 level_up_bare

@@ -24,7 +24,7 @@ def slot_cycles(cycles):
     return [sum(1 for c in range(quarter) if 6 * c // quarter == pair) for pair in range(blocks.PAIRS)]
 
 
-def equations(rows, temp_c, code=32, cycles=4096):
+def equations(rows, temp_c, code=32, cycles=4096, held=False):
     """mu of a conversion from the parameter file, each state held for a quarter and each pair for its slots."""
     values = iter(rows)
     t0 = next(values)[1]
@@ -49,7 +49,7 @@ def equations(rows, temp_c, code=32, cycles=4096):
         return iptat / (iptat + vbe3 / (quad(r2) * ladder))
 
     # each pair's slot balances its own charge
-    weights = [count / (cycles // 4) for count in slot_cycles(cycles)]
+    weights = [1.0, 0, 0, 0, 0, 0] if held else [count / (cycles // 4) for count in slot_cycles(cycles)]
     return sum(weight * balance(state, pair) for state in states for pair, weight in enumerate(weights)) / 4
 
 
@@ -84,8 +84,8 @@ def test_pins_follow_the_swap(binary, tmp_path):
         assert (high - low) / 2 == pytest.approx(1.02 * blocks.BOLTZMANN_Q * 300.15 * math.log(5), rel=0.03)
 
 
-def test_pins_follow_the_mirror_pair(binary, tmp_path):
-    # pair 2 strong by 0.6 %, the others weak, with no drift over temperature
+def mismatched_pairs(tmp_path):
+    """The typical parameters with pair 2 strong by 0.6 % and the others weak, with no drift."""
     shares = [0.9988] * 6
     shares[2] = 1.006
     rows, pair = [], 0
@@ -96,6 +96,11 @@ def test_pins_follow_the_mirror_pair(binary, tmp_path):
         rows.append((name, value))
     params = tmp_path / "pairs.params"
     model.write(rows, params)
+    return shares, rows, params
+
+
+def test_pins_follow_the_mirror_pair(binary, tmp_path):
+    shares, _, params = mismatched_pairs(tmp_path)
     swap0, swap1 = model.pins(model.simulate(binary, params, tmp_path, "pins", temp=27, pins=True, cycles=256))
     ratio = [(sum(shares) - share) / share for share in shares]
     n = read_params(TYPICAL)[1][1]
@@ -104,6 +109,18 @@ def test_pins_follow_the_mirror_pair(binary, tmp_path):
         assert swap0[pair] - swap0[0] == pytest.approx(expected, abs=0.2e-6)
         assert -(swap1[pair] - swap1[0]) == pytest.approx(expected, abs=0.2e-6)
     assert swap0[2] < swap0[0] - 150e-6
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_count_with_mismatched_pairs(binary, tmp_path, held):
+    _, rows, params = mismatched_pairs(tmp_path)
+    lines = model.simulate(binary, params, tmp_path, "pairs", temp=27.0, cycles=4096, held_pair=held)
+    (_, _, count, _), = model.conversions(lines)
+    assert count / 4096 == pytest.approx(equations(rows, 27.0, held=held), abs=1.5 / 4096)
+    if held:
+        swap0, swap1 = model.pins(model.simulate(binary, params, tmp_path, "pins", temp=27, pins=True,
+                                                 cycles=256, held_pair=True), pairs=1)
+        assert len(swap0) == len(swap1) == 1
 
 
 def test_garbled_or_short_parameter_file_fails(binary, tmp_path):
