@@ -232,9 +232,9 @@ def capacitors(x):
 # FLOOR PLAN
 PMOS, NMOS = "pmosHV", "nmosHV"
 IPTAT = (6, 66)
-mirror = [(*IPTAT, "avdd", "avdd", "avdd")]
-mirror += [(*IPTAT, "avdd", "pg", "i5")] * 5 + [(*IPTAT, "avdd", "pg", "i1")] * 2 + [(*IPTAT, "avdd", "pg", "i5")] * 5
-mirror += [(*IPTAT, "avdd", "avdd", "avdd")]
+MIRROR_ROW = "D012345543210D"  # pair K on net pK, dummies at the ends
+mirror = [(*IPTAT, "avdd", "avdd", "avdd") if unit == "D" else (*IPTAT, "avdd", "pg", f"p{unit}") for unit in MIRROR_ROW]
+dem = [(1, 0.45, node, f"{gate}{pair}", f"p{pair}") for pair in range(6) for node, gate in (("i1", "dem"), ("i5", "demb"))]
 copies = [(*IPTAT, "avdd", "avdd", "avdd")] + [(*IPTAT, "avdd", "pg", "pgo")] * 4 + [(*IPTAT, "avdd", "pg", "tail")] * 2
 copies += [(*IPTAT, "avdd", "pg", "pgo")] * 4 + [(*IPTAT, "avdd", "avdd", "avdd")]
 swaps = [(1, 0.45, "i1", "swapb", "ta"), (1, 0.45, "i1", "swap", "tb"), (1, 0.45, "i5", "swap", "ta"),
@@ -259,9 +259,9 @@ second = [unit for _ in range(SECOND_COUNT) for unit in split(SECOND_W, SECOND_L
 clamps_p = [(1, 0.45, "avdd", "en", "pg"), (1, 0.45, "avdd", "en", "yc")]
 clamps_n = [(2, 0.45, "y", "en", "yc"), (1, 0.45, "vss", "enb", "gn"), (1, 0.45, "vss", "enb", "y")]
 
-columns = [(NMOS, swaps, "vss"), (PMOS, mirror, "avdd"), (PMOS, copies, "avdd"), (NMOS, input_chopper, "vss"),
-           (PMOS, common_centroid(pair_a, pair_b), "tail"), (NMOS, common_centroid(load_a, load_b), "vss"),
-           (NMOS, load_chopper, "vss")]
+columns = [(NMOS, swaps, "vss"), (NMOS, dem, "vss"), (PMOS, mirror, "avdd"), (PMOS, copies, "avdd"),
+           (NMOS, input_chopper, "vss"), (PMOS, common_centroid(pair_a, pair_b), "tail"),
+           (NMOS, common_centroid(load_a, load_b), "vss"), (NMOS, load_chopper, "vss")]
 columns += [(NMOS, second[at:at + 8], "vss") for at in range(0, len(second), 8)]
 columns += [(PMOS, clamps_p, "avdd"), (NMOS, clamps_n, "vss")]
 
@@ -275,7 +275,8 @@ x = capacitors(x + 2.0)
 # CHANNEL
 # One Metal3 track for each net below the blocks. The sense tracks (NAME.k) meet their current tracks only at
 # the resistor pads and the diode buses.
-PORTS = {net: net for net in "avdd vss en enb chop chopb swap swapb pg pgo".split()} | {"da.k": "da", "db.k": "db"}
+CONTROLS = "en enb chop chopb swap swapb".split() + [f"{line}{pair}" for line in ("dem", "demb") for pair in range(6)]
+PORTS = {net: net for net in ["avdd", "vss", *CONTROLS, "pg", "pgo"]} | {"da.k": "da", "db.k": "db"}
 nets = unique(net for net, _, _ in rails)
 for at, net in enumerate(nets):
     y = -2.0 - RAIL_PITCH * at
