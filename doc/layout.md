@@ -6,9 +6,9 @@ Every device is placed by the script, and the wiring is written out for this cel
 
 ![ptat_core layout](ptat_core_layout.png)
 
-From left to right: the diode array, the R1 strips, the current and sense swap switches, the 1:5 mirror, the
-amplifier's Iptat copies, the input chopper, the input pair, the mirror load, the load chopper, the second
-stage, the power-down switches and the two Miller capacitors. The image is drawn from the GDS by
+From left to right: the diode array, the R1 strips, the current and sense swap switches, the DEM switches, the
+1:5 mirror, the amplifier's Iptat copies, the input chopper, the input pair, the mirror load, the load chopper,
+the second stage, the power-down switches and the two Miller capacitors. The image is drawn from the GDS by
 `$PYTHON_EXE layout/plot.py build/ptat_core.gds doc/ptat_core_layout.png`.
 
 ## Matching
@@ -16,7 +16,8 @@ stage, the power-down switches and the two Miller capacitors. The image is drawn
 | Devices | Arrangement |
 |---|---|
 | QA, QB | eight unit npn13G2, a cross-quad of pairs (A1 A2 B1 B2 over B3 B4 A3 A4) in a ring of 16 dummy emitters |
-| 1:5 mirror | one row D A A A A A B B A A A A A D, so both branches share one centroid |
+| 1:5 mirror | one row D 0 1 2 3 4 5 5 4 3 2 1 0 D, pair K on its own drain net pK, so every pair shares the row's centre |
+| DEM switches | a column of their own beside the swap switches, XE0I XE0F to XE5I XE5F in pair order (no matching needed) |
 | tail and second-stage Iptat copies | a row of their own, D L L L L T T L L L L D |
 | R1a, R1b | strips D A1 B1 B2 A2 D, the series nodes joined at the top ends |
 | input pair | 20 um units in the order A B B A |
@@ -30,6 +31,18 @@ a channel holds one horizontal Metal3 track for each net, and each rail meets it
 
 Dummies have every terminal on one supply (those of the PMOS rows on avdd, the diodes' and resistors' on vss). LVS
 drops such shorted devices, so the schematic needs no entries for them, and XMD1 and XMD2 may stay.
+
+## Mirror row and DEM switches
+
+The twelve mirror units are six pairs, and the two units of pair K sit at the same distance from the centre of
+the row. Whichever pair feeds the 1I node, it and the five pairs on the 5I node share one centroid, so a linear
+gradient along the row adds no ratio error in any DEM position. Each pair's drain rail runs beside the mirror
+column to its own channel track (p0 to p5), and from there to the switch column, where XEKI joins pK to i1
+(gate demK) and XEKF joins it to i5 (gate dembK). The switches are in series with the mirror's current
+sources, like the swap switches, so their on-resistance and mismatch do not matter.
+
+The extracted netlist carries the schematic's net names, and the model's block runs find each pair's two units
+as the sg13_hv_pmos devices with gate pg and drain pK (`coldtrim.blocks.mirror_units`).
 
 ## Sense lines
 
@@ -50,6 +63,7 @@ Every port is labelled on Metal3, at the left end of its channel track, in the t
 |---|---|
 | avdd, vss | supplies |
 | en, enb, chop, chopb, swap, swapb | control lines |
+| dem0 to dem5, demb0 to demb5 | DEM position lines, demK high sends pair K to the 1I node |
 | pg, pgo | mirror gate and amplifier output |
 | da, db | diode sense tracks |
 
@@ -62,16 +76,24 @@ simulated netlist is Magic's extraction with selft=0 put back on every npn13G2, 
 Magic's netlist drops it and the diodes' thermal nodes then stall the start-up (doc/failures/extracted-selft.md).
 `make layout` writes both build/ptat_core.gds and that netlist, build/ptat_core.spice.
 
-The figures below come from `signoff run signoff/ptat_core.toml -j 2`, started 2026-12-20 04:06 UTC on the
-amplifier of commit fe7238e, which ended SIGNOFF PASS. The image above is drawn from the same GDS.
+The chop_offset bench holds mirror pair 0 on the 1I node (DEM position 0).
+
+The figures below come from `signoff run signoff/ptat_core.toml -j 2 --out /work/runs/core` on commit
+be4f2ed, started 2026-12-20 17:58 UTC, which ended SIGNOFF PASS. The image above is drawn from the same GDS.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation (antenna and density rules not run) |
-| LVS, Magic and netgen | 71 devices and 12 ports match |
-| Area | 73,131 um² (443 by 165 um) |
-| Wiring capacitance | 2,067 fF |
-| chop_offset, 3 sigma of 30 samples (limit ±100 uV) | -14.0 to +7.1 uV (tt), -14.4 to +7.5 uV (slow), -8.7 to +12.0 uV (fast) |
+| LVS, Magic and netgen | 83 devices and 24 ports match |
+| Area | 86,697 um² (474 by 183 um) |
+| Wiring capacitance | 2,369 fF |
+| chop_offset, 3 sigma of 30 samples (limit ±100 uV) | -21.3 to +12.5 uV (tt), -22.0 to +13.1 uV (slow), -15.6 to +16.6 uV (fast) |
 
-The planted fault tests/faults/mirror_drain_swapped.patch takes one 5I mirror unit onto the 1I drain rail.
-LVS finds it (XMA1 W=54 against 60, XMB1 W=18 against 12).
+For comparison, `signoff sim signoff/cold_trim.toml chop_offset --corner slow --schematic -j 2` (started
+2026-12-20 18:06 UTC) gives -19.8 to +7.7 uV on the schematic core, so the drawing adds little to the spread.
+
+The planted fault tests/faults/mirror_drain_swapped.patch draws one of pair 3's units onto pair 2's drain
+rail. LVS finds it (XM2A W=18 against 12, XM3A W=6 against 12).
+
+In the macro's benches the drawn core misses the startup row at slow (+1.35 % against ±1 %), where the
+schematic core reads +0.03 % (doc/failures/startup-drawn-dem-core.md).
