@@ -21,8 +21,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--held", action="store_true",
                         help="mirror pair 0 held on the 1I node through trim and sweep, as without DEM")
-    held = parser.parse_args().held
-    pairs = 1 if held else blocks.PAIRS
+    hold = parser.parse_args().held
+    pairs = 1 if hold else blocks.PAIRS
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # BLOCK RUNS AND PARAMETERS
@@ -34,7 +34,7 @@ def main():
 
     # PRODUCTION TRIM
     lines = model.simulate(binary, params, folder / "model", "trim", temp=TRIM_TEMPERATURE, pins=True,
-                           repeat=TRIM_CONVERSIONS, cycles=CYCLES, code=trim.CENTER_CODE, held_pair=held)
+                           repeat=TRIM_CONVERSIONS, cycles=CYCLES, code=trim.CENTER_CODE, held_pair=hold)
     pins_swap0, pins_swap1 = model.pins(lines, pairs)
     die_c = trim.die_temperature(pins_swap0, pins_swap1)
     counts = [count for _, _, count, _ in model.conversions(lines)]
@@ -45,7 +45,7 @@ def main():
 
     # TRIMMED SWEEP
     lines = model.simulate(binary, params, folder / "model", "sweep", temp=SWEEP_FROM, temp_step=SWEEP_STEP,
-                           temps=SWEEP_POINTS, cycles=CYCLES, code=code, held_pair=held)
+                           temps=SWEEP_POINTS, cycles=CYCLES, code=code, held_pair=hold)
     results = model.conversions(lines)
     if len(results) != SWEEP_POINTS:
         raise model.ModelError(f"the sweep ran {len(results)} conversions, not {SWEEP_POINTS}")
