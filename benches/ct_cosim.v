@@ -2,12 +2,18 @@
 `timescale 1ns/1ps
 module ct_cosim (
   input  wire [9:0]  din,   // {test_dem[2:0], bs, test_swap, test_mode, long_conv, start, rst_n, clk}
-  output wire [24:0] dout   // {dem[5:0], count[12:0], done, test_en, swap, chop, rst_int, en}
+  output wire [24:0] dout   // {~dem[5:0], count[12:0], done, ~test_en, ~swap, ~chop, ~rst_int, ~en}
 );
+  wire [5:0] dem;
+  wire       en, rst_int, chop, swap, test_en;
+
   ct_control control (
     .clk(din[0]), .rst_n(din[1]), .start(din[2]), .long_conv(din[3]),
     .test_mode(din[4]), .test_swap(din[5]), .bs(din[6]), .test_dem(din[9:7]),
-    .en(dout[0]), .rst_int(dout[1]), .chop(dout[2]), .swap(dout[3]),
-    .test_en(dout[4]), .done(dout[5]), .count(dout[18:6]), .dem(dout[24:19])
+    .en, .rst_int, .chop, .swap, .test_en, .done(dout[5]), .count(dout[18:6]), .dem
   );
+
+  // The bench's output cells are inverters, so the macro's control lines leave here inverted
+  assign dout[24:19] = ~dem;
+  assign dout[4:0]   = ~{test_en, swap, chop, rst_int, en};
 endmodule

@@ -47,17 +47,19 @@ Acount [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone]
 .model tocell dac_bridge(out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n)
 
 * STANDARD CELLS ON THEIR OWN 1.2 V SUPPLY
-XBEN en en_logic cells vss sg13g2_buf_1
-XBRST rst_int rst_logic cells vss sg13g2_buf_1
-XBCHOP chop chop_logic cells vss sg13g2_buf_1
-XBSWAP swap swap_logic cells vss sg13g2_buf_1
-XBTEST test_en test_logic cells vss sg13g2_buf_1
-XBDEM0 dem0 dem_logic0 cells vss sg13g2_buf_1
-XBDEM1 dem1 dem_logic1 cells vss sg13g2_buf_1
-XBDEM2 dem2 dem_logic2 cells vss sg13g2_buf_1
-XBDEM3 dem3 dem_logic3 cells vss sg13g2_buf_1
-XBDEM4 dem4 dem_logic4 cells vss sg13g2_buf_1
-XBDEM5 dem5 dem_logic5 cells vss sg13g2_buf_1
+* ct_control's control outputs reach the macro through inverting output cells, which take half the devices
+* of buffers in every whole-circuit run. The cosimulation hands those lines over inverted.
+XIEN en en_logic cells vss sg13g2_inv_1
+XIRST rst_int rst_logic cells vss sg13g2_inv_1
+XICHOP chop chop_logic cells vss sg13g2_inv_1
+XISWAP swap swap_logic cells vss sg13g2_inv_1
+XITEST test_en test_logic cells vss sg13g2_inv_1
+XIDEM0 dem0 dem_logic0 cells vss sg13g2_inv_1
+XIDEM1 dem1 dem_logic1 cells vss sg13g2_inv_1
+XIDEM2 dem2 dem_logic2 cells vss sg13g2_inv_1
+XIDEM3 dem3 dem_logic3 cells vss sg13g2_inv_1
+XIDEM4 dem4 dem_logic4 cells vss sg13g2_inv_1
+XIDEM5 dem5 dem_logic5 cells vss sg13g2_inv_1
 XTIEHI trim_high cells vss sg13g2_tiehi
 XTIELO trim_low cells vss sg13g2_tielo
 XBBS bs_buffered bs cells vss sg13g2_buf_1
