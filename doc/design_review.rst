@@ -167,3 +167,20 @@ machine of the same kind. Each finding came with a failing case.
      - The comparator is enabled by the integrator's release (rst_hb, rst_h) instead of en
        (doc/failures/comparator-decision-during-wake.md).
      - The supply bench at every crossing (doc/crossed_corners.md) and the conversion at tt_m40c_3v6.
+
+Review of the built specification and of the second phase's plan
+----------------------------------------------------------------
+
+The landed design was reviewed again block by block, with its clean-clone CI run repeated, and the plan of the
+second phase (mirror DEM, VBE-read spread correction, start-up margin) was reviewed by reading and hand
+calculation. R22, R23 and R26 bear on the spread correction, which is not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run

@@ -8,23 +8,32 @@ with the same mismatch sample.
 
 ## Equations
 
-T is the die temperature in kelvin, VT = kT/q, T0 = 300.15 K, and s is the chop and swap state that ct_control
-drives. Each quadratic below is c0 + c1 (T - T0) + c2 (T - T0)^2 with its own coefficients.
+T is the die temperature in kelvin, VT = kT/q, T0 = 300.15 K, s is the chop and swap state that ct_control
+drives, and p is the mirror pair on the 1I node (dem[p] high). The block runs hold pair 0. Each quadratic below
+is c0 + c1 (T - T0) + c2 (T - T0)^2 with its own coefficients.
 
 | Quantity | Model |
 |---|---|
-| ΔVBE of the core | ΔVBE_s = n_s(T) VT ln5, n_s quadratic |
+| Mirror pair share | w_p(T), pair p's current over the mean pair's, quadratic |
+| Mirror ratio | r_p = (Σ w - w_p) / w_p |
+| ΔVBE of the core | ΔVBE_sp = n_s(T) VT (ln5 + ln(r_p / r_0)), n_s quadratic |
 | Amplifier input difference | Vos_s(T), quadratic |
-| Iptat copy into the integrator | (ΔVBE_s + Vos_s) g_s(T), g_s (1/R1 times the copy) quadratic |
-| VBE of Q3 | VG0_s - (VG0_s - VBE0_s) T/T0 - (η_s - 1) VT ln(T/T0) |
-| Ibe copy out of the integrator | VBE3_s / (R2_s(T) L(code)), R2_s quadratic |
+| Iptat copy into the integrator | (ΔVBE_sp + Vos_s) g_s(T) w_0/w_p, g_s (1/R1 times the copy) quadratic |
+| VBE of Q3 | VG0_s - (VG0_s - VBE0_s) T/T0 - (η_s - 1) VT ln(T/T0) + n_s VT ln(Iptat_sp / Iptat_s0) |
+| Ibe copy out of the integrator | VBE3_sp / (R2_s(T) L(code)), R2_s quadratic |
 | Trim ladder | L(code) = 1 + Σ_k (kept_k if bit k else bypassed_k) - L32, the segments as fractions of R2 and the ladder at code 32 |
 | Integrator | slope -Iptat/C while bs = 0, +Ibe/C while bs = 1, held at vcm while rst_int |
 | Comparator | bs = (out < offset) at each rising clk and at the release of rst_int, 2 ns after the edge |
-| Test pins | ±(ΔVBE_{0,swap} + pin_error_swap) while test_en |
+| Test pins | ±(ΔVBE_{0 swap, p} + pin_error_swap) while test_en |
 
 The VBE form is the usual one for a PTAT-biased diode. With the bias an Iptat copy, η absorbs the current's
 own temperature dependence, so the fitted η is not the kit's XTI.
+
+With pair p on the 1I node the mirror ratio is r_p, and pg settles where pair p carries ΔVBE over R1. Every
+Iptat copy then scales by w_0/w_p against the held state, Q3's bias with them. A mirror pair that is strong by
+ε reads ΔVBE low by about 1.2ε·n VT in its own position and high by a fifth of that in each other, so the
+first-order error cancels over the six positions that ct_control holds for equal shares of every quarter.
+The model rejects a dem that is not one-hot while the macro is on.
 
 ## Parameters from block runs
 
@@ -34,10 +43,21 @@ signoff writes for the bench's run. One ngspice session runs one transient per t
 
 | Time | State | Read at the end |
 |---|---|---|
-| 0 to 70 us | supply ramp, en at 2 us, chop 0 swap 0 | Iptat and Ibe copies, Vos, ΔVBE at the diodes, VBE3, top of R2 |
+| 0 to 70 us | supply ramp, en at 2 us, chop 0 swap 0 | Iptat and Ibe copies, Vos, ΔVBE at the diodes, VBE3, top of R2, each mirror pair's current |
 | 70 to 205 us | chop and swap 01, 10, 11, 45 us each | the same |
 | 205 to 210 us | code 31 | each ladder segment's drop and current |
 | 210 to 230 us | test_en, chop 0, swap 0 then 1 | dvbe_p less dvbe_n through the 1 GOhm meter |
+
+Each mirror pair's current is the sum of its two units' drain currents (ngspice's `@...[ids]` of the PSP
+instance) at the end of the first hold, an operating point of each temperature. coldtrim/blocks.py finds the
+units in the netlist that signoff hands over, as the PMOS devices of ptat_core with gate pg and drain p0 to p5,
+so the same code reads the schematic and the extracted core, whose instances are named X0, X1 and so on. The
+other five DEM positions are taken from these shares, not from held transients of their own, which would have
+cost six times the block runs. The pair of the 1I node sits at another drain voltage than the other five, and
+the shares at tt read 0.007 % apart for that reason alone, about 0.01 C in the reading.
+
+Each run saves only the vectors that it reads. `reset` drops the save list, so it is given again after every
+reset, and before this the block runs kept every node of the deck.
 
 Holds of 45 us agree within 0.001 % with runs that start in each state, and cost a third of them: one
 sample's three temperatures took 18.8 s of CPU time against 59.7 s with one transient per state (the median of
@@ -71,7 +91,9 @@ in states 00 and 11 to six digits.
 coldtrim/trim.py is the tester's procedure, and the model bench runs it on each die.
 
 1. The die sits at 31.5 C, which the procedure is not told. ct_control's test mode holds the macro on with the
-   pins connected, and ΔVBE is read through the 1 GOhm meter in both swap states and averaged.
+   pins connected, and ΔVBE is read through the 1 GOhm meter with each of the six mirror pairs on the 1I node
+   (test_dem 0 to 5) in both swap states, and the twelve magnitudes are averaged. One pair alone would copy
+   its mismatch into the die temperature.
 2. The die temperature is the solution of ΔVBE = n(T)(kT/q)ln5, with n(T) quadratic, fitted to typical block
    runs at the pins under the same meter (coldtrim/dvbe_fit.json).
 3. Four 4096-cycle conversions at code 32 are counted as the product counts them, averaged, and mapped
