@@ -71,7 +71,7 @@ Ii 0 vdump dc 0 ac 0
 .nodeset v(xsteer.nsrc)=1.2 v(xsteer.nmid)=1.29 v(xsteer.nbias)=2.15 v(xsteer.ndrn)=1.39
 .nodeset v(xint.nb)=0.66 v(xint.tail)=0.63 v(xint.mirror)=0.74 v(xint.casl)=0.29 v(xint.casr)=0.29 v(xint.vcn)=1.03
 .nodeset v(xint.pb)={vdd-0.93} v(xint.vcp)={vdd-1.32} v(xint.foldl)={vdd-0.56} v(xint.foldr)={vdd-0.59}
-.nodeset v(xvbe.tail)={vdd-1.37} v(xstart.s1)=1.17 v(xstart.s2)=0.79 v(xstart.s3)=0.49 v(xstart.s4)=0.23
+.nodeset v(xvbe.tail)={vdd-1.37}
 .nodeset v(nr)=0.66 v(xstack.r1)=1.34 v(xstack.r2)=1.26 v(xstack.r3)=1.19 v(xstack.r4)=1.11 v(xstack.r5)=1.04 v(xstack.r6)=0.963 v(xstack.r7)=0.888 v(xstack.r8)=0.814 v(xstack.r9)=0.739
 .nodeset v(xbuf.bm)={vdd-0.83} v(xbuf.btail)=0.63
 

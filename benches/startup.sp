@@ -51,6 +51,17 @@ Vmeas meas 0 0.7
 XM1 meas pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 XM2 meas pg avddcopy avddcopy sg13_hv_pmos w=6u l=66u
 
+* THRESHOLD
+* A second start-up block on its own supply, enabled, with its pg swept at DC below avdd. The unit current
+* at which its kick falls through half the supply is the threshold.
+Vtripdd tripdd 0 {vdd}
+Vtripen tripen 0 {vdd}
+Vtripenb tripenb 0 0
+Vtrippg tripdd trippg 0
+Xtrip tripdd 0 tripen tripenb trippg startup
+Vunit unit 0 0.7
+XU unit trippg tripdd tripdd sg13_hv_pmos w=6u l=66u
+
 .control
 save i(vmeas) i(vdd) i(vstart)
 tran 50n 201u 0 100n
@@ -67,11 +78,20 @@ echo "iptat_err_pct = $&err"
 echo "iptat_final_ua = $&iua"
 echo "core_supply_ua = $&sua"
 
-* threshold margin, an Iptat unit against the threshold sink once started
-let sink = i(vstart)
-let sink_ua = sink[4020]*1e6
-let margin = ifinal/2/sink[4020]
-echo "threshold_sink_ua = $&sink_ua"
+* start-up current once started
+let startup = i(vstart)
+let startup_ua = startup[4020]*1e6
+echo "startup_current_ua = $&startup_ua"
+set unit_final = "$&ifinal"
+
+* threshold margin, the final unit current over the unit current at the threshold
+save v(tripdd) v(xtrip.kick) i(vunit)
+dc vtrippg 0 2.5 2m
+let half = 0.5*v(tripdd)[0]
+meas dc itrip find i(vunit) when v(xtrip.kick)=$&half fall=1
+let threshold_ua = itrip*1e6
+let margin = $unit_final/2/itrip
+echo "threshold_ua = $&threshold_ua"
 echo "threshold_margin = $&margin"
 .endc
 .end

@@ -1,26 +1,30 @@
 .subckt startup avdd vss en enb pg
 
 * SENSE COPY
-XPS sense pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 0.5 uA at 27 C
+XPS sense pg avdd avdd sg13_hv_pmos w=6u l=66u      ; Iptat unit, 0.5 uA at 27 C
 
 * THRESHOLD SINK
-* The stack sinks about 0.15 uA, which sets both the threshold and the current drawn once started.
-* Its gates stay at avdd, so sense is held low while en=0 and no stack node floats.
-XN1 sense avdd s1 vss sg13_hv_nmos w=0.3u l=120u   ; 600 um of length in all, kept narrow for a small sense capacitance
-XN2 s1 avdd s2 vss sg13_hv_nmos w=0.3u l=120u
-XN3 s2 avdd s3 vss sg13_hv_nmos w=0.3u l=120u
-XN4 s3 avdd s4 vss sg13_hv_nmos w=0.3u l=120u
-XN5 s4 avdd vss vss sg13_hv_nmos w=0.3u l=120u
+* XNS is 40 times as wide as XNR, both in weak inversion, so its current I is n*VT*ln(40*Ib/I)/RS.
+* Like Iptat it is a thermal voltage over rppd, and it sits at 13 to 19 % of the final unit current at every
+* corner and crossing. Ib enters only through the logarithm.
+XPB bias enb avdd avdd sg13_hv_pmos w=0.3u l=600u   ; Ib, about 50 nA at 27 C, off while en=0
+XNR bias bias vss vss sg13_hv_nmos w=1u l=1u
+XNS sense bias deg vss sg13_hv_nmos w=40u l=1u      ; about 90 nA at 27 C, all the block draws besides Ib once started
+XRS deg vss vss rppd w=0.5u l=1800u b=0             ; 0.94 MOhm
+XCS sense enb vss vss sg13_hv_nmos w=1u l=1u        ; holds sense low while en=0
 
 * KICK ENABLE
-* kick = NOR(sense, enb)
-XP1 nk sense avdd avdd sg13_hv_pmos w=1u l=2u   ; long enough to limit the crossing current
-XP2 kick enb nk avdd sg13_hv_pmos w=1u l=2u
-XN6 kick sense vss vss sg13_hv_nmos w=1u l=2u
+* kick = en and not sense. The pull-down is long, so kick falls only once sense reaches 1.6 to 2.2 V. sense
+* has to slew there after Iptat passes the threshold, and the kick therefore ends near the final current.
+* Released at the threshold itself, the core climbed the rest of the way at the amplifier's own pace and was
+* up to 0.8 % off 20 us after en.
+XP1 kick sense en avdd sg13_hv_pmos w=1u l=2u       ; from en, so nothing pulls kick up while en=0
+XN6 kick sense vss vss sg13_hv_nmos w=1u l=25u
 XN7 kick enb vss vss sg13_hv_nmos w=1u l=2u
 
 * KICK
-* The amplifier's own power-up lift normally starts the core first. This kick is the backstop for every other
-* zero-current state, and it is kept weak because on top of that lift it made the current overshoot when cold.
-XK pg kick vss vss sg13_hv_nmos w=1u l=40u   ; about 5 uA, crosses the 0.7 V dead band of pg in under 10 us
+* The resistor sets the kick at about 10 to 17 uA, so that it varies with supply and process far less than a
+* bare device would.
+XK pg kick dk vss sg13_hv_nmos w=4u l=1u
+XRK dk vss vss rppd w=0.5u l=300u b=0               ; 156 kOhm
 .ends startup
