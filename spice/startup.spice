@@ -4,22 +4,23 @@
 XPS sense pg avdd avdd sg13_hv_pmos w=6u l=66u      ; Iptat unit, 0.5 uA at 27 C
 
 * THRESHOLD SINK
-* XNS is 40 times as wide as XNR, both in weak inversion, so its current I is n*VT*ln(40*Ib/I)/RS.
-* Like Iptat it is a thermal voltage over rppd, and it sits at 13 to 19 % of the final unit current at every
-* corner and crossing. Ib enters only through the logarithm.
-XPB bias enb avdd avdd sg13_hv_pmos w=0.3u l=600u   ; Ib, about 50 nA at 27 C, off while en=0
+* XNS is 40 times as wide as XNR and both run in weak inversion, so the sink current I obeys
+* I*RS = n*VT*ln(40*Ib/I). Like Iptat it is a thermal voltage over rppd, and Ib enters only through the
+* logarithm. The threshold sits at 13 to 19 % of the final unit current at every corner and crossing.
+* Ib flows from avdd whatever pg does, so the sink holds sense low in the zero-current state.
+XNB avdd en bias vss sg13_hv_nmos w=0.3u l=1200u    ; Ib, about 45 nA at 27 C, off while en=0
 XNR bias bias vss vss sg13_hv_nmos w=1u l=1u
-XNS sense bias deg vss sg13_hv_nmos w=40u l=1u      ; about 90 nA at 27 C, all the block draws besides Ib once started
+XNS sense bias deg vss sg13_hv_nmos w=40u l=1u      ; about 90 nA at 27 C once started
 XRS deg vss vss rppd w=0.5u l=1800u b=0             ; 0.94 MOhm
 XCS sense enb vss vss sg13_hv_nmos w=1u l=1u        ; holds sense low while en=0
 
 * KICK ENABLE
-* kick = en and not sense. The pull-down is long, so kick falls only once sense reaches 1.6 to 2.2 V. sense
+* kick = en and not sense. The pull-down is long, so kick falls only once sense reaches 1.8 to 2 V. sense
 * has to slew there after Iptat passes the threshold, and the kick therefore ends near the final current.
 * Released at the threshold itself, the core climbed the rest of the way at the amplifier's own pace and was
 * up to 0.8 % off 20 us after en.
 XP1 kick sense en avdd sg13_hv_pmos w=1u l=2u       ; from en, so nothing pulls kick up while en=0
-XN6 kick sense vss vss sg13_hv_nmos w=1u l=25u
+XN6 kick sense vss vss sg13_hv_nmos w=1u l=18u
 XN7 kick enb vss vss sg13_hv_nmos w=1u l=2u
 
 * KICK
