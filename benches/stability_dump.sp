@@ -61,11 +61,12 @@ Ii 0 vdump dc 0 ac 0
 .option rshunt=1e10
 .param vbe={0.63-(vdd-3.3)/3} vgn={0.56-(vdd-3.3)*0.35} vpg={vdd-1.32-(vdd-3.3)*0.2}
 .nodeset v(pg)={vpg} v(da)={vbe} v(db)={vbe+0.043} v(xstart.sense)={vdd-0.1} v(xstart.kick)=0
+.nodeset v(xstart.bias)=0.65 v(xstart.deg)=0.06 v(xstart.dk)=0
 .nodeset v(xcore.ta)={vbe+0.043} v(xcore.tb)={vbe+0.26}
 .nodeset v(xcore.i1)={vbe+0.043} v(xcore.i5)={vbe+0.26} v(xcore.sp)={vbe+0.043} v(xcore.sn)={vbe+0.043}
 .nodeset v(xcore.xamp.g1)={vbe+0.043} v(xcore.xamp.g2)={vbe+0.043} v(xcore.xamp.tail)={1.33-(vdd-3.3)*0.75}
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
-.nodeset v(vg)={vdd-1.6} v(xvbe.vbe)=0.6 v(xvbe.top)=0.6 v(xvbe.tail)=1.9 v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
+.nodeset v(vg)={vdd-1.6} v(xvbe.vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)=1.9 v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
 .nodeset v(vcm)=1.4 v(vdump)=1.4 v(fb)=1.4 v(sum)=1.4 v(out)=1.4
 .nodeset v(xsteer.psrc)={vdd-1.21} v(xsteer.pmid)={vdd-1.3} v(xsteer.pbias)={vdd-2.42} v(xsteer.pdrn)=1.47
 .nodeset v(xsteer.nsrc)=1.2 v(xsteer.nmid)=1.29 v(xsteer.nbias)=2.15 v(xsteer.ndrn)=1.39
@@ -76,7 +77,10 @@ Ii 0 vdump dc 0 ac 0
 .nodeset v(xbuf.bm)={vdd-0.83} v(xbuf.btail)=0.63
 
 .control
-save v(vdump) v(fb) v(vcm) v(pg) v(avdd) i(vi)
+* ngspice's transient operating point runs for 10 us by default. At slow that left vbe_conv out of
+* regulation and vcm short of its level, and the AC ran at that false point, so it runs for 300 us here.
+optran 1 1 1 100n 300u 0
+save v(vdump) v(fb) v(vcm) v(pg) v(avdd) v(xvbe.vbe) v(xvbe.top) i(vi)
 let pm = vector(2)
 let offset = vector(2)
 let gain = vector(2)
@@ -94,7 +98,7 @@ foreach bs 0 1
   set after = "$curplot"
   strcmp same "$before" "$after"
   if $same ne 0
-    let good = (v(pg) lt v(avdd) - 0.5) and (v(vdump) gt 0.5)
+    let good = (v(pg) lt v(avdd) - 0.5) and (v(vdump) gt 0.5) and (abs(v(xvbe.top) - v(xvbe.vbe)) lt 20m)
     let offset[state] = (v(vdump) - v(vcm))*1e3
   end
 

@@ -58,12 +58,16 @@ Iinj 0 pg dc 0 ac 0
 .option rshunt=1e12
 .param vbe={0.63-(vdd-3.3)/3} vgn={0.56-(vdd-3.3)*0.35} vpg={vdd-1.32-(vdd-3.3)*0.2}
 .nodeset v(pg)={vpg} v(pgo)={vpg} v(da)={vbe} v(db)={vbe+0.043} v(xstart.sense)={vdd-0.1} v(xstart.kick)=0
+.nodeset v(xstart.bias)=0.65 v(xstart.deg)=0.06 v(xstart.dk)=0
 .nodeset v(xcore.ta)={vbe+0.043} v(xcore.tb)={vbe+0.26}
 .nodeset v(xcore.i1)={vbe+0.043} v(xcore.i5)={vbe+0.26} v(xcore.sp)={vbe+0.043} v(xcore.sn)={vbe+0.043}
 .nodeset v(xcore.xamp.g1)={vbe+0.043} v(xcore.xamp.g2)={vbe+0.043} v(xcore.xamp.tail)={1.33-(vdd-3.3)*0.75}
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
 
 .control
+* ngspice's transient operating point runs for 10 us by default. At slow that left vbe_conv out of
+* regulation and vcm short of its level, and the AC ran at that false point, so it runs for 300 us here.
+optran 1 1 1 100n 300u 0
 save v(pg) v(pgo) i(vinj) i(vmeas)
 let pm = vector(4)
 let gain = vector(4)
