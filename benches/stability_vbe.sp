@@ -49,14 +49,18 @@ Iinj 0 vg dc 0 ac 0
 .option rshunt=1e12
 .param vbe={0.63-(vdd-3.3)/3} vgn={0.56-(vdd-3.3)*0.35} vpg={vdd-1.32-(vdd-3.3)*0.2}
 .nodeset v(pg)={vpg} v(da)={vbe} v(db)={vbe+0.043} v(xstart.sense)={vdd-0.1} v(xstart.kick)=0
+.nodeset v(xstart.bias)=0.65 v(xstart.deg)=0.06 v(xstart.dk)=0
 .nodeset v(xcore.ta)={vbe+0.043} v(xcore.tb)={vbe+0.26}
 .nodeset v(xcore.i1)={vbe+0.043} v(xcore.i5)={vbe+0.26} v(xcore.sp)={vbe+0.043} v(xcore.sn)={vbe+0.043}
 .nodeset v(xcore.xamp.g1)={vbe+0.043} v(xcore.xamp.g2)={vbe+0.043} v(xcore.xamp.tail)={1.33-(vdd-3.3)*0.75}
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
-.nodeset v(vgo)={vdd-1.6} v(vg)={vdd-1.6} v(xvbe.vbe)=0.6 v(xvbe.top)=0.6 v(xvbe.tail)={vdd-1.37} v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
+.nodeset v(vgo)={vdd-1.6} v(vg)={vdd-1.6} v(xvbe.vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)={vdd-1.37} v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
 
 .control
-save v(vg) v(vgo) v(xvbe.vbe) v(pg) v(avdd) i(vinj) i(vibe) i(vsink) i(vsup) i(vmeas)
+* ngspice's transient operating point runs for 10 us by default. At slow that left vbe_conv out of
+* regulation and vcm short of its level, and the AC ran at that false point, so it runs for 300 us here.
+optran 1 1 1 100n 300u 0
+save v(vg) v(vgo) v(xvbe.vbe) v(xvbe.top) v(pg) v(avdd) i(vinj) i(vibe) i(vsink) i(vsup) i(vmeas)
 let pm_deg = -999
 let dc_gain_db = -999
 let good = 0
@@ -67,7 +71,7 @@ op
 set after = "$curplot"
 strcmp same "$before" "$after"
 if $same ne 0
-  let good = (i(vmeas) gt 0.1u)
+  let good = (i(vmeas) gt 0.1u) and (abs(v(xvbe.top) - v(xvbe.vbe)) lt 20m)
   let iptat_ua = i(vmeas)*1e6
   let ibe_ua = i(vibe)*1e6
   let copy_err_pct = (-2*i(vsink)/i(vibe) - 1)*100
@@ -78,6 +82,16 @@ if $same ne 0
   echo "copy_err_pct = $&copy_err_pct"
   echo "vbe3_mv = $&vbe3_mv"
   echo "supply_ua = $&supply_ua"
+
+  * input pair headroom, Vds - Vdsat
+  let pair0_margin_mv = (@n.xvbe.xpi0.nsg13_hv_pmos[vds] - @n.xvbe.xpi0.nsg13_hv_pmos[vdss])*1e3
+  let pair1_margin_mv = (@n.xvbe.xpi1.nsg13_hv_pmos[vds] - @n.xvbe.xpi1.nsg13_hv_pmos[vdss])*1e3
+  echo "pair0_margin_mv = $&pair0_margin_mv"
+  echo "pair1_margin_mv = $&pair1_margin_mv"
+
+  * input offset, which the conversion does not chop
+  let input_offset_uv = (v(xvbe.top) - v(xvbe.vbe))*1e6
+  echo "input_offset_uv = $&input_offset_uv"
 end
 
 * voltage injection

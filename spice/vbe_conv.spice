@@ -31,21 +31,21 @@ XPT0 tail pg avdd avdd sg13_hv_pmos w=6u l=66u          ; tail, two Iptat units
 XPT1 tail pg avdd avdd sg13_hv_pmos w=6u l=66u
 XPI0 mirror vbe tail tail sg13_hv_pmos w=6u l=66u       ; 396 um2 for low offset, strong inversion keeps gm low
 XPI1 stage1 top tail tail sg13_hv_pmos w=6u l=66u
-XNL0 mirror mirror vss vss sg13_hv_nmos w=4u l=100u     ; gm below the input pair, Vgs 1.1 V leaves the pair saturated at 105 C
-XNL1 stage1 mirror vss vss sg13_hv_nmos w=4u l=100u
+XNL0 mirror mirror vss vss sg13_hv_nmos w=8u l=100u     ; twice the W/L of 4/100 for 0.2 V less Vgs, the pair's headroom at fast; twice the area keeps the offset
+XNL1 stage1 mirror vss vss sg13_hv_nmos w=8u l=100u
 
 * SECOND STAGE
 XPS0 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u           ; load, four Iptat units
 XPS1 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u
 XPS2 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u
 XPS3 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u
-XNS0 vgo stage1 vss vss sg13_hv_nmos w=1u l=22u         ; the mirror's Vgs at 0.5 uA with a twentieth of its gate area
-XNS1 vgo stage1 vss vss sg13_hv_nmos w=1u l=22u
-XNS2 vgo stage1 vss vss sg13_hv_nmos w=1u l=22u
-XNS3 vgo stage1 vss vss sg13_hv_nmos w=1u l=22u
+XNS0 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u         ; the mirror's Vgs at 0.5 uA with a twentieth of its gate area
+XNS1 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u
+XNS2 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u
+XNS3 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u
 
 * MILLER COMPENSATION
-XRZ stage1 zero vss rppd w=0.5u l=1000u b=0             ; 510 kOhm, four times 1/gm of the second stage, so the zero is in the left half plane
+XRZ stage1 zero vss rppd w=0.5u l=1000u b=0             ; 510 kOhm, 5.6 times 1/gm of the second stage at 27 C, so the zero is in the left half plane
 XCC zero vgo cap_cmim w=55u l=55u                       ; 4.5 pF against the 2.7 pF of the pass and copy gates
 
 * PASS DEVICE AND R2
