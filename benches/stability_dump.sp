@@ -68,8 +68,8 @@ Ii 0 vdump dc 0 ac 0
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
 .nodeset v(vg)={vdd-1.6} v(xvbe.vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)=1.9 v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
 .nodeset v(vcm)=1.4 v(vdump)=1.4 v(fb)=1.4 v(sum)=1.4 v(out)=1.4
-.nodeset v(xsteer.psrc)={vdd-1.21} v(xsteer.pmid)={vdd-1.3} v(xsteer.pbias)={vdd-2.42} v(xsteer.pdrn)=1.47
-.nodeset v(xsteer.nsrc)=1.2 v(xsteer.nmid)=1.29 v(xsteer.nbias)=2.15 v(xsteer.ndrn)=1.39
+.nodeset v(xsteer.psrc)={vdd-0.63} v(xsteer.pmid)={vdd-1.3} v(xsteer.pdio)={vdd-1.32} v(xsteer.pbias)={vdd-1.63} v(xsteer.pdrn)=1.47
+.nodeset v(xsteer.nsrc)=0.74 v(xsteer.nmid)=1.29 v(xsteer.ndio)=1.27 v(xsteer.nbias)=1.57 v(xsteer.ndrn)=1.39
 .nodeset v(xint.nb)=0.66 v(xint.tail)=0.63 v(xint.mirror)=0.74 v(xint.casl)=0.29 v(xint.casr)=0.29 v(xint.vcn)=1.03
 .nodeset v(xint.pb)={vdd-0.93} v(xint.vcp)={vdd-1.32} v(xint.foldl)={vdd-0.56} v(xint.foldr)={vdd-0.59}
 .nodeset v(xvbe.tail)={vdd-1.37}

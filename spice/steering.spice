@@ -1,14 +1,22 @@
 .subckt steering avdd vss pg nb bs bsb sum dump
 
+* CASCODE BIAS REFERENCES
+* Each cascode is biased from a unit diode that carries its own device's current, Iptat for the source and
+* Ibe/2 for the sink, so the split of headroom holds from -40 to 105 C. pmid carries Ibe/2 and nmid Iptat.
+XNPB pmid nb vss vss sg13_hv_nmos w=3u l=133u        ; NMOS unit, Ibe/2
+XPPB pmid pmid avdd avdd sg13_hv_pmos w=6u l=66u     ; PMOS unit as a diode
+XPNB nmid pg avdd avdd sg13_hv_pmos w=6u l=66u       ; PMOS unit, Iptat
+XNNB nmid nmid vss vss sg13_hv_nmos w=3u l=133u      ; NMOS unit as a diode
+
 * CASCODE BIAS FOR THE PTAT SOURCE
-XNPB pbias nb vss vss sg13_hv_nmos w=3u l=133u       ; NMOS unit, about 0.5 uA
-XPPB1 pmid pmid avdd avdd sg13_hv_pmos w=6u l=66u    ; PMOS unit as a diode, tracks the source's Vsg
-XPPB2 pbias pbias pmid avdd sg13_hv_pmos w=20u l=1u  ; wide, adds about 0.5 V of headroom for the source
+XNPS pbias nmid vss vss sg13_hv_nmos w=3u l=133u     ; Iptat
+XRPB pdio pbias vss rppd w=0.5u l=1200u b=0          ; 0.62 MOhm, about 0.3 V below the unit diode's gate
+XPPD pdio pdio avdd avdd sg13_hv_pmos w=6u l=66u     ; tracks the source's Vsg
 
 * CASCODE BIAS FOR THE IBE SINK
-XPNB nbias pg avdd avdd sg13_hv_pmos w=6u l=66u      ; PMOS unit, 0.5 uA
-XNNB1 nmid nmid vss vss sg13_hv_nmos w=3u l=133u     ; NMOS unit as a diode, tracks the sink's Vgs
-XNNB2 nbias nbias nmid vss sg13_hv_nmos w=20u l=1u   ; wide, adds about 0.5 V of headroom for the sink
+XPNS nbias pmid avdd avdd sg13_hv_pmos w=6u l=66u    ; Ibe/2
+XRNB nbias ndio vss rppd w=0.5u l=1200u b=0          ; 0.62 MOhm, about 0.3 V above the unit diode's gate
+XNND ndio ndio vss vss sg13_hv_nmos w=3u l=133u      ; tracks the sink's Vgs
 
 * IPTAT SOURCE
 XPS psrc pg avdd avdd sg13_hv_pmos w=6u l=66u        ; one Iptat unit, 0.5 uA
