@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma fit logic flow plots test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit logic flow plots test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -32,6 +32,10 @@ convert: cosim
 # chop_offset at slow with a known 3-sigma amplifier offset, on the schematic
 offset-3sigma:
 	signoff sim $(SIGNOFF_CONFIG) chop_offset_3sigma --corner slow --schematic
+
+# startup at the locked corners on the drawn core, nominal and five mismatch samples each, outside CI
+startup-mismatch: layout
+	signoff sim $(SIGNOFF_CONFIG) startup --corner tt,slow,fast --samples 5 -j $(or $(JOBS),2) --out build/startup-mismatch
 
 # conversion fit, n(T) of the pins, trim step table and the model's typical parameters, from tt block runs
 FIT_RUN := build/signoff/cold_trim.sim.fit/spec/fit/tt

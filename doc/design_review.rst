@@ -155,8 +155,7 @@ machine of the same kind. Each finding came with a failing case.
      - minor
      - pg carries the macro's 16 units, vbe_conv's clamp and 100 fF, and stability_vbe runs on a real core.
        A halved threshold sink gave a margin of 2.49 but stalled chop_offset's start-up at two cold crossings,
-       so it was taken back and the margin stays open (pending row crossed_startup_threshold,
-       doc/failures/startup-threshold-margin.md).
+       so it was taken back. The start-up of R18 closed the margin (doc/failures/startup-threshold-margin.md).
      - startup (which prints the threshold margin), stability_ptat and stability_vbe at the locked corners and
        the crossings.
    * - R17
@@ -167,3 +166,29 @@ machine of the same kind. Each finding came with a failing case.
      - The comparator is enabled by the integrator's release (rst_hb, rst_h) instead of en
        (doc/failures/comparator-decision-during-wake.md).
      - The supply bench at every crossing (doc/crossed_corners.md) and the conversion at tt_m40c_3v6.
+   * - R18
+     - The startup row read +0.92 % at slow on the drawn core against 1 %. The threshold sink, a stack of long
+       NMOS with their gates at avdd, followed (avdd - Vt)^2 rather than Iptat (margin 1.25 at ff, rppd wcs,
+       -40 C, 3.6 V), and an inner node of the stack reached 11 V in the supply ramp there.
+     - serious
+     - A threshold sink of a weak-inversion pair over rppd, a thermal voltage over rppd like Iptat, with no
+       stacked inner node; a kick set by a resistor that ends once sense has slewed past the threshold
+       (doc/failures/startup-stack-floating-node.md, doc/failures/startup-threshold-margin.md). The startup
+       row still misses 1 % at five crossings, set by the amplifier's own power-up
+       (doc/failures/startup-crossings-settling.md, pending).
+     - startup at the locked corners on the drawn core with five mismatch samples (``make startup-mismatch``);
+       startup, supply and the stability benches at every crossing, chop_offset at the cold ones
+       (doc/crossed_corners.md).
+   * - R20
+     - The steering's Ibe cascode sat within one Vdsat of triode (Vds 0.14 V at slow) while the sink under it
+       had 1.1 to 1.3 V, and the Iptat switch was barely on at slow.
+     - minor
+     - Each cascode is biased from a unit diode that carries its own device's current (Iptat for the source,
+       Ibe/2 for the sink) plus 0.3 V of rppd.
+     - ``headroom`` at slow, fast and ss_105c_3v0; stability_int and stability_dump at the locked corners.
+   * - R21
+     - vbe_conv's input pair had tens of millivolts of saturation margin at fast.
+     - minor
+     - The load mirror has twice the W/L and twice the area, so its Vgs is about 0.2 V lower and its share of
+       the offset is unchanged.
+     - stability_vbe prints the pair's Vds - Vdsat and the input offset at every corner and crossing.

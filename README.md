@@ -88,6 +88,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the PTAT core (build/ptat_core.gds) and writes its extracted netlist (build/ptat_core.spice) |
 | `make offset-3sigma` | chop_offset at slow with a 3-sigma amplifier offset on one load device, on the schematic |
+| `make startup-mismatch` | the startup bench at tt, slow and fast on the drawn core with five mismatch samples each (doc/crossed_corners.md) |
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
 | `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T), the trim's step table and the model's typical parameters |
 | `make logic` | ct_control's testbench against the model, and its reset test in Icarus |

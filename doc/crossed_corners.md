@@ -24,137 +24,165 @@ against Iptat, and it is kept as a case of its own.
 
 - startup, stability_ptat: pg carries the macro's 16 Iptat units outside the core and start-up (vbe_conv 10,
   integrator 3, steering 2, vcm_ref 1), vbe_conv's power-down clamp and the top's 100 fF of wire.
-  startup also prints the threshold sink and its margin, an Iptat unit over the sink once started.
+  startup also prints the start-up block's own current once started, and the threshold margin: a second
+  copy of the block on its own supply, with its pg swept at DC, gives the unit current at which the kick
+  falls, and the margin is the final unit current over it.
 - stability_vbe: one vbe_conv on a real ptat_core and startup, so Iptat follows the rppd and hbt corners.
-  The two injections run one after the other at one operating point.
+  The two injections run one after the other at one operating point. It also prints Vds - Vdsat of the
+  input pair and the amplifier's input offset (top - vbe).
 - stability_int: the integrator with the real vcm_ref, steering and comparator, Iptat from a real core, nb
   from a real vbe_conv at trim code 32, and the top's wire loads. bs and the comparator clock are held in
   each of their four states, and the figure is the smallest margin.
 - stability_dump: vcm_ref's dump buffer as a follower, its loop broken at the inverting gate (fb), with the
   same macro around it. bs is held in both states, which puts either the Iptat source or the Ibe/2 sink on
   vdump. It also prints vdump - vcm in both states.
+- headroom: the macro of stability_int at its operating point, bs held in both states, printing Vds - Vdsat
+  of the steering's Iptat source and Ibe/2 sink, their cascodes XPC and XNC, and the two switches that
+  conduct. No row reads it.
 - chop_offset and dvbe run without mismatch samples. supply is the whole circuit's wake, 16 cycles and
   power-down.
 
 The held-state AC benches take a DC path of 200 kOhm from out to sum, so the integrator finds an operating
-point with the steering held. Its corner with the 20 pF feedback cap is near 40 kHz.
+point with the steering held. Its corner with the 20 pF feedback cap is near 40 kHz. Where gmin and source
+stepping fail, ngspice's transient operating point runs for 300 us, and a point with vbe_conv out of
+regulation is rejected (doc/failures/stability-false-operating-point.md).
 
 ## Results at the crossings
 
-Figures are from the schematics. PM is in degrees, Iptat error in %, supply in uA. "op failed" means
-ngspice found no operating point, and "stalled" that the transient stopped with 'timestep too small'.
+Figures are from the schematics of the design as committed, with the start-up of finding R18, the steering
+cascodes of R20 and the vbe_conv load of R21. PM is in degrees, the Iptat error in %, currents in uA. The
+column "before" is the startup bench with the start-up that this one replaced. The start-up current is the
+block's own, once started.
 
-| Crossing | startup error | threshold margin | PTAT PM | VBE PM | integrator PM | dump PM | chop_offset uV | dvbe ratio % | supply converting / powered down |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_105c_3v0 | 0.009 | 6.18 | 67.6 | 83.2 | 70.2 | 81.1 | 4.7 | 3.77 | 37.4 / 0.041 |
-| ff_m40c_3v6 | 0.004 | 1.53 | 58.5 | 61.2 | 66.8 | 79.4 | 6.7 | 1.26 | stalled at 18.3 us |
-| ff_105c_3v0 | 0.008 | 6.07 | 59.9 | 73.4 | 66.4 | 78.8 | 10.4 | 3.74 | 45.7 / 0.052 |
-| tt_m40c_3v0 | -0.002 | 2.38 | 62.7 | 65.9 | op failed | op failed | 4.1 | 1.27 | 27.5 / 0.038 |
-| tt_105c_3v0 | -0.023 | 6.13 | 64.0 | 78.5 | 68.4 | 80.0 | 6.3 | 3.76 | 41.1 / 0.044 |
-| tt_m40c_3v6 | -0.023 | 1.58 | 62.7 | 65.8 | 68.7 | 80.6 | 5.9 | 1.27 | stalled at 19.1 us |
-| tt_105c_3v6 | 0.001 | 4.14 | 64.0 | 78.5 | 68.7 | 80.0 | 8.6 | 3.76 | stalled at 19.1 us |
-| ss_bcs_m40c | 0.003 | 2.38 | 61.7 | 65.9 | op failed | op failed | 4.7 | 1.26 | stalled at 0.61 us |
-| ss_bcs_105c | -0.007 | 6.11 | 63.1 | 75.7 | 67.2 | 79.2 | 5.8 | 3.75 | 45.6 / 0.045 |
-| ff_wcs_m40c | -0.040 | 1.52 | 63.4 | 62.8 | 69.8 | 81.3 | 5.4 | 1.29 | stalled at 19.3 us |
-| ff_wcs_105c | -0.002 | 4.03 | 64.7 | 80.7 | 69.9 | 80.8 | 12.5 | 3.77 | 37.6 / 0.061 |
-| ff_wcs_m40c_3v6 | 0.387 | 1.25 | 63.4 | 62.8 | 69.9 | 81.3 | not run | not run | stalled at 18.4 us |
+| Crossing | startup error % before | startup error % | threshold margin | start-up uA | PTAT PM | VBE PM | integrator PM | dump PM | chop_offset uV | dvbe ratio % | supply converting / powered down uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_105c_3v0 | 0.34 | 1.34 | 7.52 | 0.109 | 65.8 | 83.4 | 70.2 | 81.1 | -3.0 | 3.77 | 38.4 / 0.043 |
+| ff_m40c_3v6 | 2.15 | 1.83 | 5.38 | 0.173 | 54.8 | 64.1 | 66.6 | 79.4 | -1.4 | 1.26 | 31.8 / 0.054 |
+| ff_105c_3v0 | 2.62 | 0.83 | 7.27 | 0.142 | 56.7 | 73.8 | 66.4 | 78.8 | 0.6 | 3.74 | 46.8 / 0.055 |
+| tt_m40c_3v0 | 0.24 | 0.02 | 6.74 | 0.099 | 59.6 | 68.7 | 68.2 | 80.6 | -1.5 | 1.27 | 28.4 / 0.040 |
+| tt_105c_3v0 | 2.69 | 1.80 | 7.39 | 0.124 | 61.4 | 78.8 | 68.4 | 80.0 | -2.3 | 3.76 | 42.2 / 0.047 |
+| tt_m40c_3v6 | 1.34 | 1.07 | 5.51 | 0.148 | 59.6 | 68.7 | 68.6 | 80.6 | -1.3 | 1.27 | 28.6 / 0.051 |
+| tt_105c_3v6 | 0.47 | 0.34 | 6.31 | 0.162 | 61.4 | 78.8 | 68.7 | 80.0 | -1.8 | 3.76 | 42.4 / 0.060 |
+| ss_bcs_m40c | 0.29 | 0.35 | 6.53 | 0.116 | 58.2 | 67.9 | 66.8 | 79.8 | -1.4 | 1.26 | 31.5 / 0.042 |
+| ss_bcs_105c | 2.95 | 1.34 | 7.30 | 0.140 | 60.0 | 76.1 | 66.9 | 79.2 | -3.4 | 3.75 | 46.8 / 0.047 |
+| ff_wcs_m40c | 0.68 | 0.29 | 5.61 | 0.132 | 60.8 | 67.2 | 69.8 | 81.3 | -1.4 | 1.29 | 26.0 / 0.050 |
+| ff_wcs_105c | 0.54 | 0.38 | 6.32 | 0.147 | 62.6 | 80.9 | 70.0 | 80.8 | 2.4 | 3.77 | 38.6 / 0.065 |
+| ff_wcs_m40c_3v6 | -0.07 | 0.40 | 5.15 | 0.159 | 60.8 | 67.2 | 69.9 | 81.3 | -1.3 | 1.29 | 26.1 / 0.056 |
 
 The rows at the crossings are those of the locked limits (startup within 1 %, every PM at least 45 degrees,
 chop_offset within 100 uV) and two of our own: the threshold margin at least 2, and the supply bench's
-typical converting bound (80 uA) and fast powered-down bound (1 uA) at every crossing. The dvbe ratio has
-no row here. Its locked row is out of reach (doc/attempts/dvbe_ratio_1.md), and the crossings give the same
-1.3 % cold and 3.8 % hot.
-
-The dump buffer's vdump - vcm is -12 to -21 mV with the Ibe/2 sink on vdump and +18 to +28 mV with the Iptat
-source there. The 40 mV between the two states is taken up by the steering's cascodes.
+typical converting bound (80 uA) and fast powered-down bound (1 uA) at every crossing. Every row holds but
+startup, which misses at five crossings (doc/failures/startup-crossings-settling.md, pending row
+crossed_startup_settling). The supply bench runs to the end at all twelve, ff_wcs_m40c_3v6 included. The
+dvbe ratio has no row here. Its locked row is out of reach (doc/attempts/dvbe_ratio_1.md), and the crossings
+give the same 1.3 % cold and 3.8 % hot.
 
 ### Runs
 
-Every run used `signoff sim crossed/cold_trim_crossed.toml BENCH --corner LIST --out build/cross/NAME -j 2`
-or `make crossed JOBS=2`, on 2026-12-20 (UTC):
+Each run was `signoff sim crossed/cold_trim_crossed.toml BENCH --corner LIST -j 2 --out FOLDER`, with the twelve
+crossings or the part named, on 2026-12-20 (UTC):
 
-| Figures | Run |
-|---|---|
-| startup | `startup`, 03:19, build/cross/start_old |
-| PTAT, integrator and dump PM | `make crossed JOBS=2`, 03:35 to 04:27, build/cross/crossed/run |
-| VBE PM | the same run; ss_bcs_m40c and tt_m40c_3v0 again at 04:29, build/cross/cold_retry |
-| chop_offset, dvbe | `chop_offset dvbe --samples 0`, 03:00 to 03:08, build/cross/base_cd; ff_wcs_m40c_3v6 was added later and has no chop_offset or dvbe run in the final design |
-| supply | `supply`, 04:41 to 05:02, build/cross/final_supply |
+| Figures | Bench and options | Folder | Time |
+|---|---|---|---|
+| startup, before | `startup`, start-up of commit 8fa2cb7 | /work/runs/startup_cross_base | 17:46 |
+| startup, margin, start-up current | `startup` | /work/runs/cross_startup | 19:13 to 19:14 |
+| PTAT, VBE, integrator and dump PM | `stability_ptat stability_vbe stability_int stability_dump` | /work/runs/cross_stab_final | 19:35 to 19:37 |
+| supply | `supply` | /work/runs/cross_supply_final | 19:37 to 19:44 |
+| chop_offset, cold crossings | `chop_offset --samples 0` | /work/runs/cross_chop_cold_final | 19:46 |
+| chop_offset, hot crossings | `chop_offset --samples 0` | /work/runs/cross_chop_hot_final | 19:48 |
+| dvbe | `dvbe --samples 0` | /work/runs/cross_dvbe_final | 19:48 |
 
-The `make crossed` run and the VBE retry used the start-up block with a halved threshold sink, which was
-taken back afterwards (see below). That sink has no path to pg but the kick device, which is off once
-started, and the VBE margin at tt_m40c_3v0 read 65.86 degrees with either sink. The startup, chop_offset,
-dvbe and supply figures are from the design as committed.
+## Locked corners
 
-## Locked corners with these benches
+### Start-up on the drawn core
 
-The same benches at the locked corners, through a copy of signoff/cold_trim.toml that adds stability_dump
-(`signoff sim COPY startup stability_ptat stability_vbe stability_int stability_dump --corner tt,slow,fast
---out build/cross/final_locked -j 1`, 2026-12-20 04:45 UTC):
+The startup row is judged on the drawn core, which is being redrawn for the mirror's DEM switches, so its
+extracted netlist does not match the schematic in this tree. We ran it in a scratch worktree of commit 52b6cde
+(before DEM, whose core differs only in the mirror's switches) after `make layout` there, with
+spice/startup.spice copied in: `signoff sim signoff/cold_trim.toml startup --corner tt,slow,fast --out
+/work/runs/startup_drawn` (2026-12-20 19:13 UTC). The column "before" is the same run with the start-up that
+this one replaced (/work/runs/startup_drawn_base, 17:36 UTC). For the threshold margin, the mismatch samples
+and the stability benches we also copied this tree's startup, stability and headroom decks there, with the DEM
+sources taken out, and vbe_conv and steering. `make startup-mismatch` runs the mismatch samples here once the
+core is redrawn.
 
-| Corner | startup error % | threshold margin | PTAT PM | VBE PM | integrator PM, crossover | dump PM | vdump - vcm, mV |
+| Corner | startup % (drawn) | before | startup % (schematic, DEM) | threshold margin | start-up current uA |
+|---|---|---|---|---|---|
+| tt | -0.004 | -0.004 | +0.022 | 6.32 | 0.133 |
+| slow | +0.147 | +0.918 | -0.375 | 6.93 | 0.085 |
+| fast | -0.020 | -0.062 | -0.066 | 6.23 | 0.185 |
+
+Five mismatch samples at each corner, drawn core (`signoff sim signoff/cold_trim.toml startup --corner
+tt,slow,fast --samples 5 --out /work/runs/startup_drawn_mm` in the scratch worktree, 19:13 UTC; the start-up
+before, /work/runs/startup_drawn_old_mm, 18:56 UTC):
+
+| Corner | startup %, samples 1 to 5 | threshold margin | startup % with the start-up before |
+|---|---|---|---|
+| tt | +0.015, -0.122, -0.079, -0.012, -0.001 | 5.76 to 7.19 | +0.043, -0.188, +0.043, -0.025, -0.031 |
+| slow | +0.038, +0.170, -0.304, +0.153, +0.193 | 6.19 to 8.45 | +0.734, +0.934, +0.202, +0.940, +0.953 |
+| fast | +0.189, -0.437, +0.463, -0.078, -0.056 | 5.73 to 6.86 | +0.176, -0.577, +0.545, -0.136, -0.126 |
+
+The same samples on the schematic with DEM (`--schematic --samples 5 --out /work/runs/startup_sch_final`,
+19:12 UTC) gave +0.058 to -0.039 % at tt, -0.212 to -0.415 % at slow and +0.041 to -0.310 % at fast.
+
+### Other benches at the locked corners
+
+| Corner | PTAT PM | VBE PM | integrator PM | dump PM | vdump - vcm, mV | supply converting / powered down uA | chop_offset uV |
 |---|---|---|---|---|---|---|---|
-| tt | 0.001 | 3.11 | 63.3 | 73.5 | 68.6, 8.5 to 8.9 MHz | 80.3 | -17.3, +22.0 |
-| slow | -0.014 | 2.44 | 66.4 | 69.8 | 70.3, 3.8 to 7.2 MHz | 81.6 | -39.6, +17.7 |
-| fast | 0.003 | 4.10 | 59.9 | 73.4 | 66.7, 10.2 to 10.7 MHz | 78.8 | -12.4, +27.5 |
+| tt | 60.5 (59.1) | 74.6 | 68.6 | 80.3 | -17.4, +22.1 | 34.96 / 0.048 | -2.10 |
+| slow | 64.1 (62.6) | 72.7 | 70.0 | 81.6 | -22.8, +17.8 | 25.83 / 0.039 | -1.40 |
+| fast | 56.7 (55.3) | 73.8 | 66.7 | 78.8 | -12.4, +27.6 | 47.06 / 0.072 | +1.61 |
 
-The supply bench at the locked corners runs to the end with the committed design (`signoff sim
-signoff/cold_trim.toml supply --corner tt,slow,fast --out build/cross/final_supply_locked -j 3`, 05:05 UTC):
-34.0, 25.0 and 45.9 uA converting and 0.045, 0.037 and 0.068 uA powered down at tt, slow and fast.
+The schematic figures come from `signoff sim signoff/cold_trim.toml BENCH --corner tt,slow,fast --schematic
+-j 2` with stability_ptat, stability_vbe, stability_int and stability_dump (/work/runs/stab_locked_final,
+19:35 UTC), supply (/work/runs/supply_locked_final, 19:44 to 19:46 UTC) and chop_offset with `--samples 0`
+(/work/runs/chop_locked_final, 19:46 UTC). On the drawn core in the scratch worktree
+(/work/runs/drawn_final_benches, 19:48 to 19:50 UTC) every margin agreed with the schematic to 0.01 degrees
+but the PTAT loop's, which is in parentheses. vdump - vcm is the same on both.
+On the drawn core the supply bench gave 34.96, 25.83 and 47.06 uA converting and 0.048, 0.039 and
+0.069 uA powered down (/work/runs/drawn_final_supply, 19:51 to 19:53 UTC).
 
-At slow the AC benches with the whole modulator reach their operating point through ngspice's transient
-fallback. Before the 0.5 pF on the integrator's out, the integrator crossed over near 25 MHz at tt with
-41.3 degrees (doc/failures/integrator-margin-real-load.md). The dump offset at slow is -39.6 mV with the
-Ibe/2 sink on vdump, past the 30 mV that the buffer was sized for.
+## Steering cascodes (finding R20)
+
+Each cascode is now biased from a unit diode that carries its own device's current (Iptat for the source,
+Ibe/2 for the sink) plus about 0.3 V of rppd. Before, the bias came from a unit diode carrying the other
+current and a wide diode, and the cascodes sat near triode. Vds - Vdsat in mV with bs = 0 (bs = 1 is within
+10 mV), from `signoff sim signoff/cold_trim.toml headroom --corner tt,slow,fast --schematic` and `signoff sim
+crossed/cold_trim_crossed.toml headroom --corner ss_105c_3v0`, before (/work/runs/r20_before and
+r20_before_cross, 19:31 UTC) and after (/work/runs/r20_after and r20_after_cross, 19:34 UTC):
+
+| Corner | source | XPC | sink | XNC | XPSI | XNSD |
+|---|---|---|---|---|---|---|
+| tt | 782 / 205 | 483 / 1063 | 683 / 221 | 49 / 514 | -161 / -161 | -701 / -701 |
+| slow | 974 / 156 | 176 / 997 | 653 / 261 | 18 / 412 | -32 / -32 | -482 / -482 |
+| fast | 493 / 265 | 788 / 1019 | 767 / 172 | 41 / 638 | -317 / -317 | -927 / -927 |
+| ss_105c_3v0 | 600 / 257 | 60 / 404 | 839 / 175 | 59 / 724 | -371 / -371 | -391 / -391 |
+
+The switches stay in triode (negative figures). XPSI is 32 mV short of saturation at slow, as before; it is
+in series with the cascode, which now has 1 V to spare, so its saturating would not move the current. The
+change moved the source and sink currents by 0.04 to 0.14 % at tt, slow and fast, and the two added bias
+branches draw about 1 uA.
+
+## vbe_conv input pair (finding R21)
+
+The load mirror XNL0, XNL1 went from w=4u l=100u to w=8u l=100u, and the second stage's XNS0 to XNS3 from
+w=1u l=22u to w=2u l=22u to keep the mirror's Vgs. Twice the W/L lowers the load's Vgs by about 0.2 V, which
+goes to the pair, and twice the area holds the load's share of the offset. From stability_vbe before
+(/work/runs/r21_before and r21_before_cross, 19:24 UTC) and after (/work/runs/r21_after and r21_after_cross,
+19:25 UTC), with `--schematic` at the locked corners:
+
+| Corner | XPI0, XPI1 Vds - Vdsat, mV | input offset, uV | VBE loop PM |
+|---|---|---|---|
+| tt | 387, 391 / 549, 558 | -1.3 / +3.1 | 73.5 / 74.6 |
+| slow | 564, 561 / 693, 698 | -5.8 / -1.2 | 69.8 / 72.7 |
+| fast | 158, 169 / 369, 383 | +35.9 / +13.8 | 73.4 / 73.8 |
+| ff_105c_3v0 | 158, 169 / 369, 382 | +34.0 / +13.2 | 73.4 / 73.8 |
+
+Ibe did not move in the fourth digit. The input offset over ten mismatch samples at tt was 1.29 mV (1 sigma)
+before and 1.14 mV after (`--samples 10`, /work/runs/r21_before_mm and r21_after_mm, 19:25 UTC).
 
 ## Open at the crossings
 
-- stability_int and stability_dump found no operating point at tt_m40c_3v0 and ss_bcs_m40c in the runs of
-  the table, which were made before the 10 GOhm shunt of those two decks. Gmin and source stepping failed,
-  and ngspice's transient fallback stopped with 'timestep too small' after the PSP models returned NaN on the
-  steering's gates. With the committed decks both points run (`signoff sim crossed/cold_trim_crossed.toml
-  stability_int` and `stability_dump` at each of the two crossings, 2026-12-20 08:43 UTC): integrator 68.4
-  and 67.5 degrees, dump buffer 80.6 and 79.8 degrees at tt_m40c_3v0 and ss_bcs_m40c.
-- The start-up threshold margin is 1.25 at ff_wcs_m40c_3v6 and 1.5 to 1.6 at ff_m40c_3v6, tt_m40c_3v6 and
-  ff_wcs_m40c, under our row of 2. The startup row holds there (0.39 % at ff_wcs_m40c_3v6). A stack of ten
-  devices halved the sink and gave a margin of 2.49, but the chop_offset start-up transient then stalled
-  at 4.1 us at tt_m40c_3v0 and ss_bcs_m40c ('timestep too small' on xcore.xqa1), so that change was taken
-  back.
-- The supply bench stalls at ff_wcs_m40c_3v6 with the comparator enabled by the integrator's release (below).
-  The stall is at 0.45 us, in the 2 us supply ramp, and names xcore.xqa1. The node that diverges is an
-  inner node of the start-up block's threshold stack, at 11.2 V while avdd is at 0.8 V
-  (doc/failures/startup-stack-floating-node.md). A 5 us ramp, or one long device in place of the stack,
-  passes this point, but the long device moved the startup row at slow past 1 %, so neither was taken.
-
-## Supply bench with the comparator enabled by the release
-
-Before the comparator was enabled by the integrator's release instead of en (finding R17,
-doc/failures/comparator-decision-during-wake.md), the supply bench stalled during the wake at 6 of the 12
-crossings. With that change, and otherwise the committed circuits and benches, it ran to the end at 11 of
-them (`signoff sim crossed/cold_trim_crossed.toml supply --corner NAME`, one run each, 2026-12-20 05:11 to
-05:40 UTC, schematics):
-
-| Crossing | converting | powered down |
-|---|---|---|
-| ss_105c_3v0 | 37.4 uA | 0.041 uA |
-| ff_m40c_3v6 | 30.8 uA | 0.052 uA |
-| ff_105c_3v0 | 45.7 uA | 0.052 uA |
-| tt_m40c_3v0 | 27.5 uA | 0.038 uA |
-| tt_105c_3v0 | 41.1 uA | 0.044 uA |
-| tt_m40c_3v6 | 27.7 uA | 0.049 uA |
-| tt_105c_3v6 | 41.3 uA | 0.057 uA |
-| ss_bcs_m40c | 30.5 uA | 0.040 uA |
-| ss_bcs_105c | 45.6 uA | 0.045 uA |
-| ff_wcs_m40c | 25.2 uA | 0.048 uA |
-| ff_wcs_105c | 37.6 uA | 0.061 uA |
-| ff_wcs_m40c_3v6 | stalled at 0.45 us | |
-
-The earlier history of the stall, before that change, follows.
-
-- The supply bench stalls during start-up at some cold crossings (6 of 12: ff_m40c_3v6, tt_m40c_3v6, tt_105c_3v6, ss_bcs_m40c, ff_wcs_m40c and ff_wcs_m40c_3v6, each with 'timestep too small' naming xcore.xqa1), as in the design
-  review's finding on whole-circuit start-up. The stall moves between crossings with small changes of the
-  start-up path. Before the integrator's 0.5 pF on out it stalled at tt_m40c_3v6 and ff_wcs_m40c only
-  (build/cross/base_supply, 03:00 to 03:34). With the halved sink it moved from tt_m40c_3v6 to
-  ff_m40c_3v6, and a run at tt_105c_3v6 without the 0.5 pF ran to the end (41.3 uA) where the committed
-  design stalls at 19.1 us. The cap is therefore one of the changes that move the stall, though no node of
-  the integrator is named in the stop.
+- The startup row misses 1 % at five crossings (above). An idealized hand-over of pg leaves up to 1.6 %, so
+  the limit is the chopped amplifier's own power-up (doc/failures/startup-crossings-settling.md).
+- No whole-circuit conversion was run for these changes, here or at the locked corners.

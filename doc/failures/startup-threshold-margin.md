@@ -13,8 +13,20 @@ with the startup row at 0.19 % at the worst point. With that sink, chop_offset's
 with 'timestep too small' at 4.1 us in its first held state at tt_m40c_3v0 and ss_bcs_m40c, where the
 five-device stack runs to the end. The change was taken back, and the thin margin is open.
 
-## Next
+## Fix
 
-A threshold that follows Iptat's own dependence needs a bias that exists before the core starts, so the
-next attempt is a sink that scales with rppd (a long rppd in series with the stack), checked against the
-chop_offset and supply transients at the cold crossings before it lands.
+The threshold sink is now a weak-inversion pair over rppd: XNS, 40 times as wide as the diode XNR that carries
+a reference current Ib, with 0.94 MOhm under its source. Its current I obeys I*RS = n*VT*ln(40*Ib/I), a
+thermal voltage over rppd like Iptat itself, and Ib only enters through the logarithm. The startup bench now
+measures the threshold directly: a second copy of the block on its own supply, with its pg swept at DC, gives
+the unit current at which the kick falls, and threshold_margin is the final unit current over it.
+
+The threshold sits at 13 to 19 % of the final unit current over the twelve crossings and the locked corners,
+so the margin is 5.2 to 7.5 (worst at ff_wcs_m40c_3v6), against 1.25 to 6.2 before. The block draws 0.13 uA
+once started at tt, against 0.17 uA for the stack. The runs are listed in doc/crossed_corners.md.
+
+The kick no longer ends at the threshold itself. In scratch runs of an earlier version that released it there,
+the core was at 45 to 62 % of its final current, climbed the rest at the amplifier's own pace, and was still up
+to 0.8 % off 20 us after en on the drawn core. The kick's pull-down
+is long, so the kick falls only once sense has slewed to 1.8 to 2 V, which takes it close to the final
+current.
