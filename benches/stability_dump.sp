@@ -77,8 +77,8 @@ Ii 0 vdump dc 0 ac 0
 .nodeset v(xbuf.bm)={vdd-0.83} v(xbuf.btail)=0.63
 
 .control
-* ngspice's transient operating point runs for 10 us by default. At slow that left vbe_conv out of
-* regulation and vcm short of its level, and the AC ran at that false point, so it runs for 300 us here.
+* ngspice falls back on a transient operating point where gmin and source stepping fail, 10 us long by
+* default. At slow it stopped there with vbe_conv out of regulation, so the stability decks run it for 300 us.
 optran 1 1 1 100n 300u 0
 save v(vdump) v(fb) v(vcm) v(pg) v(avdd) v(xvbe.vbe) v(xvbe.top) i(vi)
 let pm = vector(2)

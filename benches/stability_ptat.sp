@@ -65,8 +65,8 @@ Iinj 0 pg dc 0 ac 0
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
 
 .control
-* ngspice's transient operating point runs for 10 us by default. At slow that left vbe_conv out of
-* regulation and vcm short of its level, and the AC ran at that false point, so it runs for 300 us here.
+* ngspice falls back on a transient operating point where gmin and source stepping fail, 10 us long by
+* default. At slow it stopped there with vbe_conv out of regulation, so the stability decks run it for 300 us.
 optran 1 1 1 100n 300u 0
 save v(pg) v(pgo) i(vinj) i(vmeas)
 let pm = vector(4)

@@ -57,8 +57,8 @@ Iinj 0 vg dc 0 ac 0
 .nodeset v(vgo)={vdd-1.6} v(vg)={vdd-1.6} v(xvbe.vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)={vdd-1.37} v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
 
 .control
-* ngspice's transient operating point runs for 10 us by default. At slow that left vbe_conv out of
-* regulation and vcm short of its level, and the AC ran at that false point, so it runs for 300 us here.
+* ngspice falls back on a transient operating point where gmin and source stepping fail, 10 us long by
+* default. At slow it stopped there with vbe_conv out of regulation, so the stability decks run it for 300 us.
 optran 1 1 1 100n 300u 0
 save v(vg) v(vgo) v(xvbe.vbe) v(xvbe.top) v(pg) v(avdd) i(vinj) i(vibe) i(vsink) i(vsup) i(vmeas)
 let pm_deg = -999

@@ -10,12 +10,12 @@ XNNB nmid nmid vss vss sg13_hv_nmos w=3u l=133u      ; NMOS unit as a diode
 
 * CASCODE BIAS FOR THE PTAT SOURCE
 XNPS pbias nmid vss vss sg13_hv_nmos w=3u l=133u     ; Iptat
-XRPB pdio pbias vss rppd w=0.5u l=1200u b=0          ; 0.62 MOhm, about 0.3 V below the unit diode's gate
+XRPB pdio pbias vss rppd w=0.5u l=1200u b=0          ; 0.62 MOhm, 0.3 V below the diode at 27 C
 XPPD pdio pdio avdd avdd sg13_hv_pmos w=6u l=66u     ; tracks the source's Vsg
 
 * CASCODE BIAS FOR THE IBE SINK
 XPNS nbias pmid avdd avdd sg13_hv_pmos w=6u l=66u    ; Ibe/2
-XRNB nbias ndio vss rppd w=0.5u l=1200u b=0          ; 0.62 MOhm, about 0.3 V above the unit diode's gate
+XRNB nbias ndio vss rppd w=0.5u l=1200u b=0          ; 0.62 MOhm, 0.3 V above the diode at 27 C
 XNND ndio ndio vss vss sg13_hv_nmos w=3u l=133u      ; tracks the sink's Vgs
 
 * IPTAT SOURCE

@@ -31,7 +31,7 @@ XPT0 tail pg avdd avdd sg13_hv_pmos w=6u l=66u          ; tail, two Iptat units
 XPT1 tail pg avdd avdd sg13_hv_pmos w=6u l=66u
 XPI0 mirror vbe tail tail sg13_hv_pmos w=6u l=66u       ; 396 um2 for low offset, strong inversion keeps gm low
 XPI1 stage1 top tail tail sg13_hv_pmos w=6u l=66u
-XNL0 mirror mirror vss vss sg13_hv_nmos w=8u l=100u     ; twice the W/L of 4/100 for 0.2 V less Vgs, the pair's headroom at fast; twice the area keeps the offset
+XNL0 mirror mirror vss vss sg13_hv_nmos w=8u l=100u     ; twice the W/L of 4/100: 0.2 V less Vgs, which the pair needs at fast; twice the area holds the offset
 XNL1 stage1 mirror vss vss sg13_hv_nmos w=8u l=100u
 
 * SECOND STAGE
