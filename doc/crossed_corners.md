@@ -159,9 +159,27 @@ r20_before_cross, 19:31 UTC) and after (/work/runs/r20_after and r20_after_cross
 | ss_105c_3v0 | 600 / 257 | 60 / 404 | 839 / 175 | 59 / 724 | -371 / -371 | -391 / -391 |
 
 The switches stay in triode (negative figures). XPSI is 32 mV short of saturation at slow, as before; it is
-in series with the cascode, which now has 1 V to spare, so its saturating would not move the current. The
-change moved the source and sink currents by 0.04 to 0.14 % at tt, slow and fast, and the two added bias
-branches draw about 1 uA.
+in series with the cascode, which now has 1 V to spare, so its saturating would not move the current. The two
+added bias branches draw about 1 uA.
+
+The sink now runs at about 0.5 V less Vds than before, further from the diodes in vbe_conv that it copies
+(Vds = Vgs there), and the source at about 0.6 V less Vsd than before. In chop_offset's DC currents (`signoff sim
+signoff/cold_trim.toml chop_offset --samples 0 --corner tt,slow,fast --schematic`, commit 8fa2cb7 in
+/work/runs/chop_locked_base and this design in /work/runs/chop_locked_final, 19:46 to 19:54 UTC), Iptat moved
+by -0.09, -0.13 and -0.04 % and Ibe by -0.06, -0.03 and -0.14 % at tt, slow and fast. The part that changes
+with temperature moves the trimmed sweep of the model. Without mismatch (`signoff sim signoff/cold_trim.toml
+model --corner tt,slow,fast --samples 0 --schematic`, commit 8fa2cb7 in /work/runs/model_base and this design
+in /work/runs/model_new, 19:55 UTC), in C:
+
+| Corner | trimmed max, min before | after | untrimmed before / after | trim code before / after |
+|---|---|---|---|---|
+| tt | +0.082, -0.095 | +0.144, -0.215 | -0.071 / -0.071 | 32 / 32 |
+| slow | +0.689, -0.755 | +0.534, -0.583 | -1.549 / -1.549 | 40 / 40 |
+| fast | +0.315, -0.413 | +0.631, -0.411 | +0.915 / +0.751 | 27 / 28 |
+
+The start-up and the vbe_conv load left these figures unchanged to the last digit (the same bench with only
+one of the three changes). The untrimmed step at fast is one count of the 4096-cycle reading (0.16 C), and the
+trim code moved with it. We did not rerun the model with mismatch samples, the fit or a conversion.
 
 ## vbe_conv input pair (finding R21)
 
