@@ -2,11 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-<<<<<<< HEAD
-.PHONY: all cosim layout convert offset-3sigma fit model-held logic flow plots test pytest signoff crossed clean
-=======
-.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit logic flow plots test pytest signoff crossed clean
->>>>>>> startup-margin
+.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit model-held logic flow plots test pytest signoff crossed clean
 
 all: cosim layout
 
