@@ -13,7 +13,7 @@ OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/ptat_core.gds")
 # AMPLIFIER SIZES FROM spice/chop_amp.spice
 LOAD_W, LOAD_L = 10, 32  # XM3, XM4
 SECOND_W, SECOND_L, SECOND_COUNT = 5, 16, 8  # XM6A..
-MILLER = {"yc": 45, "y": 10}  # XCC, XCD sides by top plate
+MILLER = {"yc": (45, 45), "y": (10, 5)}  # XCC, XCD width and length by top plate
 UNIT_MAX_W = 20  # wider devices are drawn as parallel units, a tap strip on each side
 
 RAIL_PITCH = 1.0
@@ -216,8 +216,8 @@ def resistors(x):
 def capacitors(x):
     x = snap(x)
     bottom = 12.0
-    for plus, size in MILLER.items():
-        place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x, bottom)
+    for plus, (size, length) in MILLER.items():
+        place(pcell("cmim", w=f"{size}u", l=f"{length}u"), x, bottom)
         box("Metal5", x + 2.0, bottom - 6.0, x + 5.0, bottom)
         place(pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), x + 3.5, bottom - 5.0)
         rails.append(("pgo", x + 3.5, bottom - 5.0))

@@ -52,7 +52,7 @@ XL8 out pg avdd avdd sg13_hv_pmos w=6u l=66u
 * XCD is never emptied and sizes the lift, so that y is near its running level when pg reaches its own.
 * Any offset after the load chopper is not chopped, so y must rest at gn rather than at a mismatched level.
 XCC yc out cap_cmim w=45u l=45u   ; 3.0 pF keeps the crossover below the mirror pole of the long load
-XCD y out cap_cmim w=10u l=10u   ; 0.15 pF, a larger lift overshoots pg at start-up
+XCD y out cap_cmim w=10u l=5u    ; 0.075 pF, sized on the drawn core with the mirror's pair wiring
 XSC yc en y vss sg13_hv_nmos w=2u l=0.45u
 XPY yc en avdd avdd sg13_hv_pmos w=1u l=0.45u
 
