@@ -1,6 +1,7 @@
 """Whole-circuit conversion, then the model's conversion at the same point from block runs there."""
 
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -14,8 +15,14 @@ CYCLES = 256
 BLOCK_TEMPERATURES = [-40, 27, 105]
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# A run that stalls with 'timestep too small' while the supplies ramp, long before en rises, is run again with a
+# 1 us ramp. It was seen once, at tt and -40 C at 0.36 us with every block still off, and ramps of 0.5 to 3 us
+# all passed that point (doc/failures/conversion-ramp-stall.md).
+RAMPS = ["2u", "1u"]
+RAMP_END = 2e-6
 
-def whole_deck(folder):
+
+def whole_deck(folder, ramp=RAMPS[0]):
     """conversion.sp with the rig inlined, on signoff's header and netlist and the kit's standard cells."""
     root = spice.ROOT
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
@@ -24,7 +31,7 @@ def whole_deck(folder):
     shutil.copy(root / "build" / "ct_cosim.vvp", folder / "ct_cosim.vvp")
     rig = (root / "benches" / "macro_rig.inc").read_text()
     rig = rig.replace(".include spice/cold_trim.spice", f".include {root / 'spice' / 'cold_trim.spice'}")
-    rig = rig.replace("$ROOT/build/ct_cosim.vvp", "./ct_cosim.vvp")
+    rig = rig.replace("$ROOT/build/ct_cosim.vvp", "./ct_cosim.vvp").replace("pwl(0 0 2u ", f"pwl(0 0 {ramp} ")
     lines = (root / "benches" / "conversion.sp").read_text().splitlines()
     body = [rig if line.strip() == ".include benches/macro_rig.inc" else line for line in lines[1:]]
     return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -56,17 +63,28 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
     # TRANSISTORS
-    spice.run(whole_deck(folder), folder, "run", timeout=5400)
+    reruns = 0
+    for attempt, ramp in enumerate(RAMPS):
+        try:
+            spice.run(whole_deck(folder, ramp), folder, "run", timeout=5400)
+            break
+        except spice.SimulationError as error:
+            stalled = re.search(r"Timestep too small; time = ([-+.0-9eE]+)", str(error))
+            if not stalled or float(stalled[1]) >= RAMP_END or attempt == len(RAMPS) - 1:
+                raise
+            (folder / "run.log").rename(folder / "run_ramp_stall.log")
+            reruns += 1
     figures = conversion_post.figures(folder, temperature)
+    figures["ramp_reruns"] = reruns
 
     # MODEL AT THE SAME POINT
-    result, celsius, reruns = model_reading(folder, temperature)
+    result, celsius, block_reruns = model_reading(folder, temperature)
     figures.update({
         "model_reading_c": celsius,
         "model_mu": result.mu,
         "model_n1": result.count,
         "diff_c": celsius - figures["reading_c"],
-        "block_reruns": reruns,
+        "block_reruns": block_reruns,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -172,7 +172,7 @@ Review of the built specification and of the second phase's plan
 
 The landed design was reviewed again block by block, with its clean-clone CI run repeated, and the plan of the
 second phase (mirror DEM, VBE-read spread correction, start-up margin) was reviewed by reading and hand
-calculation. R22, R23 and R26 bear on the spread correction, which is not built yet (signoff/pending).
+calculation. The findings on the spread correction (R22, R23, R26) will join this table with it.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,17 @@ calculation. R22, R23 and R26 bear on the spread correction, which is not built 
      - startup at the locked corners on the drawn core with five mismatch samples (``make startup-mismatch``);
        startup, supply and the stability benches at every crossing, chop_offset at the cold ones
        (doc/crossed_corners.md).
+   * - R19
+     - trim_steps.json gave -6.62 C at code 0 and +6.17 C at code 63, so a die reading 6.3 C low lay inside the
+       specification's ±6.4 C span and still failed the trim. The steps shrink toward code 63 because mu
+       saturates in alpha.
+     - minor
+     - Every ladder segment 4.5 % longer (LSB 0.1265 % of R2 and the ladder, 785 Ohm) and R2's fill piece
+       4.21 um shorter, so alpha at code 32 stays 15 (doc/failures/trim-step.md). Codes 0 and 63 sit at
+       -6.91 and +6.43 C at tt, 27 C, 0.212 C per code on average.
+     - ``make fit`` regenerates the step table, the conversion, n(T) and the model's typical parameters;
+       ``tests/test_trim.py`` trims dice 6.3 C low and 6.3 C high with the committed table; the
+       ``trim_sweep`` bench at tt (alpha 15 at code 32, steps of 0.114 to 0.144 % of Ibe, monotonic).
    * - R20
      - The steering's Ibe cascode sat within one Vdsat of triode (Vds 0.14 V at slow) while the sink under it
        had 1.1 to 1.3 V, and the Iptat switch was barely on at slow.
@@ -209,3 +220,23 @@ calculation. R22, R23 and R26 bear on the spread correction, which is not built 
      - The load mirror has twice the W/L and twice the area, so its Vgs is about 0.2 V lower and its share of
        the offset is unchanged.
      - stability_vbe prints the pair's Vds - Vdsat and the input offset at every corner and crossing.
+   * - R24
+     - The second phase's own allowances (conversion 1.25 times, model bench 1.5 times) took the whole CI run
+       from about 54 to about 68 minutes. DEM done plainly adds about 114 MOS to the conversion.
+     - serious
+     - The model takes the five other DEM positions from each pair's current at one operating point of each
+       temperature, not from held transients. The dem lines and the static test and trim lines take an
+       up-shifter without output inverters, and the rig's control lines leave ct_control through inverters
+       instead of buffers, so the conversion gains 22 MOS net.
+     - doc/cpu_time.md: the devices counted, side-by-side timings of a 300 us conversion deck and of a model
+       bench sample before and after, and the CPU minutes of the clean-clone CI run.
+   * - R25
+     - A one-hot decode of test_dem codes 6 and 7, or dem held at zero through WAKE, leaves the 1I node without
+       a source, and the loop drives pg to its rail.
+     - minor
+     - dem is one-hot at every clock edge: pair 0 from reset, through WAKE, in DONE and after an abort, and
+       test_dem codes 6 and 7 select pairs 0 and 1. The model rejects a dem that is not one-hot while the
+       macro is on.
+     - The ``logic`` bench checks each pair's share of every quarter at both N, one-hot dem at every sample
+       from reset on, every test_dem code, and test_dem ignored in a conversion; the planted fault
+       ``tests/faults/dem_slot_bits.patch`` (the N = 256 slot taken one bit too high) must fail it.

@@ -17,13 +17,24 @@ conversions.
 | chop | in | 1.2 V | amplifier chop phase |
 | swap | in | 1.2 V | diode swap phase |
 | rst_int | in | 1.2 V | 1 holds the integrator in reset |
-| trim[5:0] | in | 1.2 V | trim code, 0.203 C per code at 27 C |
+| dem[5:0] | in | 1.2 V | one-hot, the mirror pair that feeds the core's 1I node |
+| trim[5:0] | in | 1.2 V | trim code, 0.212 C per code at 27 C |
 | test_en | in | 1.2 V | connects the diodes to dvbe_p and dvbe_n |
 | bs | out | 1.2 V | bitstream |
 | dvbe_p, dvbe_n | out | analog | ΔVBE for a meter of 1 GOhm or more |
 
-ct_control drives en, chop, swap, rst_int and test_en and counts bs. Its own ports are start, long_conv
-(4096 cycles, else 256), test_mode and test_swap, with count[12:0] and done.
+ct_control drives en, chop, swap, dem, rst_int and test_en and counts bs. Its own ports are start, long_conv
+(4096 cycles, else 256), test_mode, test_swap and test_dem[2:0], with count[12:0] and done.
+
+## Dynamic element matching
+
+The 1:5 mirror of the PTAT core is twelve units in six pairs, each pair placed symmetrically about the centre
+of one row (D 0 1 2 3 4 5 5 4 3 2 1 0 D). With dem[k] high, pair k feeds the 1I node and the other five the
+5I node, through two NMOS switches per pair in series with the units' drains. ct_control cuts every chop and
+swap quarter into six slots of 10 or 11 cycles (170 or 171 at 4096 cycles), one for each pair, so the mirror's
+first-order mismatch and its product with the diodes' mismatch cancel in the count. Out of a conversion, and
+from reset, pair 0 is selected, because the core's 1I node must have a source whenever the macro is on. In
+test mode the tester picks the pair with test_dem (codes 6 and 7 select pairs 0 and 1).
 
 ## Operating conditions
 
@@ -55,8 +66,8 @@ and HBT, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
 | Supply current, converting | tt | 34.0 uA | 80 uA | transistors |
 | Supply current, powered down | fast, 105 C, clock running | 0.067 uA | 1 uA | transistors |
 | Phase margin | PTAT loop, VBE loop, integrator, dump buffer, each at its worst corner | 55.3, 69.8, 66.7, 78.8 deg | 45 deg | transistors |
-| Trim step | tt, 27 C | 0.203 C per code | | block runs (fit bench) |
-| Trim range | codes 0 and 63 against 32, tt, 27 C | -6.62 C, +6.17 C | | block runs (fit bench) |
+| Trim step | tt, 27 C, mean of 63 steps | 0.212 C per code | | block runs (fit bench) |
+| Trim range | codes 0 and 63 against 32, tt, 27 C | -6.91 C, +6.43 C | | block runs (fit bench) |
 
 The stretch rows (±1.0 C after trim) are missed at slow and fast, which the budget expects without curvature
 correction and dynamic element matching.
@@ -64,7 +75,8 @@ correction and dynamic element matching.
 ## Trim procedure
 
 The tester holds ct_control in test mode (test_mode = 1) with the die at one temperature near 30 C, reads ΔVBE
-through a meter of 1 GOhm or more in both swap states (test_swap = 0 and 1), and averages the two magnitudes.
+through a meter of 1 GOhm or more with each mirror pair on the 1I node (test_dem = 0 to 5) in both swap states
+(test_swap = 0 and 1), and averages the twelve magnitudes.
 coldtrim/trim.py solves ΔVBE = n(T)(kT/q)ln5 for the die temperature with n(T) from coldtrim/dvbe_fit.json,
 averages four 4096-cycle conversions at code 32, maps the mean count through coldtrim/conversion_fit.json, and
 picks the code from coldtrim/trim_steps.json. doc/model.md gives the procedure and its figures. A meter of
@@ -79,6 +91,7 @@ picks the code from coldtrim/trim_steps.json. doc/model.md gives the procedure a
 | Conversion, transistor benches | 256 | 2.56 ms |
 | Swap = 1 | N/4 to 3N/4 | |
 | Chop = 1 | N/2 to N | |
+| Each mirror pair on the 1I node | 10 or 11 of every N/4 at N = 256, 170 or 171 at N = 4096 | |
 
 After the last cycle ct_control holds done and the count and drops en until start falls. Raising test_mode
 during a conversion does nothing. The product reads the 4096-cycle count alone, through the fixed
