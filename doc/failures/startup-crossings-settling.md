@@ -2,7 +2,8 @@
 
 The crossed configuration holds the startup row (Iptat 20 us after en within 1 % of its final value) at every
 crossing. It misses at ss_105c_3v0, ff_m40c_3v6, tt_105c_3v0, tt_m40c_3v6 and ss_bcs_105c, with 1.07 to
-1.83 % on the schematics. The start-up before this one missed at five too, with ff_105c_3v0 in place of
+1.83 % on the schematics, and with 1.06 to 2.08 % once the amplifier's lift capacitor was halved for the drawn
+core (doc/failures/startup-drawn-dem-core.md, doc/crossed_corners.md). The start-up before this one missed at five too, with ff_105c_3v0 in place of
 ss_105c_3v0 and up to 2.95 % (ss_bcs_105c). The crossed-corner table from before showed 0.009 to 0.39 % there.
 Rerun on the design as committed before this change, the same bench gave the larger figures, so that table no
 longer described the committed design.
