@@ -4,13 +4,15 @@ cold-trim is a BJT smart temperature sensor macro for IHP SG13G2. Two equal npn1
 ΔVBE, a chopped loop turns it into Iptat = ΔVBE/R1, a second loop turns a third diode's VBE into Ibe = VBE/R2,
 and a first-order current-mode sigma-delta balances the two, so the bitstream mean is
 μ = αΔVBE/(VBE + αΔVBE) with α = R2/R1 = 15. The macro runs from 3.0 to 3.6 V, wakes for each reading, and
-returns its bitstream to the 1.2 V logic, where ct_control sequences the conversion and counts the ones. It is
-trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C per code.
+returns its bitstream to the 1.2 V logic, where ct_control sequences the conversion and counts the ones. The
+1:5 mirror of the core is six pairs of units, and ct_control moves the 1I branch from pair to pair through every
+chop and swap quarter (dynamic element matching), so the mirror's mismatch cancels in the count. It is
+trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.212 C per code.
 
 ```
           chop, swap ──────────┬──────────────────────┐
                                v                      v
- en ──> startup ──> ptat_core (QA QB, R1a R1b, 1:5 mirror, swap) <── chop_amp
+ en ──> startup ──> ptat_core (QA QB, R1a R1b, 1:5 mirror in six DEM pairs, swap) <── chop_amp
                       │ Iptat copies (pg)    │ da db ──> test_mux ──> dvbe_p dvbe_n
                       v                      │
  trim[5:0] ──> trim_ladder ── vbe_conv (Q3, R2) ── Ibe copy (nb, NMOS sink)
@@ -18,7 +20,7 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C
                       ┌── steering <── q, qb ┤
                       v                      │
                   integrator (cap_cmim) ──> comparator (StrongARM, SR latch) ──> level_down ──> bs (1.2 V)
- en chop swap rst_int clk test_en trim ──> level_up (1.2 V to avdd) ──> every control line
+ en chop swap dem rst_int clk test_en trim ──> level_up (1.2 V to avdd) ──> every control line
 ```
 
 ## Results
@@ -26,42 +28,50 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.203 C
 The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
 extracted layout, and every other block is simulated from its schematic with estimated wire loads. The trimmed
 error comes from the real-number model (doc/model.md), whose parameters come from block runs at the same corner
-and mismatch sample. The figures come from run D: `.ci/run` on a clean clone of commit 3063bc7 with an empty
-HOME, started 2026-12-20 08:57 UTC on 8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with
-every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run signoff/ptat_core.toml`
-ended SIGNOFF PASS. In the Source column, "transistors" is the extracted core with the other blocks'
-schematics. doc/datasheet.md gives the figures with their sources and conditions.
+and mismatch sample. The figures come from run F: `signoff run signoff/cold_trim.toml -j 6` and `signoff run
+signoff/ptat_core.toml -j 6` in a working tree at commit 4411cd3, started 2026-12-20 20:06 UTC on 8 cores. The
+conversion at tt, -40 C stalled in its supply ramp there. Its figures come from the conversion bench's command,
+run by hand at 20:33 UTC on that run's header and netlist after the bench learned to rerun such a stall with
+a 1 us ramp (doc/failures/conversion-ramp-stall.md). In the Source column, "transistors"
+is the extracted core with the other blocks' schematics. doc/datasheet.md gives the figures with their sources
+and conditions.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| reading_typical | ±2 C | -0.001, -0.012 C | tt at -40, 105 C | transistors |
-| reading_typical_27 | ±2 C | -0.003 C | tt at 27 C | transistors |
-| reading_corners | ±6 C | -0.85 C (slow), 0.00 C (tt), +1.36 C (fast) | every corner | transistors |
-| model_agreement | ±0.5 C | +0.023 C | worst at fast | model and transistors |
-| trimmed_error_high, _low | ±2.0 C | +1.12 C, -1.32 C (3 sigma, 30 samples) | worst at slow | model |
-| trimmed_error stretch rows | ±1.0 C | +1.12 C, -1.32 C, missed (printed, not gating) | slow | model |
-| dvbe_ratio | ±0.4 % | 3.87 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
-| chop_offset | ±100 uV | -14.4 uV (3 sigma, 30 samples) | worst at slow | extracted core |
-| startup | ±1 % | +0.92 % | worst at slow | transistors |
-| supply_converting | ≤ 80 uA | 34.0 uA | tt | transistors |
-| supply_powerdown | ≤ 1 uA | 0.067 uA, clock running | fast | transistors |
-| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 55.3 deg | worst at fast | transistors |
-| vbe_loop_pm | ≥ 45 deg | 69.8 deg | worst at slow | transistors |
+| reading_typical | ±2 C | -0.022, -0.080 C | tt at -40, 105 C | transistors |
+| reading_typical_27 | ±2 C | -0.025 C | tt at 27 C | transistors |
+| reading_corners | ±6 C | -0.86 C (slow), -0.02 C (tt), +1.37 C (fast) | every corner | transistors |
+| model_agreement | ±0.5 C | +0.106 C | worst at tt, 105 C | model and transistors |
+| trimmed_error_high, _low | ±2.0 C | +0.97 C, -1.34 C (3 sigma, 30 samples) | worst at slow | model |
+| trimmed_error stretch rows | ±1.0 C | -1.34 C at slow, missed (printed, not gating) | slow | model |
+| dvbe_ratio | ±0.4 % | 3.85 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
+| chop_offset | ±100 uV | -22.0 uV (3 sigma, 30 samples) | worst at slow | extracted core |
+| startup | ±1 % | +0.26 % | worst at slow | transistors |
+| supply_converting | ≤ 80 uA | 35.0 uA | tt | transistors |
+| supply_powerdown | ≤ 1 uA | 0.070 uA, clock running | fast | transistors |
+| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 54.4 deg | worst at fast | transistors |
+| vbe_loop_pm | ≥ 45 deg | 72.7 deg | worst at slow | transistors |
 | integrator_pm | ≥ 45 deg | 66.7 deg | worst at fast | transistors |
 | dump_buffer_pm | ≥ 45 deg | 78.8 deg | worst at fast | transistors |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown output bits | RTL | Icarus |
-| flow_violations, setup, hold | 0, ≥ 0, ≥ 0 | 0 violations, 6997.7 ns, 0.105 ns | slow and fast, 5 % derate | routed ct_control |
+| flow_violations, setup, hold | 0, ≥ 0, ≥ 0 | 0 violations, 6997.1 ns, 0.104 ns | slow and fast, 5 % derate | routed ct_control |
 
-The drawn core has no DRC error in the kit's deck, and its 71 devices and 12 ports match the schematic. The
-four planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, a
-mirror unit's drain on the wrong branch fails LVS, the trim ladder's 16-LSB segment drawn at the 8-LSB length
-fails trimmed_error_low, and ct_control's swap decoded from N/2 fails the logic bench.
+The drawn core has no DRC error in the kit's deck, and its 83 devices and 24 ports match the schematic. The
+five planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, a
+mirror unit drawn on another pair's drain rail fails LVS, the trim ladder's 16-LSB segment drawn at the 8-LSB
+length fails trimmed_error_low, and ct_control's swap decoded from N/2 and its 256-cycle mirror slot taken one
+bit too high each fail the logic bench.
 
-A 256-cycle conversion at tt, 27 C gives mu = 0.5112 (131 ones and a residue of -0.126), the model gives the
-same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.015 V at
-every corner. The startup row at slow has little margin on the drawn core (0.92 % against 1 %). The longest
-conversion took about half an hour (doc/cpu_time.md). `make convert` runs three conversions at once, tt at
--40, 27 and 105 C.
+Dynamic element matching brings the error after trim, 3 sigma, to +0.43/-0.39 C at tt, +0.97/-1.34 C at slow and
++0.95/-0.66 C at fast. The same dice with mirror pair 0 held through trim and sweep (`make model-held`) read
++0.62/-0.66, +1.19/-1.48 and +1.02/-0.91 C, and the tester's die temperature spreads by 0.012 C (one sigma)
+with the twelve readings against 0.126 C with pair 0 alone. The stretch rows stay missed at slow, where the
+error is set by the spread of Q3's VBE.
+
+A 256-cycle conversion at tt, 27 C gives mu = 0.5111 (131 ones and a residue of -0.155), the model gives the
+same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.019 V at
+every corner. The startup row holds within ±0.5 % at every locked corner (doc/crossed_corners.md, with five
+mismatch samples a corner). `make convert` runs three conversions at once, tt at -40, 27 and 105 C.
 
 The crossings of process, supply and temperature that the specification's ranges allow are in
 doc/crossed_corners.md. The rows that are not met, and the project's own open items, are listed in

@@ -78,22 +78,24 @@ Magic's netlist drops it and the diodes' thermal nodes then stall the start-up (
 
 The chop_offset bench holds mirror pair 0 on the 1I node (DEM position 0).
 
-The figures below come from `signoff run signoff/ptat_core.toml -j 2 --out /work/runs/core` on commit
-be4f2ed, started 2026-12-20 17:58 UTC, which ended SIGNOFF PASS. The image above is drawn from the same GDS.
+The figures below come from `signoff run signoff/ptat_core.toml -j 6` in run F (commit 4411cd3, started
+2026-12-20 20:06 UTC), which ended SIGNOFF PASS. The image above is drawn from the same GDS.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation (antenna and density rules not run) |
 | LVS, Magic and netgen | 83 devices and 24 ports match |
 | Area | 86,697 um² (474 by 183 um) |
-| Wiring capacitance | 2,369 fF |
-| chop_offset, 3 sigma of 30 samples (limit ±100 uV) | -21.3 to +12.5 uV (tt), -22.0 to +13.1 uV (slow), -15.6 to +16.6 uV (fast) |
+| Wiring capacitance | 2,368 fF |
+| chop_offset, 3 sigma of 30 samples (limit ±100 uV) | -21.3 to +12.5 uV (tt), -22.0 to +13.0 uV (slow), -15.6 to +16.6 uV (fast) |
 
 For comparison, `signoff sim signoff/cold_trim.toml chop_offset --corner slow --schematic -j 2` (started
-2026-12-20 18:06 UTC) gives -19.8 to +7.7 uV on the schematic core, so the drawing adds little to the spread.
+2026-12-20 18:06 UTC, before the lift capacitor was halved) gives -19.8 to +7.7 uV on the schematic core, so
+the drawing adds little to the spread.
 
 The planted fault tests/faults/mirror_drain_swapped.patch draws one of pair 3's units onto pair 2's drain
 rail. LVS finds it (XM2A W=18 against 12, XM3A W=6 against 12).
 
-In the macro's benches the drawn core misses the startup row at slow (+1.35 % against ±1 %), where the
-schematic core reads +0.03 % (doc/failures/startup-drawn-dem-core.md).
+The mirror's pair wiring adds about 100 fF to the drain nodes, which moved the start-up's hand-over at slow.
+The lift capacitor XCD is therefore 10 by 5 um (0.075 pF), half its schematic size before DEM
+(doc/failures/startup-drawn-dem-core.md).

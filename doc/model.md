@@ -103,37 +103,45 @@ coldtrim/trim.py is the tester's procedure, and the model bench runs it on each 
    half a step fails.
 
 `make fit` makes all three files and model/typical.params from one typical run of the fit bench, and writes
-that they are generated. The fit bench's last run (started 08:18 UTC on 2026-12-20, 11 temperatures from -40 to
-105 C) gave a largest conversion fit error of 0.001 C, a largest n(T) fit error of 0.0015 C, and 0.2031 C
-per code, with codes 0 and 63 at -6.62 and +6.17 C.
+that they are generated. The fit bench's last run (started 20:06 UTC on 2026-12-20, 11 temperatures from -40 to
+105 C, on the drawn core) gave a largest conversion fit error of 0.002 C, a largest n(T) fit error of 0.0016 C,
+and 0.212 C per code on average, with codes 0 and 63 at -6.91 and +6.43 C.
 
 ## Agreement with the transistors
 
 The conversion bench runs the whole circuit for 256 cycles, then the block runs at -40, 27 and 105 C (and at
 its own temperature) with the same header, and the model's 256-cycle conversion at the same point. Both
 readings are residue-corrected, with the steps a and b measured from the integrator's levels at the clock
-edges in the same way. In run D the model's count equalled the transistors' count at all five points, and
-diff_c was +0.001 (tt, -40 C), +0.004 (tt, 27 C), +0.013 (tt, 105 C), -0.001 (slow) and +0.023 C (fast),
-against the specification's 0.5 C.
+edges in the same way. Both run with DEM: ct_control moves the mirror's 1I branch through the six pairs in the
+transistor run, and the model takes each position from the pairs' shares. In run F the model's count equalled
+the transistors' count at all five points, and diff_c was +0.035 (tt, -40 C), +0.046 (tt, 27 C), +0.106 (tt,
+105 C), +0.033 (slow) and +0.055 C (fast), against the specification's 0.5 C. Run F is `signoff run
+signoff/cold_trim.toml -j 6` at commit 4411cd3, started 20:06 UTC on 2026-12-20. Its conversion at tt, -40 C
+stalled in the supply ramp, and that point comes from the bench's command run by hand on the same header and
+netlist at 20:33 UTC with the ramp rerun of doc/failures/conversion-ramp-stall.md.
 
 ## Trimmed error
 
 The model bench runs the block runs, the trim and then one 4096-cycle conversion every 5 C from -40 to
-105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from run D, the
-clean-clone `.ci/run` of commit 3063bc7 started 08:57 UTC on 2026-12-20, 30 samples at each corner. An earlier
-`signoff sim signoff/cold_trim.toml model` of the same circuits (08:30 UTC) gave the same figures.
+105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from run F, 30 samples
+at each corner. The column "pair 0 held" is the same dice with the mirror's pair 0 on the 1I node through the
+trim (two readings at the pins) and the sweep, as without DEM (`make model-held`, 2026-12-20 20:40 UTC): the
+netlist and the samples are the same, so each die draws the same mismatch in both.
 
-| Corner | Highest, mean | 3 sigma | Lowest, mean | 3 sigma | Codes |
-|---|---|---|---|---|---|
-| tt | +0.17 C | +0.65 C | -0.13 C | -0.48 C | 25 to 38 |
-| slow | +0.55 C | +1.12 C | -0.78 C | -1.32 C | 33 to 46 |
-| fast | +0.51 C | +1.08 C | -0.34 C | -0.96 C | 21 to 34 |
+| Corner | Highest, mean | 3 sigma | Lowest, mean | 3 sigma | Codes | 3 sigma, pair 0 held | Die temperature, 1 sigma (held) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.16 C | +0.43 C | -0.14 C | -0.39 C | 29 to 40 | +0.62 / -0.66 C | 0.011 C (0.126 C) |
+| slow | +0.59 C | +0.97 C | -0.82 C | -1.34 C | 36 to 47 | +1.19 / -1.48 C | 0.012 C (0.128 C) |
+| fast | +0.48 C | +0.95 C | -0.31 C | -0.66 C | 24 to 35 | +1.02 / -0.91 C | 0.010 C (0.123 C) |
 
-The ±2.0 C rows are met at every corner with 0.7 C to spare. The stretch rows (±1.0 C) are missed at slow and
-fast, as the budget expects without curvature correction and dynamic element matching. The tester's
-temperature is within 0.13 C (one sigma) of the die's, and the untrimmed reading at 31.5 C spreads by 0.72 C
-(one sigma).
+The ±2.0 C rows are met at every corner with 0.66 C to spare. DEM narrows every figure: it removes the mirror's
+gain error from the count, and the twelve readings at the pins take the mirror's mismatch out of the tester's
+temperature, which the trim would otherwise copy into the sensor. The stretch row is met at tt and fast and
+missed at slow (-1.34 C), where the spread of Q3's VBE, which an α trim cancels only at the trim temperature,
+sets the mean. Run D, before DEM, gave +0.65/-0.48, +1.12/-1.32 and +1.08/-0.96 C on other circuits (the
+ladder, start-up, steering and vbe_conv have changed since) and other mismatch draws, so only the held column
+compares die by die.
 
 The planted fault tests/faults/ladder_segment_length.patch draws the 16-LSB segment at the 8-LSB segment's
-length. On a scratch copy it moved the lowest error to -3.7 C at fast (6 samples) and -3.4 C at tt (8 samples),
-because every code with bit 4 set sits 1.6 C below the step table that the trim uses.
+length, so every code with bit 4 set sits 1.7 C below the step table that the trim uses, and the trimmed
+error runs out of bounds (caught in run F).
