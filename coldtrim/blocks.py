@@ -103,14 +103,14 @@ SAVED = ["i(vsum)", "i(vdump)", "i(vladder)", "v(xcore.sp)", "v(xcore.sn)", "v(d
 
 def control(temperatures, units, pin_temperatures=()):
     """The run section of the deck: one transient for each temperature, in one session."""
-    lines = []
+    # Each transient starts from its own initial conditions, so no reset is needed between temperatures. A reset
+    # would load the circuit again, about a tenth of the block runs' CPU time, and drop the save list.
     currents = [unit_current(instance) for pair in units for instance in pair]
+    lines = ["save " + " ".join(SAVED + currents)]
     for index, temp in enumerate(temperatures):
         pins = temp in pin_temperatures
         stop = PINS[-1][2] if pins else LADDER[1]
-        # reset drops the save list, so it is given again for each run
-        lines += ["reset", f"option temp={temp:g}", "save " + " ".join(SAVED + currents),
-                  f"tran {STEP:g} {stop:g} 0 1u uic", "linearize"]
+        lines += [f"option temp={temp:g}", f"tran {STEP:g} {stop:g} 0 1u uic", "linearize"]
         names = []
 
         # each pair's current, at the end of the first hold

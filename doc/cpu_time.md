@@ -38,6 +38,60 @@ Run: .ci/run on a clean clone of commit 3063bc7 with an empty HOME (run D), star
   at a time. With it the whole `.ci/run` took about 54 minutes against the 30 aimed at (pending row
   conversion_cpu).
 
+## Mirror DEM
+
+DEM adds twelve switches to the core and six dem lines to the macro, each with an up-shifter, and six output
+cells to the bench's rig. Done plainly, with full shifters and buffers, that is 12 + 60 + 24 = 96 MOS on top
+of the 352 MOS, 40 npn13G2 and 53 rppd of the whole-circuit conversion (counted in the flattened deck, the
+drawn core's dummies and the rig's standard cells included). To keep the conversion within 1.2 times its
+earlier CPU time:
+
+- the dem lines take level_up_bare, the cross-coupled shifter without output inverters (6 MOS), and so do the
+  test and trim lines, which hold still through a conversion (28 MOS fewer);
+- the rig's six earlier control lines and the six dem lines leave ct_control through inverting cells
+  (sg13g2_inv_1) in place of buffers, and the cosimulation hands those lines over inverted.
+
+The conversion then has 374 MOS, 22 more than before, with 43 capacitors (12 more wire loads) and 57 rppd (the
+new start-up and steering bias). The start-up, steering and vbe_conv changes of the same work add and remove
+MOS in equal numbers.
+
+### Side-by-side timing of the conversion
+
+A 300 us deck of the conversion at tt, 27 C (the wake and about 25 cycles, so two DEM moves) was cut from the
+bench's own deck before DEM (commit 52b6cde, drawn core) and after (commit 4411cd3, drawn core), and the two
+ran in turn, five times each after one warm-up, on one machine of this kind on 2026-12-20 between 20:47 and
+20:59 UTC, with a one-minute startup run beside the first pair. Whole-process figures, median (minimum to
+maximum):
+
+| Deck | CPU seconds |
+|---|---|
+| before DEM | 42.9 (41.0 to 45.4) |
+| with DEM | 46.8 (43.5 to 58.0) |
+| ratio, pair by pair | 1.108 (1.015 to 1.285) |
+
+Earlier pairs of the same decks gave 1.246 with plain shifters and buffers (schematic core, 17:41 UTC) and
+1.048 with the savings above but before the new start-up and steering (drawn core, 18:21 UTC). The accepted
+time points and Newton iterations of the deck changed by under 2 %, so the cost follows the device count.
+
+### The model bench
+
+The model bench takes the five other DEM positions from each mirror pair's drain current at the end of the
+first hold, so its block runs keep their three transients. The block deck gains the core's twelve switches,
+and the model's currents are now worked out only when the state, the pair, the code or the temperature
+changes. One tt sample of the model bench before DEM (commit 52b6cde) and after (commit 4411cd3), on the
+header and netlist that signoff wrote for it, counted by `valgrind --tool=callgrind --trace-children=yes`
+(2026-12-20 21:10 UTC), in billions of instructions:
+
+| Part | before | after |
+|---|---|---|
+| block runs (ngspice) | 51.5 | 55.1 |
+| sweep, 30 conversions (Icarus) | 20.3 | 17.0 |
+| trim, pins and four conversions (Icarus) | 2.9 | 2.4 |
+| all, with Python and the compile | 75.0 | 74.8 |
+
+Fifteen pairs of the same two commands run in turn (21:00 UTC) gave a CPU ratio of 1.064 (0.922 to 1.238),
+medians of 6.5 and 6.3 s, which the machine's own spread hides.
+
 ## Time points of the whole-circuit conversion
 
 In the conversion as first landed, about 200 of the 240 time points of each half clock period lay in the

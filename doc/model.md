@@ -56,8 +56,10 @@ other five DEM positions are taken from these shares, not from held transients o
 cost six times the block runs. The pair of the 1I node sits at another drain voltage than the other five, and
 the shares at tt read 0.007 % apart for that reason alone, about 0.01 C in the reading.
 
-Each run saves only the vectors that it reads. `reset` drops the save list, so it is given again after every
-reset, and before this the block runs kept every node of the deck.
+The session saves only the vectors that it reads, and runs its transients one after another without a
+`reset`, which would load the circuit again (about a tenth of the block runs' CPU time) and drop the save list.
+Each transient starts from its own initial conditions, and one sample's block runs with and without the resets
+printed equal figures to the last digit (tt, 2026-12-20 21:21 UTC).
 
 Holds of 45 us agree within 0.001 % with runs that start in each state, and cost a third of them: one
 sample's three temperatures took 18.8 s of CPU time against 59.7 s with one transient per state (the median of
@@ -66,7 +68,7 @@ tester's temperature. coldtrim/model.py fits each quadratic and the VBE form by 
 temperatures (exactly, with three) and writes the parameter file that the model reads by name and order.
 
 The conversion bench uses -40, 27 and 105 C. The model bench uses -40, 31.5 and 105 C, and reads the pins at
-31.5 C. A sample's runs share one mismatch draw: `reset` and a change of temperature keep it. With an earlier version
+31.5 C. A sample's runs share one mismatch draw, which a change of temperature keeps. With an earlier version
 of the block deck (one transient per state) we ran one sample (tt, seed 7) at 105 C in a session of its own and
 in a session after -40 and 31.5 C, and the currents, voltages and ladder figures that both printed were equal.
 
