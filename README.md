@@ -101,6 +101,7 @@ Other targets:
 | `make startup-mismatch` | the startup bench at tt, slow and fast on the drawn core with five mismatch samples each (doc/crossed_corners.md) |
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
 | `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T), the trim's step table and the model's typical parameters |
+| `make model-held` | the model bench's dice at every corner with mirror pair 0 held through trim and sweep, as without DEM (doc/model.md) |
 | `make logic` | ct_control's testbench against the model, and its reset test in Icarus |
 | `make plots` | the datasheet's curves from the last `signoff run` of the macro (installs matplotlib with pip first) |
 | `make flow` | ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast (doc/flow.md) |
