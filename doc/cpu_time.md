@@ -76,21 +76,24 @@ time points and Newton iterations of the deck changed by under 2 %, so the cost 
 ### The model bench
 
 The model bench takes the five other DEM positions from each mirror pair's drain current at the end of the
-first hold, so its block runs keep their three transients. The block deck gains the core's twelve switches,
-and the model's currents are now worked out only when the state, the pair, the code or the temperature
-changes. One tt sample of the model bench before DEM (commit 52b6cde) and after (commit 4411cd3), on the
-header and netlist that signoff wrote for it, counted by `valgrind --tool=callgrind --trace-children=yes`
-(2026-12-20 21:10 UTC), in billions of instructions:
+first hold, so its block runs keep their three transients. The block deck gains the core's twelve switches, and
+two savings more than pay for them: the block runs' session no longer resets the circuit between temperatures,
+and the model's currents are worked out only when the state, the pair, the code or the temperature changes.
+One tt sample of the model bench before DEM (commit 52b6cde) and after (commit 61711d6), on the header and
+netlist that signoff wrote for it, counted by
+`valgrind --tool=callgrind --trace-children=yes` (2026-12-20 21:10 and 21:22 UTC), in billions of
+instructions:
 
 | Part | before | after |
 |---|---|---|
-| block runs (ngspice) | 51.5 | 55.1 |
+| block runs (ngspice) | 51.5 | 50.5 |
 | sweep, 30 conversions (Icarus) | 20.3 | 17.0 |
 | trim, pins and four conversions (Icarus) | 2.9 | 2.4 |
-| all, with Python and the compile | 75.0 | 74.8 |
+| all, with Python and the compile | 75.0 | 70.2 |
 
-Fifteen pairs of the same two commands run in turn (21:00 UTC) gave a CPU ratio of 1.064 (0.922 to 1.238),
-medians of 6.5 and 6.3 s, which the machine's own spread hides.
+With the resets still in, the block runs took 55.1 and the sample 74.8. Fifteen pairs of the two commands run in
+turn (21:00 UTC, resets still in) gave a CPU ratio of 1.064 (0.922 to 1.238) and medians of 6.5 and 6.3 s,
+a difference that the machine's own spread hides, which is why the instruction counts are the figure here.
 
 ## Time points of the whole-circuit conversion
 
