@@ -28,20 +28,21 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.212 C
 The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
 extracted layout, and every other block is simulated from its schematic with estimated wire loads. The trimmed
 error comes from the real-number model (doc/model.md), whose parameters come from block runs at the same corner
-and mismatch sample. The figures come from run F: `signoff run signoff/cold_trim.toml -j 6` and `signoff run
-signoff/ptat_core.toml -j 6` in a working tree at commit 4411cd3, started 2026-12-20 20:06 UTC on 8 cores. The
-conversion at tt, -40 C stalled in its supply ramp there. Its figures come from the conversion bench's command,
-run by hand at 20:33 UTC on that run's header and netlist after the bench learned to rerun such a stall with
-a 1 us ramp (doc/failures/conversion-ramp-stall.md). In the Source column, "transistors"
-is the extracted core with the other blocks' schematics. doc/datasheet.md gives the figures with their sources
-and conditions.
+and mismatch sample. The figures come from run G: `.ci/run` on a clean clone of commit 272086b with an empty
+HOME, started 2026-12-20 21:27 UTC on 8 cores, which took 19 minutes. Its `signoff run signoff/cold_trim.toml`
+ended SIGNOFF OPEN with every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run
+signoff/ptat_core.toml` ended SIGNOFF PASS. Run F, a `signoff run` of commit 4411cd3 in a working tree, gave
+the same figures but at tt, -40 C, where its conversion stalled in the supply ramp; run G's conversion there ran
+again with a 1 us ramp, as the bench now does (doc/failures/conversion-ramp-stall.md). In the Source column,
+"transistors" is the extracted core with the other blocks' schematics. doc/datasheet.md gives the figures with
+their sources and conditions.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | reading_typical | ±2 C | -0.022, -0.080 C | tt at -40, 105 C | transistors |
 | reading_typical_27 | ±2 C | -0.025 C | tt at 27 C | transistors |
 | reading_corners | ±6 C | -0.86 C (slow), -0.02 C (tt), +1.37 C (fast) | every corner | transistors |
-| model_agreement | ±0.5 C | +0.106 C | worst at tt, 105 C | model and transistors |
+| model_agreement | ±0.5 C | +0.055 C (and +0.106 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
 | trimmed_error_high, _low | ±2.0 C | +0.97 C, -1.34 C (3 sigma, 30 samples) | worst at slow | model |
 | trimmed_error stretch rows | ±1.0 C | -1.34 C at slow, missed (printed, not gating) | slow | model |
 | dvbe_ratio | ±0.4 % | 3.85 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |

@@ -6,23 +6,23 @@ command and the last write of its log stands for its CPU time. A command bench i
 flow runs two threads, so its CPU time is up to twice its figure. Runs of planted faults are not included.
 Sections below the table are kept when it is generated again.
 
-Run: .ci/run on a clean clone of commit 3063bc7 with an empty HOME (run D), started 2026-12-20 08:57 UTC on 8 cores; its signoff run of cold_trim took about 31 minutes for the rows and 18.5 minutes for the planted faults, and the whole .ci/run about 54 minutes.
+Run: .ci/run on a clean clone of commit 272086b with an empty HOME (run G), started 2026-12-20 21:27 UTC on 8 cores with little else running; its signoff run of cold_trim took about 11 minutes for the rows and 5.5 minutes for the planted faults, and the whole .ci/run about 19 minutes.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| chop_offset | 90 | 27.7 | 0.4 |
-| conversion | 5 | 134.8 | 28.1 |
-| dvbe | 90 | 11.6 | 0.2 |
-| flow | 1 | 2.0 | 2.0 |
+| chop_offset | 90 | 8.7 | 0.1 |
+| conversion | 5 | 43.0 | 8.8 |
+| dvbe | 90 | 3.7 | 0.1 |
+| flow | 1 | 1.3 | 1.3 |
 | logic | 1 | 0.0 | 0.0 |
-| model | 90 | 39.8 | 0.7 |
-| stability_dump | 3 | 2.8 | 1.4 |
-| stability_int | 3 | 6.4 | 3.2 |
-| stability_ptat | 3 | 0.9 | 0.7 |
-| stability_vbe | 3 | 0.5 | 0.3 |
-| startup | 3 | 0.3 | 0.1 |
-| supply | 2 | 6.3 | 3.2 |
-| all | 294 | 233.1 | |
+| model | 90 | 11.4 | 0.2 |
+| stability_dump | 3 | 1.4 | 1.2 |
+| stability_int | 3 | 3.1 | 2.4 |
+| stability_ptat | 3 | 0.9 | 0.8 |
+| stability_vbe | 3 | 0.3 | 0.3 |
+| startup | 3 | 0.2 | 0.1 |
+| supply | 2 | 2.1 | 1.1 |
+| all | 294 | 76.1 | |
 
 ## Model bench and the conversion's block runs
 
@@ -54,6 +54,10 @@ earlier CPU time:
 The conversion then has 374 MOS, 22 more than before, with 43 capacitors (12 more wire loads) and 57 rppd (the
 new start-up and steering bias). The start-up, steering and vbe_conv changes of the same work add and remove
 MOS in equal numbers.
+
+In run G the whole `.ci/run` took 19 minutes, with the rows in 11 and the planted faults in 5.5, against 54 to
+59 minutes in runs D and E before DEM. Those runs shared their machine with other work, and run G had it
+almost to itself, so the side-by-side figures below, not the two totals, are the measure of the change.
 
 ### Side-by-side timing of the conversion
 

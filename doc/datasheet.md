@@ -50,7 +50,7 @@ test mode the tester picks the pair with test_dem (codes 6 and 7 select pairs 0 
 
 Each figure names its source: the whole circuit or a block on transistors (the drawn core extracted, every
 other block from its schematic with estimated wire loads), or the real-number model with parameters from block
-runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run F,
+runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run G,
 described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and HBT, 3.0 V, -40 C) and fast
 (ff, bcs, 3.6 V, 105 C).
 
@@ -120,10 +120,11 @@ The curves are drawn by `make plots` (coldtrim/plots.py) from a signoff run's fo
 
 ## Runs
 
-- Run F: `signoff run signoff/cold_trim.toml -j 6`, then `signoff run signoff/ptat_core.toml -j 6`, in a working
-  tree at commit 4411cd3, started 2026-12-20 20:06 UTC on 8 cores. Its conversion at tt, -40 C stalled in the
-  supply ramp, and that figure comes from the conversion bench's command run by hand on the same header and
-  netlist at 20:33 UTC, after the bench learned to rerun such a stall with a 1 us ramp
-  (doc/failures/conversion-ramp-stall.md). ptat_core ended SIGNOFF PASS.
+- Run G: `.ci/run` on a clean clone of commit 272086b with an empty HOME, started 2026-12-20 21:27 UTC on
+  8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN (dvbe_ratio unmet, recorded as out of
+  reach), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS. Its conversion at tt, -40 C stalled in
+  the supply ramp and ran again with a 1 us ramp (doc/failures/conversion-ramp-stall.md). The curves above
+  were drawn from its folders by `python3 -m coldtrim.plots <clone>/build/signoff/cold_trim --out doc`.
+- Run F: `signoff run` of both configurations in a working tree at commit 4411cd3, started 20:06 UTC, with
+  the same figures but at tt, -40 C, where the conversion stalled before the bench reran such stalls.
 - The fit bench: `make fit`, started 2026-12-20 20:06 UTC, typical corner, 11 temperatures from -40 to 105 C.
-- The curves above were drawn from run D's folders (commit 3063bc7, before DEM) and are not redrawn here.

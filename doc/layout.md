@@ -79,7 +79,8 @@ Magic's netlist drops it and the diodes' thermal nodes then stall the start-up (
 The chop_offset bench holds mirror pair 0 on the 1I node (DEM position 0).
 
 The figures below come from `signoff run signoff/ptat_core.toml -j 6` in run F (commit 4411cd3, started
-2026-12-20 20:06 UTC), which ended SIGNOFF PASS. The image above is drawn from the same GDS.
+2026-12-20 20:06 UTC), which ended SIGNOFF PASS, and run G (the clean-clone `.ci/run` of commit 272086b, 21:27 UTC)
+repeated them. The image above is drawn from the GDS of that commit.
 
 | Check | Result |
 |---|---|

@@ -115,20 +115,20 @@ The conversion bench runs the whole circuit for 256 cycles, then the block runs 
 its own temperature) with the same header, and the model's 256-cycle conversion at the same point. Both
 readings are residue-corrected, with the steps a and b measured from the integrator's levels at the clock
 edges in the same way. Both run with DEM: ct_control moves the mirror's 1I branch through the six pairs in the
-transistor run, and the model takes each position from the pairs' shares. In run F the model's count equalled
-the transistors' count at all five points, and diff_c was +0.035 (tt, -40 C), +0.046 (tt, 27 C), +0.106 (tt,
-105 C), +0.033 (slow) and +0.055 C (fast), against the specification's 0.5 C. Run F is `signoff run
-signoff/cold_trim.toml -j 6` at commit 4411cd3, started 20:06 UTC on 2026-12-20. Its conversion at tt, -40 C
-stalled in the supply ramp, and that point comes from the bench's command run by hand on the same header and
-netlist at 20:33 UTC with the ramp rerun of doc/failures/conversion-ramp-stall.md.
+transistor run, and the model takes each position from the pairs' shares. In run G, `.ci/run` on a clean clone
+of commit 272086b started 21:27 UTC on 2026-12-20, the model's count equalled the transistors' count at all five
+points, and diff_c was +0.035 (tt, -40 C), +0.046 (tt, 27 C), +0.106 (tt, 105 C), +0.033 (slow) and +0.055 C
+(fast), against the specification's 0.5 C. Its conversion at tt, -40 C ran again with a 1 us ramp after a stall
+in the supply ramp (doc/failures/conversion-ramp-stall.md). Run F, `signoff run signoff/cold_trim.toml -j 6` at
+commit 4411cd3 (20:06 UTC), gave the same figures at the other four points.
 
 ## Trimmed error
 
 The model bench runs the block runs, the trim and then one 4096-cycle conversion every 5 C from -40 to
-105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from run F, 30 samples
-at each corner. The column "pair 0 held" is the same dice with the mirror's pair 0 on the 1I node through the
-trim (two readings at the pins) and the sweep, as without DEM (`make model-held`, 2026-12-20 20:40 UTC): the
-netlist and the samples are the same, so each die draws the same mismatch in both.
+105 C at the chosen code, and prints the highest and lowest error of the sweep. Figures from run G, 30 samples
+at each corner (run F gave the same). The column "pair 0 held" is the same dice with the mirror's pair 0 on the
+1I node through the trim (two readings at the pins) and the sweep, as without DEM (`make model-held`,
+2026-12-20 20:40 UTC). The netlist and the samples are the same, so each die draws the same mismatch in both.
 
 | Corner | Highest, mean | 3 sigma | Lowest, mean | 3 sigma | Codes | 3 sigma, pair 0 held | Die temperature, 1 sigma (held) |
 |---|---|---|---|---|---|---|---|
@@ -146,4 +146,4 @@ compares die by die.
 
 The planted fault tests/faults/ladder_segment_length.patch draws the 16-LSB segment at the 8-LSB segment's
 length, so every code with bit 4 set sits 1.7 C below the step table that the trim uses, and the trimmed
-error runs out of bounds (caught in run F).
+error runs out of bounds (caught in runs F and G).
