@@ -39,7 +39,7 @@ XPS0 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u           ; load, four Iptat units
 XPS1 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u
 XPS2 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u
 XPS3 vgo pg avdd avdd sg13_hv_pmos w=6u l=66u
-XNS0 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u         ; the mirror's Vgs at 0.5 uA with a twentieth of its gate area
+XNS0 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u         ; the mirror's Vgs at 0.5 uA with an eighteenth of its gate area
 XNS1 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u
 XNS2 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u
 XNS3 vgo stage1 vss vss sg13_hv_nmos w=2u l=22u
