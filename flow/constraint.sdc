@@ -21,7 +21,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # The controls come from the 1.2 V logic on the same clock.
-set logic_inputs [get_ports {rst_n start long_conv test_mode test_swap test_dem*}]
+set logic_inputs [get_ports {rst_n start long_conv test_mode test_swap test_chop test_vbe test_dem*}]
 set_input_delay {*}$outside -max 3000 $logic_inputs
 set_input_delay {*}$outside -min 0.2 $logic_inputs
 

@@ -6,6 +6,8 @@ module ct_control (
   input  logic        long_conv,   // 1: 4096 cycles, 0: 256 cycles
   input  logic        test_mode,   // tester, from IDLE: macro on, test pins connected
   input  logic        test_swap,   // diode swap state held in test mode
+  input  logic        test_chop,   // chop phase held in test mode
+  input  logic        test_vbe,    // test mode: Q3's VBE on the test pins in place of dVBE
   input  logic [2:0]  test_dem,    // mirror pair held in test mode; 6 and 7 select pairs 0 and 1
   input  logic        bs,
   output logic        en,
@@ -13,6 +15,7 @@ module ct_control (
   output logic        chop,
   output logic        swap,
   output logic        test_en,
+  output logic        vbe_sel,     // the test pins carry Q3's VBE
   output logic [5:0]  dem,         // one-hot: the mirror pair that feeds the 1I node
   output logic        done,
   output logic [12:0] count
@@ -113,15 +116,17 @@ module ct_control (
       chop    <= 1'b0;
       swap    <= 1'b0;
       test_en <= 1'b0;
+      vbe_sel <= 1'b0;
       dem     <= 6'b000001;
       done    <= 1'b0;
     end else begin
       en      <= (start && !testing && state != DONE && !(state == CONVERT && cycle == last)) || testing;
       rst_int <= !converting_next;
-      chop    <= converting_next && (next_cycle >= (quarter << 1));
+      chop    <= converting_next ? (next_cycle >= (quarter << 1)) : (testing && test_chop);
       swap    <= converting_next ? (next_cycle >= quarter && next_cycle < 3 * quarter)
                                  : (testing && test_swap);
       test_en <= testing;
+      vbe_sel <= testing && test_vbe;
       dem     <= 6'b000001 << position;
       done    <= start && ((state == CONVERT && cycle == last) || state == DONE);
     end

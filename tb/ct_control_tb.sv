@@ -15,14 +15,16 @@ module ct_control_tb;
   logic        long_conv = 1'b0;
   logic        test_mode = 1'b0;
   logic        test_swap = 1'b0;
+  logic        test_chop = 1'b0;
+  logic        test_vbe = 1'b0;
   logic [2:0]  test_dem = 3'd0;
   logic [5:0]  trim = 6'd32;
-  logic        bs, en, rst_int, chop, swap, test_en, done;
+  logic        bs, en, rst_int, chop, swap, test_en, vbe_sel, done;
   logic [5:0]  dem;
   logic [12:0] count;
 
   ct_control control (.*);
-  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem, .rst_int, .trim, .test_en, .bs);
+  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem, .rst_int, .trim, .test_en, .vbe_sel, .bs);
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
@@ -147,6 +149,8 @@ module ct_control_tb;
              $sformatf("%0s %0s, expected %b, seen %b", signal_name(i), period_name(p, cycles), want[i], seen[i]));
     if (test_en !== 1'b0)
       note(category_of(EN, p, cycles, stop), $sformatf("test_en %0s, expected 0, seen %b", period_name(p, cycles), test_en));
+    if (vbe_sel !== 1'b0)
+      note(category_of(EN, p, cycles, stop), $sformatf("vbe_sel %0s, expected 0, seen %b", period_name(p, cycles), vbe_sel));
     if ((p < WAKE_CYCLES || p >= WAKE_CYCLES + cycles || p >= stop) && dem !== PAIR_0)
       note(category_of(EN, p, cycles, stop),
            $sformatf("dem %0s, expected %b, seen %b", period_name(p, cycles), PAIR_0, dem));
@@ -191,7 +195,7 @@ module ct_control_tb;
   // CONVERSION
   // A run drops start after abort_cycle conversion cycles, or after HELD_CYCLES in DONE when abort_cycle is negative.
   // With test_from at 0 or more, test_mode and test_swap are raised for ten cycles from that conversion cycle,
-  // test_dem changes at every cycle of the run, and the conversion must not notice.
+  // test_dem, test_chop and test_vbe change at every cycle of the run, and the conversion must not notice.
   // Every period is sampled at the falling edge, half a period after the registers load.
   task automatic conversion(input real temp_c, input int cycles, input int abort_cycle, input int test_from);
     string label;
@@ -201,7 +205,8 @@ module ct_control_tb;
 
     label = $sformatf("N %0d at %0.1f C", cycles, temp_c);
     if (abort_cycle >= 0) label = {label, $sformatf(", aborted in conversion cycle %0d", abort_cycle)};
-    if (test_from >= 0) label = {label, $sformatf(", test_mode raised in conversion cycle %0d, test_dem changing", test_from)};
+    if (test_from >= 0)
+      label = {label, $sformatf(", test_mode raised in conversion cycle %0d, test_dem, test_chop and test_vbe changing", test_from)};
     clear_record();
     clear_shares();
     macro.temp_c = temp_c;
@@ -240,10 +245,15 @@ module ct_control_tb;
       if (p == stop - 1) start = 1'b0;
       if (test_from >= 0 && p == WAKE_CYCLES + test_from - 1) {test_mode, test_swap} = 2'b11;
       if (test_from >= 0 && p == WAKE_CYCLES + test_from + 9) {test_mode, test_swap} = 2'b00;
-      if (test_from >= 0) test_dem = test_dem + 3'd3;
+      if (test_from >= 0) begin
+        test_dem = test_dem + 3'd3;
+        {test_vbe, test_chop} = {test_vbe, test_chop} + 2'd1;
+      end
       p++;
     end
-    test_dem = 3'd0;
+    test_dem  = 3'd0;
+    test_chop = 1'b0;
+    test_vbe  = 1'b0;
 
     if (abort_cycle < 0 && !checked_count)
       fail($sformatf("count, %0s: done never came within %0d cycles of start, so the count was not checked",
@@ -253,72 +263,87 @@ module ct_control_tb;
   endtask
 
   // TEST MODE
-  // test_swap and test_dem change at every falling edge, and each value must show one clock later, not before.
+  // test_swap, test_chop, test_vbe and test_dem change at every falling edge, and each value must show one clock
+  // later, not before. test_chop and test_swap pass through all four chop and swap states. Once test_mode falls,
+  // the other test inputs are held high and must be ignored.
   task automatic test_pins();
-    logic [7:0] pattern = 8'b01011000;   // test_swap, one value a cycle from bit 0
-    logic [2:0] codes [0:7];             // test_dem, every code once, each pair unlike the one before
-    logic       applied;
-    logic [2:0] code;
-    logic [5:0] shown;
-    int         bad = 0;
-    string      what;
+    logic [7:0]  swaps = 8'b01011000;   // test_swap, one value a cycle from bit 0
+    logic [7:0]  chops = 8'b10010101;   // test_chop, likewise
+    logic [7:0]  reads = 8'b11001011;   // test_vbe, likewise
+    logic [2:0]  codes [0:7];           // test_dem, every code once, each pair unlike the one before
+    logic        chop_in, swap_in, vbe_in;
+    logic [2:0]  code;
+    logic [12:0] shown;                 // {en, rst_int, chop, swap, test_en, vbe_sel, done, dem}
+    int          bad = 0;
+    string       what;
 
     codes = '{3'd3, 3'd6, 3'd2, 3'd7, 3'd5, 3'd0, 3'd4, 3'd1};
     @(negedge clk);
     test_mode = 1'b1;
-    test_swap = pattern[0];
+    test_swap = swaps[0];
+    test_chop = chops[0];
+    test_vbe  = reads[0];
     test_dem  = codes[0];
     for (int p = 0; p < 10; p++) begin
-      applied = test_swap;
-      code = test_dem;
-      shown = dem;
-      what = "";
+      chop_in = test_chop;
+      swap_in = test_swap;
+      vbe_in  = test_vbe;
+      code    = test_dem;
+      shown   = {en, rst_int, chop, swap, test_en, vbe_sel, done, dem};
+      what    = "";
       #(HALF_PERIOD_NS / 2);
-      if (dem !== shown)
-        what = $sformatf("cycle %0d of test mode, test_dem %0d: dem changed from %b to %b before the clock edge",
-                         p, code, shown, dem);
+      if ({en, rst_int, chop, swap, test_en, vbe_sel, done, dem} !== shown)
+        what = $sformatf("cycle %0d of test mode, test_chop %b, test_swap %b, test_vbe %b, test_dem %0d: the outputs changed before the clock edge, en rst_int chop swap test_en vbe_sel done dem from %b to %b",
+                         p, chop_in, swap_in, vbe_in, code, shown, {en, rst_int, chop, swap, test_en, vbe_sel, done, dem});
       @(negedge clk);
       if (p < 8) begin
-        if (what == "" && (en !== 1'b1 || test_en !== 1'b1 || rst_int !== 1'b1 || swap !== applied || chop !== 1'b0 ||
-                           done !== 1'b0 || dem !== pair_of_code(code)))
-          what = $sformatf("cycle %0d of test mode, test_swap %b, test_dem %0d: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b, dem %b",
-                           p, applied, code, en, test_en, rst_int, swap, chop, done, dem);
+        if (what == "" && (en !== 1'b1 || test_en !== 1'b1 || rst_int !== 1'b1 || chop !== chop_in || swap !== swap_in ||
+                           vbe_sel !== vbe_in || done !== 1'b0 || dem !== pair_of_code(code)))
+          what = $sformatf("cycle %0d of test mode, test_chop %b, test_swap %b, test_vbe %b, test_dem %0d: en %b, test_en %b, rst_int %b, chop %b, swap %b, vbe_sel %b, done %b, dem %b",
+                           p, chop_in, swap_in, vbe_in, code, en, test_en, rst_int, chop, swap, vbe_sel, done, dem);
         if (p < 7) begin
-          test_swap = pattern[p + 1];
+          test_swap = swaps[p + 1];
+          test_chop = chops[p + 1];
+          test_vbe  = reads[p + 1];
           test_dem  = codes[p + 1];
         end else begin
           test_mode = 1'b0;
-          test_swap = 1'b0;
+          test_swap = 1'b1;
+          test_chop = 1'b1;
+          test_vbe  = 1'b1;
           test_dem  = 3'd5;
         end
-      end else if (what == "" && (en !== 1'b0 || test_en !== 1'b0 || rst_int !== 1'b1 || swap !== 1'b0 || chop !== 1'b0 ||
-                                  done !== 1'b0 || dem !== PAIR_0))
-        what = $sformatf("cycle %0d after test mode, test_dem %0d: en %b, test_en %b, rst_int %b, swap %b, chop %b, done %b, dem %b",
-                         p - 8, code, en, test_en, rst_int, swap, chop, done, dem);
+      end else if (what == "" && (en !== 1'b0 || test_en !== 1'b0 || rst_int !== 1'b1 || chop !== 1'b0 || swap !== 1'b0 ||
+                                  vbe_sel !== 1'b0 || done !== 1'b0 || dem !== PAIR_0))
+        what = $sformatf("cycle %0d after test mode, test_chop %b, test_swap %b, test_vbe %b, test_dem %0d: en %b, test_en %b, rst_int %b, chop %b, swap %b, vbe_sel %b, done %b, dem %b",
+                         p - 8, chop_in, swap_in, vbe_in, code, en, test_en, rst_int, chop, swap, vbe_sel, done, dem);
       if (what != "") begin
         if (bad == 0) fail($sformatf("test mode: %0s", what));
         bad++;
       end
     end
-    test_dem = 3'd0;
+    test_swap = 1'b0;
+    test_chop = 1'b0;
+    test_vbe  = 1'b0;
+    test_dem  = 3'd0;
   endtask
 
   // RESET
   task automatic idle_outputs(input string label, input string when);
-    if (en !== 1'b0 || rst_int !== 1'b1 || chop !== 1'b0 || swap !== 1'b0 || test_en !== 1'b0 || done !== 1'b0 ||
-        count !== '0 || dem !== PAIR_0)
-      fail($sformatf("reset, %0s, %0s: en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b, count %0d, dem %b",
-                     label, when, en, rst_int, chop, swap, test_en, done, count, dem));
+    if (en !== 1'b0 || rst_int !== 1'b1 || chop !== 1'b0 || swap !== 1'b0 || test_en !== 1'b0 || vbe_sel !== 1'b0 ||
+        done !== 1'b0 || count !== '0 || dem !== PAIR_0)
+      fail($sformatf("reset, %0s, %0s: en %b, rst_int %b, chop %b, swap %b, test_en %b, vbe_sel %b, done %b, count %0d, dem %b",
+                     label, when, en, rst_int, chop, swap, test_en, vbe_sel, done, count, dem));
   endtask
 
   // rst_n falls a quarter period after a rising edge, and the outputs must clear at once, with no edge.
-  task automatic reset_in(input string label, input logic [4:0] intended, input logic test_intended,
-                          input logic [5:0] dem_intended);
+  task automatic reset_in(input string label, input logic [4:0] intended, input logic [1:0] test_intended,
+                          input logic [5:0] dem_intended);   // {en, rst_int, chop, swap, done}, {test_en, vbe_sel}
     @(posedge clk);
     #(HALF_PERIOD_NS / 2);
-    if ({en, rst_int, chop, swap, done} !== intended || test_en !== test_intended || dem !== dem_intended)
-      fail($sformatf("reset, %0s: the state before reset is not the one intended (en %b, rst_int %b, chop %b, swap %b, test_en %b, done %b, dem %b)",
-                     label, en, rst_int, chop, swap, test_en, done, dem));
+    if ({en, rst_int, chop, swap, done} !== intended || {test_en, vbe_sel} !== test_intended || dem !== dem_intended)
+      fail($sformatf("reset, %0s: the state before reset is not the one intended (en %b, rst_int %b, chop %b, swap %b, test_en %b, vbe_sel %b, done %b, dem %b)",
+                     label, en, rst_int, chop, swap, test_en, vbe_sel, done, dem));
     rst_n = 1'b0;
     #1;
     idle_outputs(label, "as rst_n falls");
@@ -329,6 +354,8 @@ module ct_control_tb;
     start = 1'b0;
     test_mode = 1'b0;
     test_swap = 1'b0;
+    test_chop = 1'b0;
+    test_vbe = 1'b0;
     test_dem = 3'd0;
     rst_n = 1'b1;
     repeat (2) begin
@@ -344,21 +371,23 @@ module ct_control_tb;
     long_conv = 1'b0;
     start = 1'b1;
     repeat (WAKE_CYCLES + 3 * 256 / 4 - 8) @(negedge clk);
-    reset_in("in conversion", 5'b10110, 1'b0, 6'b100000);
+    reset_in("in conversion", 5'b10110, 2'b00, 6'b100000);
 
     // in DONE
     @(negedge clk);
     start = 1'b1;
     repeat (WAKE_CYCLES + 256 + 2) @(negedge clk);
-    reset_in("in DONE", 5'b01001, 1'b0, PAIR_0);
+    reset_in("in DONE", 5'b01001, 2'b00, PAIR_0);
 
-    // in test mode, with pair 4
+    // in test mode, with pair 4, both chop and swap high and VBE selected
     @(negedge clk);
     test_mode = 1'b1;
     test_swap = 1'b1;
+    test_chop = 1'b1;
+    test_vbe = 1'b1;
     test_dem = 3'd4;
     repeat (3) @(negedge clk);
-    reset_in("in test mode", 5'b11010, 1'b1, 6'b010000);
+    reset_in("in test mode", 5'b11110, 2'b11, 6'b010000);
   endtask
 
   // SEQUENCE
@@ -380,6 +409,7 @@ module ct_control_tb;
     conversion(27.0, 256, -1, -1);
     conversion(27.0, 256, -1, 97);
     conversion(27.0, 4096, -1, 2000);
+    conversion(27.0, 256, -1, 248);
 
     test_pins();
     resets();

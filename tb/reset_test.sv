@@ -3,11 +3,11 @@
 module reset_test;
 
   localparam real HALF_PERIOD_NS = 5000.0;   // 100 kHz
-  localparam int  BITS           = 25;
+  localparam int  BITS           = 26;
 
-  logic        clk, rst_n, start, long_conv, test_mode, test_swap, bs;   // x until driven
-  logic [2:0]  test_dem;                                              // x until driven
-  logic        en, rst_int, chop, swap, test_en, done;
+  logic        clk, rst_n, start, long_conv, test_mode, test_swap, test_chop, test_vbe, bs;   // x until driven
+  logic [2:0]  test_dem;                                                                  // x until driven
+  logic        en, rst_int, chop, swap, test_en, vbe_sel, done;
   logic [5:0]  dem;
   logic [12:0] count;
 
@@ -19,11 +19,12 @@ module reset_test;
 
   function automatic string bit_name(input int index);
     case (index)
-      24:      return "en";
-      23:      return "rst_int";
-      22:      return "chop";
-      21:      return "swap";
-      20:      return "test_en";
+      25:      return "en";
+      24:      return "rst_int";
+      23:      return "chop";
+      22:      return "swap";
+      21:      return "test_en";
+      20:      return "vbe_sel";
       19:      return "done";
       default: if (index >= 13) return $sformatf("dem[%0d]", index - 13);
                else return $sformatf("count[%0d]", index);
@@ -32,7 +33,7 @@ module reset_test;
 
   task automatic look(input string when);
     logic [BITS-1:0] outputs;
-    outputs = {en, rst_int, chop, swap, test_en, done, dem, count};
+    outputs = {en, rst_int, chop, swap, test_en, vbe_sel, done, dem, count};
     for (int i = BITS - 1; i >= 0; i--)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !unknown[i]) begin
         unknown[i] = 1'b1;
@@ -68,6 +69,8 @@ module reset_test;
     long_conv = 1'b0;
     test_mode = 1'b0;
     test_swap = 1'b0;
+    test_chop = 1'b0;
+    test_vbe = 1'b0;
     test_dem = 3'd0;
     bs = 1'b0;
     rst_n = 1'b1;
@@ -82,6 +85,8 @@ module reset_test;
 
     test_mode = 1'b1;
     test_swap = 1'b1;
+    test_chop = 1'b1;
+    test_vbe = 1'b1;
     test_dem = 3'd7;
     cycles(3, "in test mode");
     test_mode = 1'b0;

@@ -16,7 +16,7 @@ The configuration is flow/config.mk. Every setting that differs from the platfor
 | SLOW_LIB_FILES, FAST_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the platform's own slow and fast Liberty |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | repair aims a little above zero, so one-corner timing after the route stays positive |
 | DIE_AREA, CORE_AREA | 150 x 150 um, core 109.4 x 105.8 um on the row grid | the platform's power ring needs a core of about 100 um, 20 um inside the die |
-| PLACE_DENSITY | 0.6 | the cells fill 48 % of the core, and the placer raises a target below its minimum of 0.51 with a warning |
+| PLACE_DENSITY | 0.6 | the cells fill 49 % of the core, and the placer raises a target below its minimum of 0.51 with a warning |
 | MAKE_TRACKS | flow/make_tracks.tcl, pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
 | FASTROUTE_TCL | flow/fastroute.tcl, layer adjustment 0.3 on Metal2 to Metal5 | with the tracks above, routing takes a third of the time |
 | CTS_CLUSTER_SIZE | 8 | Liberty's fanout limit of 8 binds the tree's leaves too |
@@ -38,9 +38,9 @@ every output carries 10 fF. Port delays count from the registers' mean clock arr
 
 | Ports | Min | Max | Source or sink |
 |---|---|---|---|
-| rst_n, start, long_conv, test_mode, test_swap, test_dem | 0.2 ns | 3000 ns | the 1.2 V logic, on clk |
+| rst_n, start, long_conv, test_mode, test_swap, test_chop, test_vbe, test_dem | 0.2 ns | 3000 ns | the 1.2 V logic, on clk |
 | bs | 2 ns | 1000 ns | the comparator's latch through level_down, which has about 4 ns of RC at its input |
-| en, rst_int, chop, swap, test_en, dem, done, count | 0 ns | 3000 ns | level_up ahead of the analog blocks, and the 1.2 V logic |
+| en, rst_int, chop, swap, test_en, vbe_sel, dem, done, count | 0 ns | 3000 ns | level_up ahead of the analog blocks, and the 1.2 V logic |
 
 rst_n has the same budget as the other controls, so its recovery and removal checks are timed.
 
@@ -60,34 +60,34 @@ exit.
 
 ## Results
 
-The figures come from `signoff sim signoff/cold_trim.toml logic flow --corner tt --out /work/runs/logic`,
-started 2026-12-20 17:41 UTC on commit c43c540, with the mirror DEM in ct_control. It took 1 min
-18 s of wall time, of which the flow's stages took 62 s (the detailed router 46 s). Three earlier runs of
-`make flow` on the same RTL that day gave no violation and slacks within 0.1 ns of these, two of them with
-PLACE_DENSITY at 0.5 and one of those before test_dem was constrained.
+The figures come from `make flow`, started 2026-12-21 01:36 UTC on commit fb2cc1c with the test-mode
+inputs test_chop and test_vbe and the output vbe_sel added to rtl/ct_control.sv, and the two inputs added
+to the port budgets of flow/constraint.sdc, neither change yet committed. It took 4 min 25 s of wall time,
+of which the flow's stages took 206 s (the detailed router 152 s). Other jobs kept the machine's load
+average near 13 on 8 cores during the run, and the previous run on commit c43c540 took 1 min 18 s.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
 | violations | 0 | | flow_violations, at most 0 |
-| setup slack | 6997.06 ns | 6998.72 ns | flow_setup_slack, at least 0 |
-| hold slack | 0.321 ns | 0.104 ns | flow_hold_slack, at least 0 |
+| setup slack | 6997.079 ns | 6998.739 ns | flow_setup_slack, at least 0 |
+| hold slack | 0.329 ns | 0.107 ns | flow_hold_slack, at least 0 |
 
-- The block has 416 cells (fill cells aside) with 40 flip-flops, a cell area of 5525 um² and a core of
-  11583 um². Before the DEM it had 272 cells and 3917 um² (commit a3bdfc1), so the pair schedule, its
-  decode of test_dem and its registers added 144 cells and 1608 um².
+- The block has 436 cells (fill cells aside) with 41 flip-flops, a cell area of 5723 um² and a core of
+  11583 um². On commit c43c540 it had 416 cells and 5525 um², and before the DEM 272 cells and 3917 um²
+  (commit a3bdfc1). Of the 20 cells added with the test-mode inputs, 7 are dummy loads of the clock tree.
 - The setup slack is set by the 3 us port budgets. The longest register-to-register path at slow is
-  3.56 ns (from cycle[3] into dem[0], through the slot decode), so the clock is far from binding. This
-  path and the tree's latency below come from a separate OpenSTA session on the same result, set up as
+  3.62 ns (from cycle[1] into dem[1], through the slot decode), so the clock is far from binding. This
+  path and the tree's latency below come from a separate OpenROAD session on the same result, set up as
   the script's.
 - The worst hold slack is on the output dem[4] at fast, against its 0 ns minimum output delay.
-- The clock tree has 9 sg13g2_buf_4 and no dummy load for 40 sinks, with a latency of 0.38 to 0.43 ns
-  at slow.
-- The detailed router needed four iterations (143, 64, 46 and 0 violations), and repair_timing after the
+- The clock tree has 9 sg13g2_buf_4 and 7 dummy loads (sg13g2_inv_1) for 41 sinks, with a latency of
+  0.44 to 0.45 ns at slow.
+- The detailed router needed four iterations (207, 75, 78 and 0 violations), and repair_timing after the
   tree found no setup or hold violation.
 
-Every part of the stock flow worked as installed. The GDS of that run (6_final.gds) was checked once by hand with the kit's KLayout deck,
-`run_drc.py --mp=1 --disable_extra_rules --no_density`, started 2026-12-20 17:42 UTC, which reported no
-violation in 14 s. The script does not run that check.
+Every part of the stock flow worked as installed. The GDS of that run (6_final.gds) was checked once by
+hand with the kit's KLayout deck, `run_drc.py --mp=1 --disable_extra_rules --no_density`, started
+2026-12-21 01:42 UTC, which reported no violation in 42 s. The script does not run that check.
 
 ## Not covered
 
