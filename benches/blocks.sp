@@ -20,10 +20,10 @@ XCORE avdd 0 en enb chop chopb swap swapb dem_on dem_off dem_off dem_off dem_off
 + dem_off dem_on dem_on dem_on dem_on dem_on
 + pg pg da db ptat_core
 XSTART avdd 0 en enb pg startup
-XVBE avdd 0 en enb pg vg vg ladtop nb vbe_conv
+XVBE avdd 0 en enb pg vg vg ladtop nb vbe vbe_conv
 Vladder ladtop ladin 0
 XTRIM avdd 0 ladin code31 code31 code31 code31 code31 code32 code32 code32 code32 code32 code32 code31 trim_ladder
-XMUX avdd 0 test testb da db dvbe_p dvbe_n test_mux
+XMUX avdd 0 test testb sel selb da db vbe 0 dvbe_p dvbe_n test_mux
 Rmeter dvbe_p dvbe_n 1G
 
 * MODULATOR CURRENTS INTO THE VIRTUAL GROUND

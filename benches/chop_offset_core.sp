@@ -38,9 +38,9 @@ XCORE avdd 0 en enb chop chopb swap swapb dem_on dem_off dem_off dem_off dem_off
 + dem_off dem_on dem_on dem_on dem_on dem_on
 + pg pg da db ptat_core
 XSTART avdd 0 en enb pg startup
-XVBE avdd 0 en enb pg vg vg ladtop nb vbe_conv
+XVBE avdd 0 en enb pg vg vg ladtop nb vbe vbe_conv
 XTRIM avdd 0 ladtop low low low low low high high high high high high low trim_ladder
-XMUX avdd 0 low high da db dvbe_p dvbe_n test_mux
+XMUX avdd 0 low high low high da db vbe 0 dvbe_p dvbe_n test_mux
 
 * MODULATOR CURRENTS INTO THE VIRTUAL GROUND
 XSTEER avdd 0 pg nb low high sum dump steering

@@ -33,15 +33,16 @@ Vstep1 step1 0 pulse(0 1 5.0032u 0.8n 0.8n 0.8n 5u)
 
 * CONVERSION CONTROL, RTL IN ICARUS
 * A single threshold: an unknown level between two thresholds reaches Verilog as x and counts as an extra edge.
-Atologic [low low low bs low low low start rstn clk_ref]
-+ [dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong dstart drstn dclk] tologic
+Atologic [low low low low low bs low low low start rstn clk_ref]
++ [dvbe_test dchop_test dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong dstart drstn dclk] tologic
 .model tologic adc_bridge(in_low=0.6 in_high=0.6)
-Acontrol [dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong dstart drstn dclk]
-+ [ddem5 ddem4 ddem3 ddem2 ddem1 ddem0 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone dtest dswap dchop drst den] control
+Acontrol [dvbe_test dchop_test dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong dstart drstn dclk]
++ [dvbe ddem5 ddem4 ddem3 ddem2 ddem1 ddem0 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone dtest dswap dchop drst den]
++ control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/ct_cosim.vvp"]
-Atocell [den drst dchop dswap dtest ddem0 ddem1 ddem2 ddem3 ddem4 ddem5]
-+ [en_logic rst_logic chop_logic swap_logic test_logic dem_logic0 dem_logic1 dem_logic2 dem_logic3 dem_logic4
-+ dem_logic5] tocell
+Atocell [den drst dchop dswap dtest dvbe ddem0 ddem1 ddem2 ddem3 ddem4 ddem5]
++ [en_logic rst_logic chop_logic swap_logic test_logic vbe_logic dem_logic0 dem_logic1 dem_logic2 dem_logic3
++ dem_logic4 dem_logic5] tocell
 Acount [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone]
 + [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] tocell
 .model tocell dac_bridge(out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n)
@@ -54,6 +55,7 @@ XIRST rst_int rst_logic cells vss sg13g2_inv_1
 XICHOP chop chop_logic cells vss sg13g2_inv_1
 XISWAP swap swap_logic cells vss sg13g2_inv_1
 XITEST test_en test_logic cells vss sg13g2_inv_1
+XIVBE vbe_sel vbe_logic cells vss sg13g2_inv_1
 XIDEM0 dem0 dem_logic0 cells vss sg13g2_inv_1
 XIDEM1 dem1 dem_logic1 cells vss sg13g2_inv_1
 XIDEM2 dem2 dem_logic2 cells vss sg13g2_inv_1
@@ -68,5 +70,5 @@ XWBS bs vss cparasitic c=20f                       ; route from the macro to the
 * MACRO, TRIM CODE 32, METER ON THE TEST PINS
 XDUT avdd dvdd vss en clk chop swap rst_int dem5 dem4 dem3 dem2 dem1 dem0
 + trim_high trim_low trim_low trim_low trim_low trim_low
-+ test_en bs dvbe_p dvbe_n cold_trim
++ test_en vbe_sel bs dvbe_p dvbe_n cold_trim
 Rmeter dvbe_p dvbe_n 1G

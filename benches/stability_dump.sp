@@ -24,7 +24,7 @@ Xcore avdd 0 en enb low high low high dem_on dem_off dem_off dem_off dem_off dem
 Xstart avdd 0 en enb pg startup
 
 * VBE CONVERTER AND TRIM CODE 32
-XVBE avdd 0 en enb pg vg vg ladtop nb vbe_conv
+XVBE avdd 0 en enb pg vg vg ladtop nb vbe vbe_conv
 XTRIM avdd 0 ladtop low low low low low high high high high high high low trim_ladder
 
 * MODULATOR AS IN THE MACRO
@@ -66,7 +66,7 @@ Ii 0 vdump dc 0 ac 0
 .nodeset v(xcore.i1)={vbe+0.043} v(xcore.i5)={vbe+0.26} v(xcore.sp)={vbe+0.043} v(xcore.sn)={vbe+0.043}
 .nodeset v(xcore.xamp.g1)={vbe+0.043} v(xcore.xamp.g2)={vbe+0.043} v(xcore.xamp.tail)={1.33-(vdd-3.3)*0.75}
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
-.nodeset v(vg)={vdd-1.6} v(xvbe.vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)=1.9 v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
+.nodeset v(vg)={vdd-1.6} v(vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)=1.9 v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
 .nodeset v(vcm)=1.4 v(vdump)=1.4 v(fb)=1.4 v(sum)=1.4 v(out)=1.4
 .nodeset v(xsteer.psrc)={vdd-0.63} v(xsteer.pmid)={vdd-1.3} v(xsteer.pdio)={vdd-1.32} v(xsteer.pbias)={vdd-1.63} v(xsteer.pdrn)=1.47
 .nodeset v(xsteer.nsrc)=0.74 v(xsteer.nmid)=1.29 v(xsteer.ndio)=1.27 v(xsteer.nbias)=1.57 v(xsteer.ndrn)=1.39
@@ -80,7 +80,7 @@ Ii 0 vdump dc 0 ac 0
 * ngspice falls back on a transient operating point where gmin and source stepping fail, 10 us long by
 * default. At slow it stopped there with vbe_conv out of regulation, so the stability decks run it for 300 us.
 optran 1 1 1 100n 300u 0
-save v(vdump) v(fb) v(vcm) v(pg) v(avdd) v(xvbe.vbe) v(xvbe.top) i(vi)
+save v(vdump) v(fb) v(vcm) v(pg) v(avdd) v(vbe) v(xvbe.top) i(vi)
 let pm = vector(2)
 let offset = vector(2)
 let gain = vector(2)
@@ -98,7 +98,7 @@ foreach bs 0 1
   set after = "$curplot"
   strcmp same "$before" "$after"
   if $same ne 0
-    let good = (v(pg) lt v(avdd) - 0.5) and (v(vdump) gt 0.5) and (abs(v(xvbe.top) - v(xvbe.vbe)) lt 20m)
+    let good = (v(pg) lt v(avdd) - 0.5) and (v(vdump) gt 0.5) and (abs(v(xvbe.top) - v(vbe)) lt 20m)
     let offset[state] = (v(vdump) - v(vcm))*1e3
   end
 

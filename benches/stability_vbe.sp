@@ -32,12 +32,17 @@ XWPG pg 0 cparasitic c=100f
 
 * DEVICE UNDER TEST AT TRIM CODE 32
 Vsup avdd avddvbe 0
-XVBE avddvbe 0 en enb pg vgo vg ladtop nb vbe_conv
+XVBE avddvbe 0 en enb pg vgo vg ladtop nb vbe vbe_conv
 Vibe ladtop ladin 0
 XL avddvbe 0 ladin lo lo lo lo lo t5 hi hi hi hi hi tb5 trim_ladder
 XWNB nb 0 cparasitic c=40f
+XWVBE vbe 0 cparasitic c=60f
 XS sink nb 0 0 sg13_hv_nmos w=3u l=133u
 Vsink sink 0 1.4
+
+* TEST MUX OFF
+* Q3's node carries the route to the test pins and the mux's off switches, as in the macro.
+XMUX avdd 0 lo hi lo hi da db vbe 0 pin_p pin_n test_mux
 
 * LOOP PROBE
 * Middlebrook double injection, a series voltage and a shunt current, one at a time.
@@ -54,13 +59,13 @@ Iinj 0 vg dc 0 ac 0
 .nodeset v(xcore.i1)={vbe+0.043} v(xcore.i5)={vbe+0.26} v(xcore.sp)={vbe+0.043} v(xcore.sn)={vbe+0.043}
 .nodeset v(xcore.xamp.g1)={vbe+0.043} v(xcore.xamp.g2)={vbe+0.043} v(xcore.xamp.tail)={1.33-(vdd-3.3)*0.75}
 .nodeset v(xcore.xamp.n1)={vgn} v(xcore.xamp.n2)={vgn} v(xcore.xamp.gn)={vgn} v(xcore.xamp.y)={vgn} v(xcore.xamp.yc)={vgn}
-.nodeset v(vgo)={vdd-1.6} v(vg)={vdd-1.6} v(xvbe.vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)={vdd-1.37} v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
+.nodeset v(vgo)={vdd-1.6} v(vg)={vdd-1.6} v(vbe)={vbe-0.02} v(xvbe.top)={vbe-0.02} v(xvbe.tail)={vdd-1.37} v(xvbe.mirror)=1.1 v(xvbe.stage1)=1.1 v(nb)=1.3
 
 .control
 * ngspice falls back on a transient operating point where gmin and source stepping fail, 10 us long by
 * default. At slow it stopped there with vbe_conv out of regulation, so the stability decks run it for 300 us.
 optran 1 1 1 100n 300u 0
-save v(vg) v(vgo) v(xvbe.vbe) v(xvbe.top) v(pg) v(avdd) i(vinj) i(vibe) i(vsink) i(vsup) i(vmeas)
+save v(vg) v(vgo) v(vbe) v(xvbe.top) v(pg) v(avdd) i(vinj) i(vibe) i(vsink) i(vsup) i(vmeas)
 let pm_deg = -999
 let dc_gain_db = -999
 let good = 0
@@ -71,11 +76,11 @@ op
 set after = "$curplot"
 strcmp same "$before" "$after"
 if $same ne 0
-  let good = (i(vmeas) gt 0.1u) and (abs(v(xvbe.top) - v(xvbe.vbe)) lt 20m)
+  let good = (i(vmeas) gt 0.1u) and (abs(v(xvbe.top) - v(vbe)) lt 20m)
   let iptat_ua = i(vmeas)*1e6
   let ibe_ua = i(vibe)*1e6
   let copy_err_pct = (-2*i(vsink)/i(vibe) - 1)*100
-  let vbe3_mv = v(xvbe.vbe)*1e3
+  let vbe3_mv = v(vbe)*1e3
   let supply_ua = i(vsup)*1e6
   echo "iptat_ua = $&iptat_ua"
   echo "ibe_ua = $&ibe_ua"
@@ -90,7 +95,7 @@ if $same ne 0
   echo "pair1_margin_mv = $&pair1_margin_mv"
 
   * input offset, which the conversion does not chop
-  let input_offset_uv = (v(xvbe.top) - v(xvbe.vbe))*1e6
+  let input_offset_uv = (v(xvbe.top) - v(vbe))*1e6
   echo "input_offset_uv = $&input_offset_uv"
 end
 

@@ -22,14 +22,14 @@ XPR pg pg avdd avdd sg13_hv_pmos w=6u l=66u
 BR pg 0 I=0.5u*(temper+273.15)/300.15
 
 * CONVERTER AND LADDER
-X1 avdd 0 en enb pg vgo vgo ladtop nb vbe_conv
+X1 avdd 0 en enb pg vgo vgo ladtop nb vbe vbe_conv
 Vibe ladtop ladin 0
 XL avdd 0 ladin t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trim_ladder
 XS sink nb 0 0 sg13_hv_nmos w=3u l=133u
 Vsink sink 0 1.4
 
 * STARTING POINT
-.nodeset v(pg)={vdd-1.3} v(vgo)={vdd-1.6} v(x1.vbe)=0.6 v(x1.top)=0.6 v(x1.tail)=1.9 v(x1.mirror)=1.1 v(x1.stage1)=1.1 v(nb)=1.3
+.nodeset v(pg)={vdd-1.3} v(vgo)={vdd-1.6} v(vbe)=0.6 v(x1.top)=0.6 v(x1.tail)=1.9 v(x1.mirror)=1.1 v(x1.stage1)=1.1 v(nb)=1.3
 
 * R1 REPLICA
 Vr1 r1top 0 1
@@ -53,7 +53,7 @@ op
 let ibe32 = i(vibe)
 let alpha = v(x1.top)/ibe32*abs(i(vr1))
 let ibe_code32_ua = ibe32*1e6
-let vbe3_mv = v(x1.vbe)*1e3
+let vbe3_mv = v(vbe)*1e3
 set ibe32 = "$&ibe32"
 echo "ibe_code32_ua = $&ibe_code32_ua"
 echo "vbe3_mv = $&vbe3_mv"

@@ -1,5 +1,5 @@
 .subckt cold_trim avdd dvdd vss en clk chop swap rst_int dem5 dem4 dem3 dem2 dem1 dem0
-+ trim5 trim4 trim3 trim2 trim1 trim0 test_en bs dvbe_p dvbe_n
++ trim5 trim4 trim3 trim2 trim1 trim0 test_en vbe_sel bs dvbe_p dvbe_n
 
 * CONTROL LINES TO AVDD
 * Lines that hold still through a conversion (test, trim) or drive only small switch gates (dem) take the
@@ -10,6 +10,7 @@ XLCHOP dvdd avdd vss chop chop_h chop_hb level_up
 XLSWAP dvdd avdd vss swap swap_h swap_hb level_up
 XLRST dvdd avdd vss rst_int rst_h rst_hb level_up
 XLTEST dvdd avdd vss test_en test_h test_hb level_up_bare
+XLVBE dvdd avdd vss vbe_sel vbe_h vbe_hb level_up_bare
 XLT0 dvdd avdd vss trim0 trim_h0 trim_hb0 level_up_bare
 XLT1 dvdd avdd vss trim1 trim_h1 trim_hb1 level_up_bare
 XLT2 dvdd avdd vss trim2 trim_h2 trim_hb2 level_up_bare
@@ -29,7 +30,7 @@ XCORE avdd vss en_h en_hb chop_h chop_hb swap_h swap_hb dem_h0 dem_h1 dem_h2 dem
 XSTART avdd vss en_h en_hb pg startup
 
 * VBE CONVERTER AND TRIM
-XVBE avdd vss en_h en_hb pg vg vg ladtop nb vbe_conv
+XVBE avdd vss en_h en_hb pg vg vg ladtop nb vbe vbe_conv
 XTRIM avdd vss ladtop trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 trim_h5
 + trim_hb0 trim_hb1 trim_hb2 trim_hb3 trim_hb4 trim_hb5 trim_ladder
 
@@ -43,7 +44,9 @@ XCMP avdd vss rst_hb rst_h clk_h clk_hb vcm out q qb comparator
 XDOWN dvdd vss qb bs level_down
 
 * TEST PINS
-XMUX avdd vss test_h test_hb da db dvbe_p dvbe_n test_mux
+* vbe_gnd is the line drawn from Q3's own emitters, which meets vss only there, so the macro's ground
+* current stays out of the VBE read.
+XMUX avdd vss test_h test_hb vbe_h vbe_hb da db vbe vss dvbe_p dvbe_n test_mux
 
 * ESTIMATED WIRE LOADS
 XWPG pg vss cparasitic c=100f       ; reaches every block
@@ -56,6 +59,7 @@ XWQ q vss cparasitic c=20f
 XWQB qb vss cparasitic c=20f
 XWDA da vss cparasitic c=60f        ; runs to the test pins
 XWDB db vss cparasitic c=60f
+XWVBE vbe vss cparasitic c=60f
 XWCLK clk_h vss cparasitic c=30f
 XWCHOP chop_h vss cparasitic c=30f
 XWCHOPB chop_hb vss cparasitic c=30f

@@ -1,4 +1,4 @@
-.subckt vbe_conv avdd vss en enb pg vgo vg ladtop nb
+.subckt vbe_conv avdd vss en enb pg vgo vg ladtop nb vbe
 
 * Q3 BIAS, FOUR IPTAT UNITS
 XPQ0 vbe pg avdd avdd sg13_hv_pmos w=6u l=66u           ; Iptat unit, 0.5 uA
