@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit model-held logic flow plots test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit model-held model-budget logic flow plots test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -37,16 +37,22 @@ offset-3sigma:
 startup-mismatch: layout
 	signoff sim $(SIGNOFF_CONFIG) startup --corner tt,slow,fast --samples 5 -j $(or $(JOBS),2) --out build/startup-mismatch
 
-# conversion fit, n(T) of the pins, trim step table and the model's typical parameters, from tt block runs
+# conversion fit, n(T) and VBE of the pins, trim step table and the model's typical parameters, from tt block runs
 FIT_RUN := build/signoff/cold_trim.sim.fit/spec/fit/tt
 fit: layout
 	signoff sim $(SIGNOFF_CONFIG) fit --corner tt
-	cp $(FIT_RUN)/conversion_fit.json $(FIT_RUN)/dvbe_fit.json $(FIT_RUN)/trim_steps.json coldtrim/
+	cp $(FIT_RUN)/conversion_fit.json $(FIT_RUN)/dvbe_fit.json $(FIT_RUN)/vbe_fit.json $(FIT_RUN)/trim_steps.json coldtrim/
 	cp $(FIT_RUN)/typical.params model/typical.params
 
 # the model bench's dice with mirror pair 0 held, as without DEM, at every corner
 model-held: layout
 	signoff sim $(SIGNOFF_CONFIG) model_held --corner tt,slow,fast --samples 30 -j $(or $(JOBS),2)
+
+# the model bench's dice without mismatch, with mismatch on the mirror alone and on Q3 alone, for the error budget
+model-budget: layout
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt,slow,fast --samples 0 -j $(or $(JOBS),2) --out build/model-budget/none
+	signoff sim $(SIGNOFF_CONFIG) model_mirror --corner tt,slow,fast --samples 30 -j $(or $(JOBS),2) --out build/model-budget/mirror
+	signoff sim $(SIGNOFF_CONFIG) model_q3 --corner tt,slow,fast --samples 30 -j $(or $(JOBS),2) --out build/model-budget/q3
 
 # ct_control against the model, and its reset in Icarus
 logic:

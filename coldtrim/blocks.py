@@ -16,8 +16,10 @@ EDGE = 10e-9
 # SCHEDULE
 # Each state is held until the loop has settled and is read just before it ends. The first hold includes
 # the start-up. Holds of 30 us left the amplifier's input 2 uV short of a run that started in each state
-# (0.005 % of Iptat), and 45 us agree within 0.001 %. Code 31 follows the last state, and the pins are read
-# in both swap states at the end.
+# (0.005 % of Iptat), and 45 us agree within 0.001 %. Code 31 follows the last state, and dVBE is read at the
+# pins in both swap states at the end.
+# Q3's VBE is on the pins through every hold, so each state gives its pin reading with no time of its own. The
+# meter then draws 0.7 nA of Q3's 2 uA, which moves VBE by 9 uV and the reading by about 0.002 C.
 HOLDS = [("00", 0, 70e-6), ("01", 70e-6, 115e-6), ("10", 115e-6, 160e-6), ("11", 160e-6, 205e-6)]
 LADDER = (205e-6, 210e-6)
 PINS = [("00", 210e-6, 220e-6), ("01", 220e-6, 230e-6)]
@@ -66,6 +68,55 @@ def mirror_units(netlist_text):
     return units
 
 
+# MISMATCH BY GROUP
+# The error budget runs the model bench with mismatch on one group of devices alone. Every other kit device gets
+# mm_ok=0, which turns its draw off and moves the later instances' draws, so a group's figures compare with
+# the whole run's by their statistics, never die by die.
+MATCHED = ("sg13_hv_nmos", "sg13_hv_pmos", "npn13g2", "rppd", "cap_cmim")
+GROUPS = ("mirror", "q3")
+
+
+def statements(netlist_text):
+    """Each statement of a netlist as one line, with its continuations joined."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def mismatch_only(netlist_text, group):
+    """The netlist with every matched kit device but those of one group drawn without mismatch."""
+    if group not in GROUPS:
+        raise BlockError(f"no device group {group}; the groups are {', '.join(GROUPS)}")
+    kept = set()
+    if group == "mirror":
+        kept = {("ptat_core", name) for pair in mirror_units(netlist_text) for name in pair}
+    out, cell, found = [], None, 0
+    for line in statements(netlist_text):
+        words = line.split(";")[0].lower().split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif words[:1] == [".ends"]:
+            cell = None
+        elif words and words[0].startswith("x") and cell is not None:
+            model = next((word for word in words[1:] if "=" not in word and word in MATCHED), None)
+            if model is not None:
+                if group == "q3" and cell == "vbe_conv" and model == "npn13g2":
+                    kept.add((cell, words[0]))
+                if (cell, words[0]) in kept:
+                    found += 1
+                else:
+                    line = line.split(";")[0].rstrip() + " mm_ok=0"
+        out.append(line)
+    wanted = 12 if group == "mirror" else 16
+    if found != wanted:
+        raise BlockError(f"found {found} devices of the group {group} in the netlist, not {wanted}")
+    return "\n".join(out) + "\n"
+
+
 def unit_current(instance):
     """The ngspice vector of a mirror unit's drain current in the block deck."""
     return f"@n.xcore.{instance}.nsg13_hv_pmos[ids]"
@@ -86,9 +137,10 @@ def schedule():
     chop = [(start, int(state[0])) for state, start, _ in windows]
     swap = [(start, int(state[1])) for state, start, _ in windows]
     code31 = [(0, 0), (LADDER[0], 1)]
-    test = [(0, 0), (PINS[0][1], 1)]
+    test = [(0, 1)]
+    vbe = [(0, 1), (PINS[0][1], 0)]
     lines = []
-    for name, levels in (("chop", chop), ("swap", swap), ("code31", code31), ("test", test)):
+    for name, levels in (("chop", chop), ("swap", swap), ("code31", code31), ("test", test), ("sel", vbe)):
         inverse = [(time, 1 - level) for time, level in levels]
         lines += [f"V{name} {name}_source 0 {_pwl(levels)}", f"R{name} {name}_source {name} 1k",
                   f"V{name}b {name}b_source 0 {_pwl(inverse)}", f"R{name}b {name}b_source {name}b 1k"]
@@ -97,7 +149,7 @@ def schedule():
 
 
 SAVED = ["i(vsum)", "i(vdump)", "i(vladder)", "v(xcore.sp)", "v(xcore.sn)", "v(da)", "v(db)", "v(dvbe_p)",
-         "v(dvbe_n)", "v(xvbe.vbe)", "v(xvbe.top)", "v(ladin)", "v(xtrim.n5)", "v(xtrim.n4)", "v(xtrim.n3)",
+         "v(dvbe_n)", "v(vbe)", "v(xvbe.top)", "v(ladin)", "v(xtrim.n5)", "v(xtrim.n4)", "v(xtrim.n3)",
          "v(xtrim.n2)", "v(xtrim.n1)"]
 
 
@@ -135,10 +187,11 @@ def control(temperatures, units, pin_temperatures=()):
                 f"let i_be_{key} = -i(vdump)[{k}]",
                 f"let v_input_{key} = v(xcore.sp)[{k}] - v(xcore.sn)[{k}]",
                 f"let dvbe_{key} = {sign}*(v(db)[{k}] - v(da)[{k}])",
-                f"let vbe3_{key} = v(xvbe.vbe)[{k}]",
+                f"let vbe3_{key} = v(vbe)[{k}]",
                 f"let r2_top_{key} = v(xvbe.top)[{k}]",
+                f"let vbe_pins_{key} = v(dvbe_p)[{k}] - v(dvbe_n)[{k}]",
             ]
-            names += [f"{name}_{key}" for name in ("i_ptat", "i_be", "v_input", "dvbe", "vbe3", "r2_top")]
+            names += [f"{name}_{key}" for name in ("i_ptat", "i_be", "v_input", "dvbe", "vbe3", "r2_top", "vbe_pins")]
 
         nodes = ["ladin", "xtrim.n5", "xtrim.n4", "xtrim.n3", "xtrim.n2", "xtrim.n1"]
         for code, k in (("32", at(HOLDS[-1][2])), ("31", at(LADDER[1]))):
@@ -188,6 +241,7 @@ class Held:
     dvbe: float
     vbe3: float
     r2_top: float
+    vbe_pins: float
     ladder: dict = field(default_factory=dict)     # code -> (current, [segment drops 0..5])
     pins: float = None
     pairs: list = None                             # each mirror pair's current at this temperature
@@ -201,7 +255,7 @@ def parse(log, temperatures, pin_temperatures=()):
             key = f"{index}_{state}"
             try:
                 entry = Held(temp, int(state[0]), int(state[1]), *(found[f"{name}_{key}"] for name in
-                             ("i_ptat", "i_be", "v_input", "dvbe", "vbe3", "r2_top")))
+                             ("i_ptat", "i_be", "v_input", "dvbe", "vbe3", "r2_top", "vbe_pins")))
                 for code in ("32", "31"):
                     entry.ladder[code] = (found[f"i_ladder_{code}_{index}"],
                                           [found[f"segment{segment}_{code}_{index}"] for segment in range(SEGMENTS)])
@@ -210,7 +264,7 @@ def parse(log, temperatures, pin_temperatures=()):
                 entry.pairs = [found[f"pair{pair}_{index}"] for pair in range(PAIRS)]
             except KeyError as error:
                 raise BlockError(f"the block runs printed no {error}") from error
-            for name, value in [(name, getattr(entry, name)) for name in ("i_ptat", "i_be", "dvbe", "vbe3")] + \
+            for name, value in [(name, getattr(entry, name)) for name in ("i_ptat", "i_be", "dvbe", "vbe3", "vbe_pins")] + \
                     [(f"pair {pair}", value) for pair, value in enumerate(entry.pairs)]:
                 if not math.isfinite(value) or value <= 0:
                     raise BlockError(f"{name} of state {state} at {temp} C is {value}")

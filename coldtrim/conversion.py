@@ -1,6 +1,7 @@
 """Fixed second-order map from bitstream mean to temperature."""
 
 import json
+import math
 from pathlib import Path
 
 FIT_FILE = Path(__file__).with_name("conversion_fit.json")
@@ -26,6 +27,32 @@ def temperature(mu, coefficients=None):
     if not 0.0 < mu < 1.0:
         raise ConversionError(f"bitstream mean {mu} lies outside (0, 1)")
     return c0 + c1 * mu + c2 * mu * mu
+
+
+def mu_of(celsius, coefficients=None):
+    """The mean in (0, 1) that reads celsius.
+
+    Where the quadratic folds inside (0, 1), the root nearer 0.5 is taken, on the side of the fold that
+    holds the fit's points.
+    """
+    c0, c1, c2 = coefficients if coefficients is not None else load()
+    if not math.isfinite(celsius):
+        raise ConversionError(f"temperature {celsius} C has no bitstream mean")
+    constant = c0 - celsius
+    if c2 == 0.0:
+        roots = [-constant / c1] if c1 != 0.0 else []
+    else:
+        discriminant = c1 * c1 - 4.0 * c2 * constant
+        if discriminant < 0.0:
+            roots = []
+        else:
+            # cancellation-free pair of roots
+            half = -0.5 * (c1 + math.copysign(math.sqrt(discriminant), c1))
+            roots = [half / c2] + ([constant / half] if half != 0.0 else [])
+    inside = [root for root in roots if 0.0 < root < 1.0]
+    if not inside:
+        raise ConversionError(f"no bitstream mean in (0, 1) reads {celsius} C")
+    return min(inside, key=lambda root: abs(root - 0.5))
 
 
 def fit(mus, temperatures):

@@ -1,4 +1,4 @@
-"""Generator of the fixed conversion, the pins' n(T), the trim's step table and the model's typical parameters.
+"""Generator of the fixed conversion, the pins' n(T) and VBE, the trim's step table and the model's typical parameters.
 
 Run by `make fit` as the command of the fit bench at the typical corner. The PTAT core and the VBE
 converter are held in the four chop and swap states over temperature, with the tester's 1 GOhm meter on
@@ -62,6 +62,22 @@ def main():
         "points": [{"temp_c": k - blocks.KELVIN, "n": n, "fit_error_c": error} for k, n, error in zip(kelvins, emissions, pin_errors)],
     }, indent=2) + "\n")
 
+    # Q3'S VBE AT THE PINS
+    # The mean of the four chop and swap states, as the tester reads it
+    vbes = [sum(entry.vbe_pins for entry in at[temp]) / len(at[temp]) for temp in TEMPERATURES]
+    vbe_form = model.vbe_form(kelvins, vbes)
+    vbe_fit = lambda kelvin: (vbe_form[0] - (vbe_form[0] - vbe_form[1]) * kelvin / model.T0_K
+                              - (vbe_form[2] - 1) * blocks.BOLTZMANN_Q * kelvin * math.log(kelvin / model.T0_K))
+    vbe_errors = [vbe_fit(kelvin) - vbe for kelvin, vbe in zip(kelvins, vbes)]
+    (folder / "vbe_fit.json").write_text(json.dumps({
+        "generated_by": GENERATED,
+        "source": "typical corner, Q3's VBE at the test pins through a 1 GOhm meter, mean of the four chop and swap states",
+        "form": "VBE = vg0 - (vg0 - vbe0) T/t0_k - (eta - 1)(kT/q) ln(T/t0_k), T in K",
+        "t0_k": model.T0_K,
+        "coefficients": vbe_form,
+        "points": [{"temp_c": temp, "vbe_v": vbe, "fit_error_v": error} for temp, vbe, error in zip(TEMPERATURES, vbes, vbe_errors)],
+    }, indent=2) + "\n")
+
     # STEP TABLE
     lines = model.parameters(held, STEP_TEMPERATURE)
     segments = model.ladder_segments(held)
@@ -83,6 +99,7 @@ def main():
     print(f"block_reruns = {reruns}")
     print(f"conversion_fit_error_c = {max(abs(error) for error in errors):.6g}")
     print(f"dvbe_fit_error_c = {max(abs(error) for error in pin_errors):.6g}")
+    print(f"vbe_fit_error_uv = {max(abs(error) for error in vbe_errors) * 1e6:.6g}")
     print(f"step_c = {(shifts[-1] - shifts[0]) / (trim.CODES - 1):.6g}")
     print(f"code0_c = {shifts[0]:.6g}")
     print(f"code63_c = {shifts[-1]:.6g}")

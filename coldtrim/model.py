@@ -85,6 +85,16 @@ def parameters(held, test_temperature=None):
         core = (c0 + c1 * (t - T0_K) + c2 * (t - T0_K) ** 2) * blocks.BOLTZMANN_Q * t * math.log(5)
         lines.append(("pin_error", entry.pins - core))
 
+    # test pins against Q3's VBE, read at the same instant
+    for index in range(4):
+        readings = [entry for entry in by_state[index] if entry.temp_c == test_temperature]
+        if test_temperature is None:
+            lines.append(("vbe_pin_error", 0.0))
+            continue
+        if len(readings) != 1:
+            raise ModelError(f"expected one VBE reading at the pins in state {index}, found {len(readings)}")
+        lines.append(("vbe_pin_error", readings[0].vbe_pins - readings[0].vbe3))
+
     kept, bypassed = ladder_segments(held)
     for segment in range(6):
         lines += [("segment_in", kept[segment]), ("segment_out", bypassed[segment])]
@@ -181,6 +191,15 @@ def edges(lines):
             bits.append(int(match[2]))
             levels.append(float(match[3]))
     return bits, levels
+
+
+def vbe_pins(lines):
+    """The test pins with Q3's VBE on them, in chop and swap states 00, 01, 10 and 11."""
+    found = spice.values("\n".join(lines))
+    try:
+        return [found[f"pins_vbe_chop{state[0]}_swap{state[1]}"] for state in blocks.STATES]
+    except KeyError as error:
+        raise ModelError(f"the model run printed no {error}") from error
 
 
 def pins(lines, pairs=blocks.PAIRS):

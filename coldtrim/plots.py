@@ -32,8 +32,8 @@ def figures(path):
     return found
 
 
-def sweeps(spec, corner):
-    """Trimmed error of each sample of the model bench, by temperature."""
+def sweeps(spec, corner, column="error_c"):
+    """Trimmed error of each sample of the model bench, by temperature, in one reading."""
     folders = sorted(spec.glob(f"model/{corner}_sample_*"))
     if not folders:
         raise PlotError(f"no model bench samples for {corner} under {spec}")
@@ -44,27 +44,35 @@ def sweeps(spec, corner):
             raise PlotError(f"{path} is missing")
         with open(path) as stream:
             for row in csv.DictReader(stream):
-                errors.setdefault(float(row["temp_c"]), []).append(float(row["error_c"]))
+                if column not in row:
+                    raise PlotError(f"{path} has no column {column}")
+                errors.setdefault(float(row["temp_c"]), []).append(float(row[column]))
     return len(folders), errors
 
 
 def trimmed_error(spec, image):
-    fig, axes = plt.subplots(figsize=(6.4, 3.6))
-    for corner in CORNERS:
-        samples, errors = sweeps(spec, corner)
-        temps = sorted(errors)
-        mean = [statistics.mean(errors[t]) for t in temps]
-        sigma = [statistics.stdev(errors[t]) for t in temps]
-        axes.plot(temps, mean, color=COLOURS[corner], label=f"{corner}, mean of {samples}")
-        axes.fill_between(temps, [m - 3 * s for m, s in zip(mean, sigma)], [m + 3 * s for m, s in zip(mean, sigma)],
-                          color=COLOURS[corner], alpha=0.2, linewidth=0)
-    for bound in (-2, 2):
-        axes.axhline(bound, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Error after trim (C)")
-    axes.set_title("Model, 4096-cycle conversions, trimmed at 31.5 C, band of 3 sigma")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    """The specification's reading and the corrected one, from the same dice."""
+    fig, panels = plt.subplots(1, 2, figsize=(8.0, 3.6), sharey=True)
+    readings = [("error_c", "Specification's reading"), ("corrected_error_c", "Corrected reading (k, c)")]
+    for axes, (column, title) in zip(panels, readings):
+        for corner in CORNERS:
+            samples, errors = sweeps(spec, corner, column)
+            temps = sorted(errors)
+            mean = [statistics.mean(errors[t]) for t in temps]
+            sigma = [statistics.stdev(errors[t]) for t in temps]
+            axes.plot(temps, mean, color=COLOURS[corner], label=f"{corner}, mean of {samples}")
+            axes.fill_between(temps, [m - 3 * s for m, s in zip(mean, sigma)],
+                              [m + 3 * s for m, s in zip(mean, sigma)], color=COLOURS[corner], alpha=0.2, linewidth=0)
+        for bound in (-2, 2):
+            axes.axhline(bound, color="black", linewidth=0.8, linestyle="--")
+        for bound in (-0.5, 0.5):
+            axes.axhline(bound, color="grey", linewidth=0.8, linestyle=":")
+        axes.set_xlabel("Temperature (C)")
+        axes.set_title(title, fontsize=10)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("Error after trim (C)")
+    panels[0].legend(fontsize=8)
+    fig.suptitle("Model, 4096-cycle conversions, trimmed at 31.5 C, band of 3 sigma", fontsize=10)
     fig.tight_layout()
     fig.savefig(image, dpi=100)
 

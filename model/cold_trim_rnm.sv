@@ -9,6 +9,7 @@ module cold_trim_rnm (
   input  logic       rst_int,
   input  logic [5:0] trim,
   input  logic       test_en,
+  input  logic       vbe_sel,
   output logic       bs
 );
 
@@ -39,6 +40,7 @@ module cold_trim_rnm (
   real vg0 [0:3], vbe0 [0:3], eta [0:3];         // Q3
   real r2_c0 [0:3], r2_c1 [0:3], r2_c2 [0:3];    // VBE over the Ibe copy at code 32
   real pin_error [0:1];                          // test pins against the core's dVBE, per swap state
+  real vbe_pin_error [0:3];                      // test pins against Q3's VBE, per chop and swap state
   real segment_in [0:5], segment_out [0:5];      // ladder segments over R2 at code 32, kept and bypassed
   real pair_c0 [0:5], pair_c1 [0:5], pair_c2 [0:5];  // each mirror pair's current over the mean pair's
   real cap_f;                                    // integrator feedback capacitor
@@ -86,6 +88,7 @@ module cold_trim_rnm (
     end
     read("pin_error", pin_error[0]);
     read("pin_error", pin_error[1]);
+    for (s = 0; s < 4; s++) read("vbe_pin_error", vbe_pin_error[s]);
     for (k = 0; k < 6; k++) begin
       read("segment_in", segment_in[k]);
       read("segment_out", segment_out[k]);
@@ -245,14 +248,23 @@ module cold_trim_rnm (
     end
   end
 
-  always @(posedge rst_int or en or bs or chop or swap or dem or trim or temp_c) begin
+  // A decision only picks one of the two currents, so it skips tune(), which costs a third of the run time
+  always @(bs) begin
+    advance();
+    if (en === 1'b1 && rst_int === 1'b0) slope = bs ? i_be_now / cap_f : -i_ptat_now / cap_f;
+  end
+
+  always @(posedge rst_int or en or chop or swap or dem or trim or temp_c) begin
     advance();
     steer();
   end
 
   // TEST PINS
-  always @(test_en or en or swap or dem or temp_c) begin
-    if (test_en && en)
+  // dVBE is read with chop held at 0, VBE in every chop and swap state.
+  always @(test_en or vbe_sel or en or chop or swap or dem or temp_c) begin
+    if (test_en && en && vbe_sel)
+      dvbe_pins = vbe3(state(), pair()) + vbe_pin_error[state()];
+    else if (test_en && en)
       dvbe_pins = (swap ? -1.0 : 1.0) * (dvbe({1'b0, swap}, pair()) + pin_error[swap]);
     else
       dvbe_pins = 0.0;

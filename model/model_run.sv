@@ -10,9 +10,11 @@ module model_run;
   logic       long_conv = 1'b1;
   logic       test_mode = 1'b0;
   logic       test_swap = 1'b0;
+  logic       test_chop = 1'b0;
+  logic       test_vbe = 1'b0;
   logic [2:0] test_dem = 3'd0;
   logic [5:0] trim = 6'd32;
-  logic       bs, en, rst_int, chop, swap, test_en, done;
+  logic       bs, en, rst_int, chop, swap, test_en, vbe_sel, done;
   logic [5:0] dem;
   logic [12:0] count;
 
@@ -22,7 +24,7 @@ module model_run;
   assign macro_dem = held_pair ? 6'b000001 : dem;
 
   ct_control control (.*);
-  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem(macro_dem), .rst_int, .trim, .test_en, .bs);
+  cold_trim_rnm macro (.en, .clk, .chop, .swap, .dem(macro_dem), .rst_int, .trim, .test_en, .vbe_sel, .bs);
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
@@ -67,6 +69,26 @@ module model_run;
     repeat (2) @(negedge clk);
   endtask
 
+  // The tester reads Q3's VBE with mirror pair 0 on the 1I node, in the four chop and swap states
+  task automatic vbe_pins(input real temp_c);
+    integer s;
+    macro.temp_c = temp_c;
+    @(negedge clk);
+    test_mode = 1'b1;
+    test_vbe = 1'b1;
+    test_dem = 3'd0;
+    for (s = 0; s < 4; s++) begin
+      {test_chop, test_swap} = s[1:0];
+      repeat (3) @(negedge clk);
+      $display("pins_vbe_chop%0d_swap%0d = %.9e", s[1], s[0], macro.dvbe_pins);
+    end
+    test_mode = 1'b0;
+    test_vbe = 1'b0;
+    test_chop = 1'b0;
+    test_swap = 1'b0;
+    repeat (2) @(negedge clk);
+  endtask
+
   // REQUESTS
   initial begin
     real temp_c, temp_step;
@@ -89,6 +111,7 @@ module model_run;
     repeat (2) @(negedge clk);
 
     if ($test$plusargs("pins")) pins(temp_c);
+    if ($test$plusargs("vbe_pins")) vbe_pins(temp_c);
     for (t = 0; t < temps; t++)
       for (r = 0; r < repeats; r++)
         convert(temp_c + t * temp_step, cycles);

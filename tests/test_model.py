@@ -33,7 +33,7 @@ def equations(rows, temp_c, code=32, cycles=4096, held=False):
     thermal = blocks.BOLTZMANN_Q * kelvin
     quad = lambda c: c[0] + c[1] * x + c[2] * x * x
     states = [[next(values)[1] for _ in range(15)] for _ in range(4)]
-    next(values), next(values)
+    [next(values) for _ in range(2 + 4)]    # pin errors of dVBE and of VBE
     segments = [next(values)[1] for _ in range(12)]
     shares = [quad([next(values)[1] for _ in range(3)]) for _ in range(blocks.PAIRS)]
     ladder = model.ladder((segments[0::2], segments[1::2]), code)
@@ -82,6 +82,36 @@ def test_pins_follow_the_swap(binary, tmp_path):
     for high, low in zip(swap0, swap1):
         assert high > 0 > low
         assert (high - low) / 2 == pytest.approx(1.02 * blocks.BOLTZMANN_Q * 300.15 * math.log(5), rel=0.03)
+
+
+def test_vbe_pins_follow_each_chop_and_swap_state(binary, tmp_path):
+    # unequal VBE forms and pin errors in the four states, so a state read in the wrong place shows
+    rows, state = [], -1
+    offsets = [0.0, 1.5e-3, -2.5e-3, 4.0e-3]
+    errors = iter([10e-6, -20e-6, 30e-6, -40e-6])
+    for name, value in read_params(TYPICAL):
+        state += name == "n_c0"
+        if name == "vbe0":
+            value += offsets[state]
+        if name == "vbe_pin_error":
+            value = next(errors)
+        rows.append((name, value))
+    params = tmp_path / "states.params"
+    model.write(rows, params)
+    readings = model.vbe_pins(model.simulate(binary, params, tmp_path, "vbe", temp=27, vbe_pins=True, cycles=256))
+    kelvin = 27 + blocks.KELVIN
+    forms = [[value for name, value in rows if name == key] for key in ("vg0", "vbe0", "eta")]
+    for index, reading in enumerate(readings):
+        vg0, vbe0, eta = (form[index] for form in forms)
+        expected = (vg0 - (vg0 - vbe0) * kelvin / model.T0_K
+                    - (eta - 1) * blocks.BOLTZMANN_Q * kelvin * math.log(kelvin / model.T0_K))
+        assert reading == pytest.approx(expected + [10e-6, -20e-6, 30e-6, -40e-6][index], abs=0.1e-6)
+    assert 0.5 < sum(readings) / 4 < 0.8
+
+
+def test_vbe_pins_missing_fail():
+    with pytest.raises(model.ModelError, match="pins_vbe_chop1_swap0"):
+        model.vbe_pins(["pins_vbe_chop0_swap0 = 0.66", "pins_vbe_chop0_swap1 = 0.66", "pins_vbe_chop1_swap1 = 0.66"])
 
 
 def mismatched_pairs(tmp_path):
