@@ -25,8 +25,9 @@ XCORE avdd 0 en enb low high swap swapb dem_on dem_off dem_off dem_off dem_off d
 + dem_off dem_on dem_on dem_on dem_on dem_on
 + pg pg da db ptat_core
 XSTART avdd 0 en enb pg startup
-* Q3 is not in this deck, so the mux's VBE input is tied to da, a diode voltage like Q3's, behind its off switch.
-XMUX avdd 0 high low low high da db da 0 dvbe_p dvbe_n test_mux
+* Q3 is not in this deck. The mux's VBE input is grounded, so its off switch leaks from db about as it would
+* to Q3's node.
+XMUX avdd 0 high low low high da db 0 0 dvbe_p dvbe_n test_mux
 * The meter reads across the pins, so it draws dVBE/1 GOhm
 Rmeter dvbe_p dvbe_n {rmeter}
 
