@@ -62,9 +62,11 @@ repository, or the part that it waits for.
    * - R7
      - A count-only 4096-cycle trim reading is off by up to 0.12 C, and code rounding adds 0.1 C.
      - minor
-     - The trim averages four 4096-cycle conversions.
-     - The ``model`` bench trims each sample from four count-only 4096-cycle conversions, as the product reads
-       them. The model draws no noise, so the four counts of one die are equal there (doc/model.md).
+     - The trim averaged four 4096-cycle conversions at code 32. Since R23 the code comes from one, and four
+       at the written code give the corrected reading's k, which also removes the code's rounding.
+     - The ``model`` bench chooses the code from one count-only 4096-cycle conversion and takes k from four
+       more, as the product reads them. The model draws no noise, so the counts of one die at one code are
+       equal there, and one conversion chose the same code as four (doc/model.md).
    * - R8
      - Swapping the diodes with the chop leaves a cross term of 2 mu delta Vos/dVBE: -194 uV for delta = 7.9 mV
        and Vos = 1 mV.
@@ -172,7 +174,7 @@ Review of the built specification and of the second phase's plan
 
 The landed design was reviewed again block by block, with its clean-clone CI run repeated, and the plan of the
 second phase (mirror DEM, VBE-read spread correction, start-up margin) was reviewed by reading and hand
-calculation. The findings on the spread correction (R22, R23, R26) will join this table with it.
+calculation.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +222,27 @@ calculation. The findings on the spread correction (R22, R23, R26) will join thi
      - The load mirror has twice the W/L and twice the area, so its Vgs is about 0.2 V lower and its share of
        the offset is unchanged.
      - stability_vbe prints the pair's Vds - Vdsat and the input offset at every corner and crossing.
+   * - R22
+     - Q3's VBE read at the pins in one held chop and swap state carries the diodes' area mismatch through Q3's
+       Iptat bias (4.4 %, 1 sigma, about 1.1 mV) and the held amplifier offset (0.42 mV). Taken as real spread,
+       1.2 mV (1 sigma) gives +0.53 C at 105 C at 3 sigma.
+     - serious
+     - VBE is read in all four chop and swap states and averaged, and VBE_typ is fitted to the same four-state
+       average (coldtrim/vbe_fit.json, ``make fit``). ct_control's test mode has test_chop and test_vbe, and the
+       test mux a VBE state.
+     - The ``model`` bench reads the four states at the pins and prints corrected_max_c and corrected_min_c,
+       30 samples at every corner (rows corrected_error_high_stretch and _low_stretch);
+       ``tests/test_trim.py`` shows a die with 1.1 mV of area mismatch and 0.42 mV of held offset trimming as a
+       clean one, where state 00 alone reads +0.22 C off at 105 C; the ``logic`` bench holds each state.
+   * - R23
+     - k taken from the code-32 conversions applies the trim twice. A tt die at code 25 reads 1.3 to 1.4 C low
+       after correction, and a die at code 46 about 2.8 C off.
+     - serious
+     - The code is chosen from one conversion at code 32 and written; k comes from four conversions at the
+       written code, five in all.
+     - ``tests/test_trim.py``: dice at codes 25 and 46 read within 0.05 C at -40 and 105 C, where a k from the
+       code-32 conversion reads about -1.2 and +2.4 C off (the sign at code 46 is the opposite of the
+       estimate); the ``model`` bench follows the same steps.
    * - R24
      - The second phase's own allowances (conversion 1.25 times, model bench 1.5 times) took the whole CI run
        from about 54 to about 68 minutes. DEM done plainly adds about 114 MOS to the conversion.
@@ -240,3 +263,11 @@ calculation. The findings on the spread correction (R22, R23, R26) will join thi
      - The ``logic`` bench checks each pair's share of every quarter at both N, one-hot dem at every sample
        from reset on, every test_dem code, and test_dem ignored in a conversion; the planted fault
        ``tests/faults/dem_slot_bits.patch`` (the N = 256 slot taken one bit too high) must fail it.
+   * - R26
+     - Nothing bounded k and c. A VBE read of 0 V (an open contact) gives k = 0 and a reading of 31.5 C at every
+       temperature.
+     - minor
+     - A die whose four-state VBE lies more than 12 mV from VBE_typ(T_est), or whose k lies more than 3 % from 1,
+       is rejected with an error that gives the figure and the bound (``coldtrim.trim``).
+     - ``tests/test_trim.py``: both bounds just inside and just outside, high and low, an open-contact read of
+       0.3 V, and missing, non-finite or non-positive pin readings.

@@ -7,7 +7,9 @@ and a first-order current-mode sigma-delta balances the two, so the bitstream me
 returns its bitstream to the 1.2 V logic, where ct_control sequences the conversion and counts the ones. The
 1:5 mirror of the core is six pairs of units, and ct_control moves the 1I branch from pair to pair through every
 chop and swap quarter (dynamic element matching), so the mirror's mismatch cancels in the count. It is
-trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.212 C per code.
+trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.212 C per code. At the same
+insertion the tester reads Q3's VBE at the test pins, and the host can store two constants beside the code
+that correct the reading for the spread of VBE at every temperature (doc/datasheet.md, "Corrected reading").
 
 ```
           chop, swap ──────────┬──────────────────────┐
@@ -15,12 +17,12 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.212 C
  en ──> startup ──> ptat_core (QA QB, R1a R1b, 1:5 mirror in six DEM pairs, swap) <── chop_amp
                       │ Iptat copies (pg)    │ da db ──> test_mux ──> dvbe_p dvbe_n
                       v                      │
- trim[5:0] ──> trim_ladder ── vbe_conv (Q3, R2) ── Ibe copy (nb, NMOS sink)
+ trim[5:0] ──> trim_ladder ── vbe_conv (Q3, R2) ── Ibe copy (nb, NMOS sink); Q3's vbe ──> test_mux
                                              │
                       ┌── steering <── q, qb ┤
                       v                      │
                   integrator (cap_cmim) ──> comparator (StrongARM, SR latch) ──> level_down ──> bs (1.2 V)
- en chop swap dem rst_int clk test_en trim ──> level_up (1.2 V to avdd) ──> every control line
+ en chop swap dem rst_int clk test_en vbe_sel trim ──> level_up (1.2 V to avdd) ──> every control line
 ```
 
 ## Results
@@ -28,24 +30,26 @@ trimmed once, from the tester's ΔVBE reading, by a 6-bit rppd ladder of 0.212 C
 The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
 extracted layout, and every other block is simulated from its schematic with estimated wire loads. The trimmed
 error comes from the real-number model (doc/model.md), whose parameters come from block runs at the same corner
-and mismatch sample. The figures come from run G: `.ci/run` on a clean clone of commit 272086b with an empty
-HOME, started 2026-12-20 21:27 UTC on 8 cores, which took 19 minutes. Its `signoff run signoff/cold_trim.toml`
-ended SIGNOFF OPEN with every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run
-signoff/ptat_core.toml` ended SIGNOFF PASS. Run F, a `signoff run` of commit 4411cd3 in a working tree, gave
-the same figures but at tt, -40 C, where its conversion stalled in the supply ramp; run G's conversion there ran
-again with a 1 us ramp, as the bench now does (doc/failures/conversion-ramp-stall.md). In the Source column,
-"transistors" is the extracted core with the other blocks' schematics. doc/datasheet.md gives the figures with
-their sources and conditions.
+and mismatch sample. The figures come from run I: `.ci/run` on a clean clone of commit 24eefb0 with an empty
+HOME, started 2026-12-21 03:12 UTC on 8 cores, which took 52 minutes on a machine about three times slower than
+that of the earlier runs (doc/cpu_time.md). Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with
+every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run signoff/ptat_core.toml`
+ended SIGNOFF PASS. In run I one of dvbe_ratio's 90 runs stalled (fast, sample 6), which a change of the dvbe
+deck alone removed (doc/failures/dvbe-mux-input-stall.md); the row's figure below is from the deck as
+changed, `signoff sim signoff/cold_trim.toml dvbe --corner tt,slow,fast --samples 30`, 2026-12-21 03:56 UTC.
+In the Source column, "transistors" is the extracted core with the other blocks' schematics.
+doc/datasheet.md gives the figures with their sources and conditions.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| reading_typical | ±2 C | -0.022, -0.080 C | tt at -40, 105 C | transistors |
-| reading_typical_27 | ±2 C | -0.025 C | tt at 27 C | transistors |
-| reading_corners | ±6 C | -0.86 C (slow), -0.02 C (tt), +1.37 C (fast) | every corner | transistors |
-| model_agreement | ±0.5 C | +0.055 C (and +0.106 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
-| trimmed_error_high, _low | ±2.0 C | +0.97 C, -1.34 C (3 sigma, 30 samples) | worst at slow | model |
-| trimmed_error stretch rows | ±1.0 C | -1.34 C at slow, missed (printed, not gating) | slow | model |
-| dvbe_ratio | ±0.4 % | 3.85 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
+| reading_typical | ±2 C | -0.024, -0.082 C | tt at -40, 105 C | transistors |
+| reading_typical_27 | ±2 C | -0.027 C | tt at 27 C | transistors |
+| reading_corners | ±6 C | -0.86 C (slow), -0.03 C (tt), +1.36 C (fast) | every corner | transistors |
+| model_agreement | ±0.5 C | +0.056 C (and +0.109 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
+| trimmed_error_high, _low | ±2.0 C | +0.98 C (fast), -1.35 C (slow) (3 sigma, 30 samples) | every corner | model |
+| trimmed_error stretch rows | ±1.0 C | -1.35 C at slow, missed (printed, not gating) | slow | model |
+| corrected_error stretch rows | ±1.0 C | +0.35 C (slow), -0.33 C (fast) (3 sigma, 30 samples) | every corner | model |
+| dvbe_ratio | ±0.4 % | 3.86 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
 | chop_offset | ±100 uV | -22.0 uV (3 sigma, 30 samples) | worst at slow | extracted core |
 | startup | ±1 % | +0.26 % | worst at slow | transistors |
 | supply_converting | ≤ 80 uA | 35.0 uA | tt | transistors |
@@ -55,7 +59,10 @@ their sources and conditions.
 | integrator_pm | ≥ 45 deg | 66.7 deg | worst at fast | transistors |
 | dump_buffer_pm | ≥ 45 deg | 78.8 deg | worst at fast | transistors |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown output bits | RTL | Icarus |
-| flow_violations, setup, hold | 0, ≥ 0, ≥ 0 | 0 violations, 6997.1 ns, 0.104 ns | slow and fast, 5 % derate | routed ct_control |
+| flow_violations, setup, hold | 0, ≥ 0, ≥ 0 | 0 violations, 6997.1 ns, 0.107 ns | slow and fast, 5 % derate | routed ct_control |
+
+The corrected_error rows are the project's own, printed against the specification's stretch limit: they read
+the host's corrected reading (below) from the same dice as trimmed_error.
 
 The drawn core has no DRC error in the kit's deck, and its 83 devices and 24 ports match the schematic. The
 five planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, a
@@ -63,16 +70,18 @@ mirror unit drawn on another pair's drain rail fails LVS, the trim ladder's 16-L
 length fails trimmed_error_low, and ct_control's swap decoded from N/2 and its 256-cycle mirror slot taken one
 bit too high each fail the logic bench.
 
-Dynamic element matching brings the error after trim, 3 sigma, to +0.43/-0.39 C at tt, +0.97/-1.34 C at slow and
-+0.95/-0.66 C at fast. The same dice with mirror pair 0 held through trim and sweep (`make model-held`) read
-+0.62/-0.66, +1.19/-1.48 and +1.02/-0.91 C, and the tester's die temperature spreads by 0.012 C (one sigma)
-with the twelve readings against 0.126 C with pair 0 alone. The stretch rows stay missed at slow, where the
-error is set by the spread of Q3's VBE.
+The error after trim in the specification's reading, 3 sigma, is +0.50/-0.42 C at tt, +0.91/-1.35 C at slow and
++0.98/-0.64 C at fast. The stretch rows stay missed at slow, where the spread of Q3's VBE, which an α trim
+cancels only at the trim temperature, sets the mean. The corrected reading removes that spread with the VBE
+read at the trim and reads +0.28/-0.29, +0.35/-0.21 and +0.24/-0.33 C from the same dice, within ±0.5 C at
+every corner. The same dice with mirror pair 0 held through trim and sweep (`make model-held`) are in
+doc/model.md.
 
 A 256-cycle conversion at tt, 27 C gives mu = 0.5111 (131 ones and a residue of -0.155), the model gives the
-same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.019 V at
-every corner. The startup row holds within ±0.5 % at every locked corner (doc/crossed_corners.md, with five
-mismatch samples a corner). `make convert` runs three conversions at once, tt at -40, 27 and 105 C.
+same count, and the integrator stays within +0.28 and -0.27 V of vcm. No conversion of run I reran a stalled
+supply ramp. bs stays within 1.34 V and -0.019 V at
+every corner. The startup row holds within ±0.5 % at every locked corner without mismatch, and one of five
+mismatch samples at fast reads -0.62 % (doc/crossed_corners.md). `make convert` runs three conversions at once, tt at -40, 27 and 105 C.
 
 The crossings of process, supply and temperature that the specification's ranges allow are in
 doc/crossed_corners.md. The rows that are not met, and the project's own open items, are listed in
@@ -101,8 +110,9 @@ Other targets:
 | `make offset-3sigma` | chop_offset at slow with a 3-sigma amplifier offset on one load device, on the schematic |
 | `make startup-mismatch` | the startup bench at tt, slow and fast on the drawn core with five mismatch samples each (doc/crossed_corners.md) |
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
-| `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T), the trim's step table and the model's typical parameters |
+| `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T) and VBE, the trim's step table and the model's typical parameters |
 | `make model-held` | the model bench's dice at every corner with mirror pair 0 held through trim and sweep, as without DEM (doc/model.md) |
+| `make model-budget` | the model bench without mismatch, and its dice with mismatch on the mirror alone and on Q3 alone, at every corner (the datasheet's error budget) |
 | `make logic` | ct_control's testbench against the model, and its reset test in Icarus |
 | `make plots` | the datasheet's curves from the last `signoff run` of the macro (installs matplotlib with pip first) |
 | `make flow` | ct_control through OpenROAD-flow-scripts into build/flow, timed at slow and fast (doc/flow.md) |

@@ -6,23 +6,23 @@ command and the last write of its log stands for its CPU time. A command bench i
 flow runs two threads, so its CPU time is up to twice its figure. Runs of planted faults are not included.
 Sections below the table are kept when it is generated again.
 
-Run: .ci/run on a clean clone of commit 272086b with an empty HOME (run G), started 2026-12-20 21:27 UTC on 8 cores with little else running; its signoff run of cold_trim took about 11 minutes for the rows and 5.5 minutes for the planted faults, and the whole .ci/run about 19 minutes.
+Run: .ci/run on a clean clone of commit 24eefb0 with an empty HOME (run I), started 2026-12-21 03:12 UTC on 8 cores, with nothing else running but two short dvbe runs of three threads; its signoff run of cold_trim took about 30 minutes for the rows and 18.6 minutes for the planted faults, and the whole .ci/run about 52 minutes. The same benches took 2.8 times the CPU minutes of run G on another machine of this kind, so the side-by-side timings below, each on one machine, are the measure of a change.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| chop_offset | 90 | 8.7 | 0.1 |
-| conversion | 5 | 43.0 | 8.8 |
-| dvbe | 90 | 3.7 | 0.1 |
-| flow | 1 | 1.3 | 1.3 |
+| chop_offset | 90 | 25.7 | 0.4 |
+| conversion | 5 | 123.8 | 25.6 |
+| dvbe | 90 | 10.2 | 0.2 |
+| flow | 1 | 4.0 | 4.0 |
 | logic | 1 | 0.0 | 0.0 |
-| model | 90 | 11.4 | 0.2 |
-| stability_dump | 3 | 1.4 | 1.2 |
-| stability_int | 3 | 3.1 | 2.4 |
-| stability_ptat | 3 | 0.9 | 0.8 |
-| stability_vbe | 3 | 0.3 | 0.3 |
-| startup | 3 | 0.2 | 0.1 |
-| supply | 2 | 2.1 | 1.1 |
-| all | 294 | 76.1 | |
+| model | 90 | 31.7 | 0.5 |
+| stability_dump | 3 | 3.4 | 3.1 |
+| stability_int | 3 | 7.6 | 5.8 |
+| stability_ptat | 3 | 2.4 | 2.2 |
+| stability_vbe | 3 | 0.4 | 0.3 |
+| startup | 3 | 0.5 | 0.2 |
+| supply | 2 | 6.2 | 3.2 |
+| all | 294 | 215.9 | |
 
 ## Model bench and the conversion's block runs
 
@@ -98,6 +98,33 @@ instructions:
 With the resets still in, the block runs took 55.1 and the sample 74.8. Fifteen pairs of the two commands run in
 turn (21:00 UTC, resets still in) gave a CPU ratio of 1.064 (0.922 to 1.238) and medians of 6.5 and 6.3 s,
 a difference that the machine's own spread hides, which is why the instruction counts are the figure here.
+
+## VBE test state and the corrected reading
+
+The tester's VBE read adds twelve MOS to the whole-circuit conversion: four NMOS select switches in test_mux,
+the six of vbe_sel's level_up_bare and the two of the rig's inverter cell for it, with one more wire load on
+Q3's node. The conversion has 386 MOS and 44 capacitors. A first version of the mux, with transmission gates
+for the select (390 MOS), was timed against commit fb2cc1c in 300 us cuts of the conversion deck, one warm-up
+and five pairs in turn on one core, 2026-12-21 02:15 to 03:03 UTC, on a machine with a load of about ten on
+its eight cores. The CPU ratio was 1.049 (0.939 to 1.160), with 9719 against 9710 accepted points and 44645
+against 44613 Newton iterations, so the cost follows the device count. The mux as landed has four devices
+fewer.
+
+The model bench reads 16 voltages and counts five trim conversions where it read 12 and counted four, and
+its block runs keep Q3's VBE on the pins through the holds, so the VBE states cost no simulated time. The
+model no longer works out its currents at each decision, only on a change of state, pair, code or
+temperature, which cut ten 4096-cycle conversions in Icarus from 1.9 to 2.4 s (six runs) to 1.2 to 1.5 s
+(three runs), with the same counts and levels to the last digit. `signoff sim signoff/cold_trim.toml model --corner tt --samples 0`
+before (commit fb2cc1c) and after (commit 24eefb0), one warm-up and five pairs in turn, 2026-12-21 02:22 to
+02:29 UTC, whole-process figures, median (minimum to maximum):
+
+| Bench | CPU seconds |
+|---|---|
+| before | 40.4 (37.2 to 46.8) |
+| after | 35.1 (34.7 to 37.7) |
+| ratio, pair by pair | 0.859 (0.744 to 0.989) |
+
+The same pairing before the model's change, with the first mux, gave 1.094 (0.966 to 1.145) at 02:10 UTC.
 
 ## Time points of the whole-circuit conversion
 

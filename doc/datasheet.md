@@ -19,12 +19,15 @@ conversions.
 | rst_int | in | 1.2 V | 1 holds the integrator in reset |
 | dem[5:0] | in | 1.2 V | one-hot, the mirror pair that feeds the core's 1I node |
 | trim[5:0] | in | 1.2 V | trim code, 0.212 C per code at 27 C |
-| test_en | in | 1.2 V | connects the diodes to dvbe_p and dvbe_n |
+| test_en | in | 1.2 V | connects the test pins |
+| vbe_sel | in | 1.2 V | 1 puts Q3's VBE on the test pins in place of ΔVBE |
 | bs | out | 1.2 V | bitstream |
-| dvbe_p, dvbe_n | out | analog | ΔVBE for a meter of 1 GOhm or more |
+| dvbe_p, dvbe_n | out | analog | ΔVBE (db against da), or Q3's VBE against the ground line from Q3's emitters, for a meter of 1 GOhm or more |
 
-ct_control drives en, chop, swap, dem, rst_int and test_en and counts bs. Its own ports are start, long_conv
-(4096 cycles, else 256), test_mode, test_swap and test_dem[2:0], with count[12:0] and done.
+ct_control drives en, chop, swap, dem, rst_int, test_en and vbe_sel and counts bs. Its own ports are start,
+long_conv (4096 cycles, else 256), test_mode, test_swap, test_chop, test_vbe and test_dem[2:0], with
+count[12:0] and done. In test mode chop, swap, vbe_sel and dem follow test_chop, test_swap, test_vbe and
+test_dem one clock later.
 
 ## Dynamic element matching
 
@@ -50,18 +53,19 @@ test mode the tester picks the pair with test_dem (codes 6 and 7 select pairs 0 
 
 Each figure names its source: the whole circuit or a block on transistors (the drawn core extracted, every
 other block from its schematic with estimated wire loads), or the real-number model with parameters from block
-runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run G,
+runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run I,
 described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and HBT, 3.0 V, -40 C) and fast
 (ff, bcs, 3.6 V, 105 C).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.43 (tt), +0.97 (slow), +0.95 (fast) C | ±2.0 C | model |
-| Error after trim, lowest | as above | -0.39 (tt), -1.34 (slow), -0.66 (fast) C | ±2.0 C | model |
-| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | -0.022, -0.025, -0.080 C | ±2 C | transistors |
-| Reading before trim | slow, fast | -0.86 C, +1.37 C | ±6 C | transistors |
-| Model against transistors | residue-corrected reading, the five conversions above | +0.033 to +0.106 C | ±0.5 C | model and transistors |
-| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.85 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
+| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.50 (tt), +0.91 (slow), +0.98 (fast) C | ±2.0 C | model |
+| Error after trim, lowest | as above | -0.42 (tt), -1.35 (slow), -0.64 (fast) C | ±2.0 C | model |
+| Error after trim, corrected reading | as above, highest and lowest | +0.28 / -0.29 (tt), +0.35 / -0.21 (slow), +0.24 / -0.33 (fast) C | | model |
+| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | -0.024, -0.027, -0.082 C | ±2 C | transistors |
+| Reading before trim | slow, fast | -0.86 C, +1.36 C | ±6 C | transistors |
+| Model against transistors | residue-corrected reading, the five conversions above | +0.036 to +0.109 C | ±0.5 C | model and transistors |
+| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.86 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
 | Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples, worst at slow | -22.0 uV | ±100 uV | extracted core |
 | Iptat settling | 20 us after en, against its final value, worst at slow | +0.26 % | ±1 % | transistors |
 | Supply current, converting | tt | 35.0 uA | 80 uA | transistors |
@@ -70,21 +74,83 @@ described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives a
 | Trim step | tt, 27 C, mean of 63 steps | 0.212 C per code | | block runs (fit bench) |
 | Trim range | codes 0 and 63 against 32, tt, 27 C | -6.91 C, +6.43 C | | block runs (fit bench) |
 
-The stretch rows (±1.0 C after trim) are missed at slow, where the spread of Q3's VBE sets the error after an
-α trim. Dynamic element matching takes the mirror's mismatch out: the same dice with mirror pair 0 held
-through trim and sweep read +0.62/-0.66 (tt), +1.19/-1.48 (slow) and +1.02/-0.91 C (fast)
-(`make model-held`, 2026-12-20 20:40 UTC), and the tester's die temperature spreads by 0.012 C (one sigma)
-with the twelve readings against 0.126 C with pair 0 alone.
+The stretch rows (±1.0 C after trim) are missed at slow in the specification's reading, where the spread of
+Q3's VBE sets the error after an α trim, and met at every corner in the corrected reading (below). ΔVBE/T is
+from `signoff sim signoff/cold_trim.toml dvbe`, 2026-12-21 03:56 UTC, because one of run I's dvbe runs
+stalled (doc/failures/dvbe-mux-input-stall.md). Dynamic element matching takes the mirror's mismatch out of the
+count and of the tester's die temperature (doc/model.md, "Trimmed error").
 
 ## Trim procedure
 
-The tester holds ct_control in test mode (test_mode = 1) with the die at one temperature near 30 C, reads ΔVBE
-through a meter of 1 GOhm or more with each mirror pair on the 1I node (test_dem = 0 to 5) in both swap states
-(test_swap = 0 and 1), and averages the twelve magnitudes.
-coldtrim/trim.py solves ΔVBE = n(T)(kT/q)ln5 for the die temperature with n(T) from coldtrim/dvbe_fit.json,
-averages four 4096-cycle conversions at code 32, maps the mean count through coldtrim/conversion_fit.json, and
-picks the code from coldtrim/trim_steps.json. doc/model.md gives the procedure and its figures. A meter of
-10 MOhm would read 0.95 C low, and the trim would copy that error into the sensor.
+The tester holds ct_control in test mode (test_mode = 1) with the die at one temperature near 30 C and reads
+the test pins through a meter of 1 GOhm or more:
+
+- ΔVBE with each mirror pair on the 1I node (test_dem = 0 to 5) in both swap states (test_swap = 0 and 1),
+  twelve readings whose magnitudes are averaged;
+- Q3's VBE (test_vbe = 1, test_dem = 0) in the four chop and swap states (test_chop, test_swap), four
+  readings that are averaged;
+- one 4096-cycle conversion at code 32, then four at the written code.
+
+coldtrim/trim.py solves ΔVBE = n(T)(kT/q)ln5 for the die temperature T_est with n(T) from
+coldtrim/dvbe_fit.json, maps the code-32 count through the fixed conversion F (coldtrim/conversion_fit.json),
+picks the code from coldtrim/trim_steps.json and writes it. The four conversions at the written code give
+the corrected reading's gain k. doc/model.md gives the procedure and its figures. A meter of 10 MOhm would
+read 0.95 C low, and the trim would copy that error into the sensor.
+
+## Corrected reading
+
+An α trim scales the ΔVBE term, so it cancels a spread of Q3's VBE at the trim temperature only. The host can
+remove that spread at every temperature with two constants that the trim stores beside the code:
+
+| Constant | Value | Range in the model, 30 samples at each corner |
+|---|---|---|
+| c | (VBE - VBE_typ(T_est)) X_typ(T_est) / VBE_typ(T_est) | -0.007 to +0.012 |
+| k | (X_typ(T_est) + c) / X'_trim | 0.992 to 1.012 |
+
+VBE is the mean of the four VBE readings, VBE_typ(T) the typical four-state VBE at the pins
+(coldtrim/vbe_fit.json), X_typ(T) = 1/F⁻¹(T) - 1, and X'_trim = 1/μ - 1 with μ the mean count of the four
+conversions at the written code over 4096. A conversion with mean count μ then reads
+
+    T = F(1 / (1 + k X' - c)),   X' = 1/μ - 1
+
+which is the specification's reading F(μ) when k = 1 and c = 0 (coldtrim/correction.py). A die is rejected
+at the trim when its VBE lies more than 12 mV from VBE_typ(T_est) or its k lies more than 3 % from 1. The
+slow and fast corners put VBE 5.6 mV above and 3.4 mV below typical on average, with 3 sigma of 2.0 mV from
+mismatch.
+
+Error after trim, -40 to 105 C, 4096-cycle conversions, 3 sigma of 30 samples at each corner (model, run I):
+
+| Corner | Specification's reading | Corrected reading |
+|---|---|---|
+| tt | +0.50 / -0.42 C | +0.28 / -0.29 C |
+| slow | +0.91 / -1.35 C | +0.35 / -0.21 C |
+| fast | +0.98 / -0.64 C | +0.24 / -0.33 C |
+
+### Error budget
+
+The same benches with mismatch on one group of devices alone (`make model-budget`, started 2026-12-21 02:31
+UTC on the tree of commit 24eefb0) show where the error comes from. "None" is one run without mismatch; the
+others are 3 sigma of 30 samples. Figures in C, highest / lowest.
+
+| Mismatch | Reading | tt | slow | fast |
+|---|---|---|---|---|
+| none | specification's | +0.09 / -0.05 | +0.53 / -0.74 | +0.33 / -0.51 |
+| none | corrected | +0.14 / -0.01 | +0.18 / +0.00 | +0.07 / -0.11 |
+| mirror alone | specification's | +0.29 / -0.36 | +0.70 / -1.05 | +0.64 / -0.64 |
+| mirror alone | corrected | +0.23 / -0.12 | +0.31 / -0.17 | +0.19 / -0.17 |
+| Q3 alone | specification's | +0.40 / -0.34 | +0.72 / -1.19 | +0.78 / -0.63 |
+| Q3 alone | corrected | +0.23 / -0.20 | +0.30 / -0.16 | +0.19 / -0.22 |
+| every device (run I) | specification's | +0.50 / -0.42 | +0.91 / -1.35 | +0.98 / -0.64 |
+| every device (run I) | corrected | +0.28 / -0.29 | +0.35 / -0.21 | +0.24 / -0.33 |
+
+- Without mismatch the correction takes the slow corner from +0.53 / -0.74 C to +0.18 / +0.00 C and the fast
+  corner from +0.33 / -0.51 C to +0.07 / -0.11 C. What is left is count quantization (about 0.18 C a count at
+  4096 cycles, once in X'_trim and again in each reading) and VBE curvature that differs from typical.
+- Q3's area draw (16 units) is the largest random term of the specification's reading, and the correction
+  takes most of it out. The mirror's share is small, because dynamic element matching cancels it in the count.
+- The rest of every device's spread comes from devices that neither group holds, among them the offset of
+  vbe_conv's amplifier, which is not chopped and which the VBE read at the pins does not see, and the current
+  copies into the integrator.
 
 ## Timing
 
@@ -120,11 +186,10 @@ The curves are drawn by `make plots` (coldtrim/plots.py) from a signoff run's fo
 
 ## Runs
 
-- Run G: `.ci/run` on a clean clone of commit 272086b with an empty HOME, started 2026-12-20 21:27 UTC on
+- Run I: `.ci/run` on a clean clone of commit 24eefb0 with an empty HOME, started 2026-12-21 03:12 UTC on
   8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN (dvbe_ratio unmet, recorded as out of
-  reach), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS. Its conversion at tt, -40 C stalled in
-  the supply ramp and ran again with a 1 us ramp (doc/failures/conversion-ramp-stall.md). The curves above
-  were drawn from its folders by `python3 -m coldtrim.plots <clone>/build/signoff/cold_trim --out doc`.
-- Run F: `signoff run` of both configurations in a working tree at commit 4411cd3, started 20:06 UTC, with
-  the same figures but at tt, -40 C, where the conversion stalled before the bench reran such stalls.
-- The fit bench: `make fit`, started 2026-12-20 20:06 UTC, typical corner, 11 temperatures from -40 to 105 C.
+  reach, with one of its 90 runs stalled), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS. No
+  conversion reran a stalled supply ramp. The curves above were drawn from its folders by
+  `python3 -m coldtrim.plots <clone>/build/signoff/cold_trim --out doc`.
+- The error budget: `make model-budget`, started 2026-12-21 02:31 UTC on the tree of commit 24eefb0.
+- The fit bench: `make fit`, started 2026-12-21 02:28 UTC, typical corner, 11 temperatures from -40 to 105 C.

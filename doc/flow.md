@@ -60,11 +60,12 @@ exit.
 
 ## Results
 
-The figures come from `make flow`, started 2026-12-21 01:36 UTC on commit fb2cc1c with the test-mode
-inputs test_chop and test_vbe and the output vbe_sel added to rtl/ct_control.sv, and the two inputs added
-to the port budgets of flow/constraint.sdc, neither change yet committed. It took 4 min 25 s of wall time,
+The figures come from `make flow`, started 2026-12-21 01:36 UTC on the RTL and constraints of commit
+dcbbd7d, which add the test-mode inputs test_chop and test_vbe and the output vbe_sel. It took 4 min 25 s of wall time,
 of which the flow's stages took 206 s (the detailed router 152 s). Other jobs kept the machine's load
-average near 13 on 8 cores during the run, and the previous run on commit c43c540 took 1 min 18 s.
+average near 13 on 8 cores during the run, and the previous run on commit c43c540 took 1 min 18 s. The flow
+bench of run I, `.ci/run` on a clean clone of commit 24eefb0 (2026-12-21 03:12 UTC), gave the same violations
+and slacks to the printed digit.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
