@@ -66,9 +66,7 @@ def main():
     # The mean of the four chop and swap states, as the tester reads it
     vbes = [sum(entry.vbe_pins for entry in at[temp]) / len(at[temp]) for temp in TEMPERATURES]
     vbe_form = model.vbe_form(kelvins, vbes)
-    vbe_fit = lambda kelvin: (vbe_form[0] - (vbe_form[0] - vbe_form[1]) * kelvin / model.T0_K
-                              - (vbe_form[2] - 1) * blocks.BOLTZMANN_Q * kelvin * math.log(kelvin / model.T0_K))
-    vbe_errors = [vbe_fit(kelvin) - vbe for kelvin, vbe in zip(kelvins, vbes)]
+    vbe_errors = [trim.vbe_typical(temp, (vbe_form, model.T0_K)) - vbe for temp, vbe in zip(TEMPERATURES, vbes)]
     (folder / "vbe_fit.json").write_text(json.dumps({
         "generated_by": GENERATED,
         "source": "typical corner, Q3's VBE at the test pins through a 1 GOhm meter, mean of the four chop and swap states",
