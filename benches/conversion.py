@@ -22,8 +22,8 @@ RAMPS = ["2u", "1u"]
 RAMP_END = 2e-6
 
 
-def whole_deck(folder, ramp=RAMPS[0]):
-    """conversion.sp with the rig inlined, on signoff's header and netlist and the kit's standard cells."""
+def whole_deck(folder, ramp=RAMPS[0], bench="conversion.sp"):
+    """A whole-circuit deck with the rig inlined, on signoff's header and netlist and the kit's standard cells."""
     root = spice.ROOT
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
     if not cells.exists():
@@ -32,10 +32,22 @@ def whole_deck(folder, ramp=RAMPS[0]):
     rig = (root / "benches" / "macro_rig.inc").read_text()
     rig = rig.replace(".include spice/cold_trim.spice", f".include {root / 'spice' / 'cold_trim.spice'}")
     rig = rig.replace("$ROOT/build/ct_cosim.vvp", "./ct_cosim.vvp").replace("pwl(0 0 2u ", f"pwl(0 0 {ramp} ")
-    lines = (root / "benches" / "conversion.sp").read_text().splitlines()
+    lines = (root / "benches" / bench).read_text().splitlines()
     body = [rig if line.strip() == ".include benches/macro_rig.inc" else line for line in lines[1:]]
     return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {cells}", *body]) + "\n"
+
+
+def run_whole(folder, bench="conversion.sp"):
+    """The whole-circuit deck, run once more with the faster ramp if it stalls in the ramp; the log and reruns."""
+    for attempt, ramp in enumerate(RAMPS):
+        try:
+            return spice.run(whole_deck(folder, ramp, bench), folder, "run", timeout=5400), attempt
+        except spice.SimulationError as error:
+            stalled = re.search(r"Timestep too small; time = ([-+.0-9eE]+)", str(error))
+            if not stalled or float(stalled[1]) >= RAMP_END or attempt == len(RAMPS) - 1:
+                raise
+            (folder / "run.log").rename(folder / "run_ramp_stall.log")
 
 
 def model_reading(folder, temperature):
@@ -63,17 +75,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
     # TRANSISTORS
-    reruns = 0
-    for attempt, ramp in enumerate(RAMPS):
-        try:
-            spice.run(whole_deck(folder, ramp), folder, "run", timeout=5400)
-            break
-        except spice.SimulationError as error:
-            stalled = re.search(r"Timestep too small; time = ([-+.0-9eE]+)", str(error))
-            if not stalled or float(stalled[1]) >= RAMP_END or attempt == len(RAMPS) - 1:
-                raise
-            (folder / "run.log").rename(folder / "run_ramp_stall.log")
-            reruns += 1
+    _, reruns = run_whole(folder)
     figures = conversion_post.figures(folder, temperature)
     figures["ramp_reruns"] = reruns
 
