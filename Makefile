@@ -33,9 +33,12 @@ convert: cosim
 offset-3sigma:
 	signoff sim $(SIGNOFF_CONFIG) chop_offset_3sigma --corner slow --schematic
 
-# startup at the locked corners on the drawn core, nominal and five mismatch samples each, outside CI
+# startup with five mismatch samples, at the locked corners on the drawn core and at the worst crossing on
+# the schematics, outside CI
+STARTUP_WORST_CROSSING := ss_105c_3v0
 startup-mismatch: layout
-	signoff sim $(SIGNOFF_CONFIG) startup --corner tt,slow,fast --samples 5 -j $(or $(JOBS),2) --out build/startup-mismatch
+	signoff sim $(SIGNOFF_CONFIG) startup --corner tt,slow,fast --samples 5 -j $(or $(JOBS),2) --out build/startup-mismatch/locked
+	signoff sim crossed/cold_trim_crossed.toml startup --corner $(STARTUP_WORST_CROSSING) --samples 5 -j $(or $(JOBS),2) --out build/startup-mismatch/crossed
 
 # conversion fit, n(T) and VBE of the pins, trim step table and the model's typical parameters, from tt block runs
 FIT_RUN := build/signoff/cold_trim.sim.fit/spec/fit/tt

@@ -71,10 +71,19 @@ linearize i(vmeas) i(vdd) i(vstart)
 let iptat = i(vmeas)
 let supply = -i(vdd)
 let ifinal = iptat[4020]
-let err = 100*(iptat[420] - ifinal)/ifinal
+let err20 = 100*(iptat[420] - ifinal)/ifinal
 let iua = ifinal*1e6
 let sua = supply[4020]*1e6
+
+* The figure is the signed error of largest magnitude from 20 us after en to the end, so a ring that
+* happens to cross zero at 20 us does not pass.
+let settling = 100*(iptat[420,4020] - ifinal)/ifinal
+let high = vecmax(settling)
+let low = vecmin(settling)
+let below = abs(low) gt abs(high)
+let err = below*low + (1 - below)*high
 echo "iptat_err_pct = $&err"
+echo "iptat_err_20us_pct = $&err20"
 echo "iptat_final_ua = $&iua"
 echo "core_supply_ua = $&sua"
 

@@ -12,8 +12,9 @@ OUTPUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/ptat_core.gds")
 
 # AMPLIFIER SIZES FROM spice/chop_amp.spice
 LOAD_W, LOAD_L = 10, 32  # XM3, XM4
-SECOND_W, SECOND_L, SECOND_COUNT = 5, 16, 8  # XM6A..
-MILLER = {"yc": (45, 45), "y": (10, 5)}  # XCC, XCD width and length by top plate
+SECOND_W, SECOND_L, SECOND_COUNT = 5, 16, 16  # XM6A..
+SECOND_LOAD = (12, 8.25)  # XL
+MILLER = {"yc": (43, 43), "y": (10, 5)}  # XCC, XCD width and length by top plate
 UNIT_MAX_W = 20  # wider devices are drawn as parallel units, a tap strip on each side
 
 RAIL_PITCH = 1.0
@@ -235,8 +236,7 @@ IPTAT = (6, 66)
 MIRROR_ROW = "D012345543210D"  # pair K on net pK, dummies at the ends
 mirror = [(*IPTAT, "avdd", "avdd", "avdd") if unit == "D" else (*IPTAT, "avdd", "pg", f"p{unit}") for unit in MIRROR_ROW]
 dem = [(1, 0.45, node, f"{gate}{pair}", f"p{pair}") for pair in range(6) for node, gate in (("i1", "dem"), ("i5", "demb"))]
-copies = [(*IPTAT, "avdd", "avdd", "avdd")] + [(*IPTAT, "avdd", "pg", "pgo")] * 4 + [(*IPTAT, "avdd", "pg", "tail")] * 2
-copies += [(*IPTAT, "avdd", "pg", "pgo")] * 4 + [(*IPTAT, "avdd", "avdd", "avdd")]
+copies = [(*IPTAT, "avdd", "avdd", "avdd")] + [(*IPTAT, "avdd", "pg", "tail")] * 2 + [(*IPTAT, "avdd", "avdd", "avdd")]
 swaps = [(1, 0.45, "i1", "swapb", "ta"), (1, 0.45, "i1", "swap", "tb"), (1, 0.45, "i5", "swap", "ta"),
          (1, 0.45, "i5", "swapb", "tb"), (1, 0.45, "sp", "swapb", "ta.k"), (1, 0.45, "sp", "swap", "tb.k"),
          (1, 0.45, "sn", "swap", "da.k"), (1, 0.45, "sn", "swapb", "db.k")]
@@ -256,6 +256,7 @@ def common_centroid(a, b):
 load_chopper = [(1, 0.45, "n1", "chopb", "gn"), (1, 0.45, "n1", "chop", "y"),
                 (1, 0.45, "n2", "chop", "gn"), (1, 0.45, "n2", "chopb", "y")]
 second = [unit for _ in range(SECOND_COUNT) for unit in split(SECOND_W, SECOND_L, "vss", "y", "pgo")]
+second_load = [(*SECOND_LOAD, "avdd", "pg", "pgo")]
 clamps_p = [(1, 0.45, "avdd", "en", "pg"), (1, 0.45, "avdd", "en", "yc")]
 clamps_n = [(2, 0.45, "y", "en", "yc"), (1, 0.45, "vss", "enb", "gn"), (1, 0.45, "vss", "enb", "y")]
 
@@ -263,6 +264,7 @@ columns = [(NMOS, swaps, "vss"), (NMOS, dem, "vss"), (PMOS, mirror, "avdd"), (PM
            (NMOS, input_chopper, "vss"), (PMOS, common_centroid(pair_a, pair_b), "tail"),
            (NMOS, common_centroid(load_a, load_b), "vss"), (NMOS, load_chopper, "vss")]
 columns += [(NMOS, second[at:at + 8], "vss") for at in range(0, len(second), 8)]
+columns += [(PMOS, second_load, "avdd")]
 columns += [(PMOS, clamps_p, "avdd"), (NMOS, clamps_n, "vss")]
 
 x = 0.0

@@ -29,7 +29,7 @@ XSL3 gn chop n2 vss sg13_hv_nmos w=1u l=0.45u
 XSL4 y chop n1 vss sg13_hv_nmos w=1u l=0.45u
 
 * SECOND STAGE
-XM6A out y vss vss sg13_hv_nmos w=5u l=16u   ; the load's W/L, one unit per PMOS unit, so y rests at gn
+XM6A out y vss vss sg13_hv_nmos w=5u l=16u   ; the load's current density, so y rests at gn; separate units average their mismatch
 XM6B out y vss vss sg13_hv_nmos w=5u l=16u
 XM6C out y vss vss sg13_hv_nmos w=5u l=16u
 XM6D out y vss vss sg13_hv_nmos w=5u l=16u
@@ -37,21 +37,22 @@ XM6E out y vss vss sg13_hv_nmos w=5u l=16u
 XM6F out y vss vss sg13_hv_nmos w=5u l=16u
 XM6G out y vss vss sg13_hv_nmos w=5u l=16u
 XM6H out y vss vss sg13_hv_nmos w=5u l=16u
-XL1 out pg avdd avdd sg13_hv_pmos w=6u l=66u   ; Iptat unit, 4 uA from eight sets the output pole against about 50 pF on pg
-XL2 out pg avdd avdd sg13_hv_pmos w=6u l=66u
-XL3 out pg avdd avdd sg13_hv_pmos w=6u l=66u
-XL4 out pg avdd avdd sg13_hv_pmos w=6u l=66u
-XL5 out pg avdd avdd sg13_hv_pmos w=6u l=66u
-XL6 out pg avdd avdd sg13_hv_pmos w=6u l=66u
-XL7 out pg avdd avdd sg13_hv_pmos w=6u l=66u
-XL8 out pg avdd avdd sg13_hv_pmos w=6u l=66u
+XM6I out y vss vss sg13_hv_nmos w=5u l=16u
+XM6J out y vss vss sg13_hv_nmos w=5u l=16u
+XM6K out y vss vss sg13_hv_nmos w=5u l=16u
+XM6L out y vss vss sg13_hv_nmos w=5u l=16u
+XM6M out y vss vss sg13_hv_nmos w=5u l=16u
+XM6N out y vss vss sg13_hv_nmos w=5u l=16u
+XM6O out y vss vss sg13_hv_nmos w=5u l=16u
+XM6P out y vss vss sg13_hv_nmos w=5u l=16u
+XL out pg avdd avdd sg13_hv_pmos w=12u l=8.25u   ; 16 Iptat units' W/L, 8 uA on 99 um2 so pg carries little of its own gate
 
 * COMPENSATION
 * Most of the Miller capacitance (XCC) is emptied while en=0 by holding its free plate yc at avdd. At power-up
 * it lifts y, so the second stage pulls pg down at once instead of y being driven below vss by the falling pg.
 * XCD is never emptied and sizes the lift, so that y is near its running level when pg reaches its own.
 * Any offset after the load chopper is not chopped, so y must rest at gn rather than at a mismatched level.
-XCC yc out cap_cmim w=45u l=45u   ; 3.0 pF keeps the crossover below the mirror pole of the long load
+XCC yc out cap_cmim w=43u l=43u   ; 2.8 pF, swept: 1.5 pF rings past the load mirror's pole, 3.0 pF settles slowly from below
 XCD y out cap_cmim w=10u l=5u    ; 0.075 pF, sized on the drawn core with the mirror's pair wiring
 XSC yc en y vss sg13_hv_nmos w=2u l=0.45u
 XPY yc en avdd avdd sg13_hv_pmos w=1u l=0.45u

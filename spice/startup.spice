@@ -7,8 +7,9 @@ XPS sense pg avdd avdd sg13_hv_pmos w=6u l=66u      ; Iptat unit, 0.5 uA at 27 C
 * XNS is 40 times as wide as XNR and both run in weak inversion, so the sink current I obeys
 * I*RS = n*VT*ln(40*Ib/I). Like Iptat it is a thermal voltage over rppd, and Ib enters only through the
 * logarithm. The threshold sits at 13 to 19 % of the final unit current at every corner and crossing.
-* Ib flows from avdd whatever pg does, so the sink holds sense low in the zero-current state.
-XNB avdd en bias vss sg13_hv_nmos w=0.3u l=1200u    ; Ib, about 45 nA at 27 C, off while en=0
+* Ib flows from avdd whatever pg, en and enb do, so the sink holds sense low in the zero-current state and
+* through the supply ramp, while the level shifters' outputs are not yet defined.
+XNB avdd avdd bias vss sg13_hv_nmos w=0.3u l=1200u  ; Ib, about 45 nA at 27 C, drawn in power-down too
 XNR bias bias vss vss sg13_hv_nmos w=1u l=1u
 XNS sense bias deg vss sg13_hv_nmos w=40u l=1u      ; about 90 nA at 27 C once started
 XRS deg vss vss rppd w=0.5u l=1800u b=0             ; 0.94 MOhm
@@ -22,6 +23,7 @@ XCS sense enb vss vss sg13_hv_nmos w=1u l=1u        ; holds sense low while en=0
 XP1 kick sense en avdd sg13_hv_pmos w=1u l=2u       ; from en, so nothing pulls kick up while en=0
 XN6 kick sense vss vss sg13_hv_nmos w=1u l=18u
 XN7 kick enb vss vss sg13_hv_nmos w=1u l=2u
+XNK kick bias vss vss sg13_hv_nmos w=0.3u l=3u      ; a tenth of Ib, holds kick low while en and enb are both low
 
 * KICK
 * The resistor sets the kick at about 10 to 17 uA, so that it varies with supply and process far less than a
