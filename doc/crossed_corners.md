@@ -49,90 +49,126 @@ regulation is rejected (doc/failures/stability-false-operating-point.md).
 
 ## Results at the crossings
 
-Figures are from the schematics of the design as committed, with the start-up of finding R18, the steering
-cascodes of R20, the vbe_conv load of R21 and the amplifier's 0.075 pF lift capacitor. PM is in degrees, the
-Iptat error in %, currents in uA. The column "before" is the startup bench with the start-up that this one
-replaced. The start-up current is the block's own, once started.
+Figures are from the schematics of the design as committed: the amplifier's second stage at 8 uA from one
+12/8.25 PMOS load over sixteen 5/16 NMOS units, XCC at 2.8 pF (findings R27 and R34), and the start-up's bias
+taken from avdd (R31). The startup figure is the signed error of largest magnitude from 20 us after en to the
+end of the bench's window (201 us), and the column "at 20 us" is the error at that instant alone. The columns
+"before" are the same benches with the amplifier of the DEM landing (the earlier table of this note, 20 us
+point only). PM is in degrees and the smaller of the two swap states in each chop phase, the Iptat error in %.
 
-| Crossing | startup error % before | startup error % | threshold margin | start-up uA | PTAT PM | VBE PM | integrator PM | dump PM | chop_offset uV | dvbe ratio % | supply converting / powered down uA |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_105c_3v0 | 0.34 | 1.54 | 7.52 | 0.109 | 64.9 | 83.4 | 70.2 | 81.1 | -3.0 | 3.77 | 38.4 / 0.043 |
-| ff_m40c_3v6 | 2.15 | 2.08 | 5.38 | 0.173 | 53.9 | 64.1 | 66.6 | 79.4 | -1.4 | 1.26 | 31.8 / 0.054 |
-| ff_105c_3v0 | 2.62 | 0.49 | 7.27 | 0.142 | 55.8 | 73.8 | 66.4 | 78.8 | 0.6 | 3.74 | 46.8 / 0.054 |
-| tt_m40c_3v0 | 0.24 | 0.11 | 6.74 | 0.099 | 58.8 | 68.7 | 68.2 | 80.6 | -1.5 | 1.27 | 28.4 / 0.040 |
-| tt_105c_3v0 | 2.69 | 1.60 | 7.39 | 0.124 | 60.6 | 78.8 | 68.4 | 80.0 | -2.3 | 3.76 | 42.2 / 0.046 |
-| tt_m40c_3v6 | 1.34 | 1.35 | 5.51 | 0.148 | 58.7 | 68.7 | 68.6 | 80.6 | -1.3 | 1.27 | 28.6 / 0.051 |
-| tt_105c_3v6 | 0.47 | 0.22 | 6.31 | 0.162 | 60.6 | 78.8 | 68.7 | 80.0 | -1.8 | 3.76 | 42.4 / 0.059 |
-| ss_bcs_m40c | 0.29 | 0.48 | 6.53 | 0.116 | 57.3 | 67.9 | 66.8 | 79.8 | -1.4 | 1.26 | 31.5 / 0.042 |
-| ss_bcs_105c | 2.95 | 1.06 | 7.30 | 0.140 | 59.1 | 76.1 | 66.9 | 79.2 | -3.4 | 3.75 | 46.8 / 0.047 |
-| ff_wcs_m40c | 0.68 | 0.52 | 5.61 | 0.132 | 59.9 | 67.2 | 69.8 | 81.3 | -1.4 | 1.29 | 26.0 / 0.050 |
-| ff_wcs_105c | 0.54 | 0.24 | 6.32 | 0.147 | 61.7 | 80.9 | 70.0 | 80.8 | 2.4 | 3.77 | 38.6 / 0.064 |
-| ff_wcs_m40c_3v6 | -0.07 | 0.57 | 5.15 | 0.159 | 59.9 | 67.2 | 69.9 | 81.3 | -1.3 | 1.29 | 26.1 / 0.056 |
+| Crossing | startup % | at 20 us | before | threshold margin | PTAT PM phase 0 / 1 | PTAT PM before |
+|---|---|---|---|---|---|---|
+| ss_105c_3v0 | -0.264 | -0.264 | 1.54 | 7.52 | 85.3 / 85.3 | 64.9 |
+| ff_m40c_3v6 | +0.073 | +0.073 | 2.08 | 5.38 | 77.3 / 77.3 | 53.9 |
+| ff_105c_3v0 | +0.131 | +0.131 | 0.49 | 7.27 | 77.7 / 77.7 | 55.8 |
+| tt_m40c_3v0 | +0.003 | +0.003 | 0.11 | 6.74 | 81.4 / 81.4 | 58.8 |
+| tt_105c_3v0 | +0.155 | +0.155 | 1.60 | 7.39 | 81.7 / 81.7 | 60.6 |
+| tt_m40c_3v6 | +0.045 | +0.045 | 1.35 | 5.51 | 81.5 / 81.6 | 58.7 |
+| tt_105c_3v6 | +0.016 | +0.016 | 0.22 | 6.31 | 81.7 / 81.7 | 60.6 |
+| ss_bcs_m40c | +0.007 | +0.007 | 0.48 | 6.53 | 80.4 / 80.4 | 57.3 |
+| ss_bcs_105c | +0.160 | +0.160 | 1.06 | 7.30 | 80.6 / 80.6 | 59.1 |
+| ff_wcs_m40c | +0.030 | +0.012 | 0.52 | 5.62 | 82.4 / 82.4 | 59.9 |
+| ff_wcs_105c | +0.009 | +0.009 | 0.24 | 6.32 | 82.6 / 82.6 | 61.7 |
+| ff_wcs_m40c_3v6 | +0.067 | +0.060 | 0.57 | 5.15 | 82.3 / 82.3 | 59.9 |
 
-The rows at the crossings are those of the locked limits (startup within 1 %, every PM at least 45 degrees,
-chop_offset within 100 uV) and two of our own: the threshold margin at least 2, and the supply bench's
-typical converting bound (80 uA) and fast powered-down bound (1 uA) at every crossing. Every row holds but
-startup, which misses at five crossings (doc/failures/startup-crossings-settling.md, pending row
-crossed_startup_settling). The supply bench runs to the end at all twelve, ff_wcs_m40c_3v6 included. The
-dvbe ratio has no row here. Its locked row is out of reach (doc/attempts/dvbe_ratio_1.md), and the crossings
-give the same 1.3 % cold and 3.8 % hot.
+Every crossing now holds the startup row with room (0.26 % at worst, at ss_105c_3v0) and our own targets: the
+largest error from 20 us within 0.5 % and the PTAT PM at least 60 degrees in both chop phases (rows
+startup_settled_target, ptat_loop_pm_phase0_target and ptat_loop_pm_phase1_target). The threshold margin is
+unchanged to its three digits, so the start-up's new bias left the threshold where it was.
+
+### XCC
+
+XCC was swept against the load mirror's pole with the new second stage, on the schematics (the locked
+corners with `--schematic`, and the twelve crossings with ff_wcs_m40c_3v6). XCD stayed at 0.075 pF. The
+chop_offset residual without mismatch does not depend on XCC: -3.05, -2.04 and -0.16 uV at tt, slow and fast.
+
+| XCC | side | lowest PTAT PM | largest startup error, crossings | startup at slow, schematic / drawn |
+|---|---|---|---|---|
+| 1.5 pF | 32 um | 58.4 at fast | +1.49 % at ss_105c_3v0 | +1.27 / not run |
+| 2.4 pF | 40 um | 72.6 at ff_m40c_3v6 | +0.33 % at tt_105c_3v0 | +0.14 / +0.56 |
+| 2.8 pF | 43 um | 76.7 at fast, drawn | -0.26 % at ss_105c_3v0 | not run / +0.11 |
+| 3.0 pF | 45 um | 80.0 at ff_m40c_3v6 | -0.52 % at ss_105c_3v0 | -0.003 / not run |
+
+Below about 2.4 pF the crossover reaches the load mirror's pole and the loop overshoots. At 3.0 pF it settles
+from below too slowly at ss_105c_3v0. The drawn core's wiring adds to y and pg, and at 2.4 pF the slow corner
+overshot to +0.56 % after 20 us, so we chose 2.8 pF. stability_ptat's operating point failed at one cold
+crossing at 1.5 pF (ff_m40c_3v6) and at 2.4 pF (ff_wcs_m40c_3v6), in the transient operating point that ngspice
+falls back on there, and at no crossing at 2.8 or 3.0 pF.
+
+### Other benches at the crossings
+
+The rest of the earlier table, VBE, integrator and dump PM, chop_offset, dvbe and the supply bench, was not
+rerun with the new amplifier and start-up (they are from 2026-12-20, with the amplifier of the DEM landing).
+The supply bench draws about 4 uA more in the core.
 
 ### Runs
 
-Each run was `signoff sim crossed/cold_trim_crossed.toml BENCH --corner LIST -j 2`, with the twelve crossings,
-on 2026-12-20 (UTC):
+Each run was `signoff sim CONFIG BENCH --corner LIST -j 2` or `-j 3`, on 2026-12-21 (UTC), with the tree of
+this change on commit a7ed9aa. CONFIG is crossed/cold_trim_crossed.toml for the crossings (all thirteen) and
+signoff/cold_trim.toml for the locked corners.
 
 | Figures | Bench and options | Time |
 |---|---|---|
-| startup, before | `startup`, start-up of commit 8fa2cb7 | 17:46 |
-| startup, margin, start-up current, PTAT PM | `startup stability_ptat` | 20:06 to 20:07 |
-| chop_offset | `chop_offset --samples 0` | 20:07 to 20:08 |
-| supply | `supply` | 20:08 to 20:15 |
-| VBE, integrator and dump PM | `stability_vbe stability_int stability_dump` | 19:35 to 19:37 |
-| dvbe | `dvbe --samples 0` | 19:48 |
-
-The VBE, integrator and dump figures and dvbe were run before the lift capacitor was halved, which changes
-the PTAT amplifier's power-up and nothing in their loops or operating points.
+| XCC 3.0 pF | `stability_ptat`, `startup`; locked corners with `--schematic` | 07:57 to 08:05 |
+| XCC 1.5 pF | the same, and `chop_offset --samples 0 --schematic` at the locked corners | 08:05 to 08:14 |
+| XCC 2.4 pF | the same | 08:14 to 08:24 |
+| XCC 2.4 pF, drawn core | `startup` at the locked corners | 09:02 |
+| XCC 2.8 pF, crossings | `startup`, `stability_ptat` | 09:04 to 09:13 |
+| XCC 2.8 pF, drawn core | `startup`, `stability_ptat` at the locked corners | 09:03, 09:14 to 09:18 |
 
 ## Locked corners
 
-### Start-up on the drawn core
+### Start-up and PTAT loop on the drawn core
 
-The startup row is judged on the drawn core with the mirror's DEM pairs. The figures come from
-`signoff run signoff/cold_trim.toml -j 6` (run F, 2026-12-20 20:06 UTC, the row's own run), and the mismatch
-samples from `make startup-mismatch` (20:47 UTC). The column "before" is the start-up that this one replaced,
-on the drawn core before DEM (run D).
+The startup row is judged on the drawn core with the mirror's DEM pairs. The figures are from `signoff sim
+signoff/cold_trim.toml startup --corner tt,slow,fast -j 2` and the same with `stability_ptat` (2026-12-21,
+09:03 and 09:14 to 09:18 UTC), and the mismatch samples from `make startup-mismatch` (2026-12-21 09:42 to 09:46 UTC). The
+columns "before" are run F (2026-12-20 20:06 UTC), with the amplifier of the DEM landing and its 20 us point.
 
-| Corner | startup % | before | threshold margin | start-up current uA |
-|---|---|---|---|---|
-| tt | -0.045 | -0.003 | 6.32 | 0.133 |
-| slow | +0.260 | +0.918 | 6.93 | 0.085 |
-| fast | -0.135 | -0.062 | 6.23 | 0.185 |
+| Corner | startup % | at 20 us | before | threshold margin | PTAT PM phase 0 / 1 | PTAT PM before |
+|---|---|---|---|---|---|---|
+| tt | +0.008 | +0.008 | -0.045 | 6.32 | 80.5 / 80.8 | 58.3 |
+| slow | +0.107 | +0.070 | +0.260 | 6.93 | 84.2 / 84.3 | 61.7 |
+| fast | -0.016 | -0.003 | -0.135 | 6.23 | 76.7 / 76.7 | 54.4 |
 
 | Corner | startup %, samples 1 to 5 | threshold margin |
 |---|---|---|
-| tt | -0.011, -0.169, -0.061, -0.067, -0.041 | 5.85 to 7.62 |
-| slow | +0.218, +0.218, +0.046, +0.214, +0.101 | 6.26 to 8.70 |
-| fast | -0.008, -0.617, +0.137, -0.117, +0.224 | 5.82 to 7.28 |
+| tt | +0.008, +0.009, +0.007, +0.011, +0.009 | 5.55 to 6.78 |
+| slow | +0.124, +0.105, -0.112, +0.070, +0.106 | 5.95 to 7.63 |
+| fast | -0.018, -0.016, +0.024, +0.024, -0.016 | 5.52 to 6.53 |
+| ss_105c_3v0, schematics | -0.340, -0.097, -0.060, -0.176, no figure | 7.09 to 8.40 |
 
-With the 0.15 pF lift capacitor of before, the new start-up read +0.56 % at slow on this core, and the
-mirror's drain wiring was the cause (doc/failures/startup-drawn-dem-core.md). One fast sample reads -0.62 %,
-so a 3-sigma die at fast settles to about 1 % in 20 us. The settling after the hand-over is the PTAT loop's
-own, as at the crossings below.
+Every sample that ran holds the 0.5 % target. Sample 5 at ss_105c_3v0 stopped with 'timestep too small' at
+the end of the kick, so that row is not met (doc/failures/kick-timestep-stalls.md). Before this change, one
+fast sample read -0.62 % at 20 us (run F's `make startup-mismatch`, 2026-12-20 20:47 UTC).
 
 ### Other benches at the locked corners
 
-From run F, on the drawn core:
+The supply bench (whole-circuit wake, 16 cycles and power-down) on the drawn core, `signoff sim
+signoff/cold_trim.toml supply --corner C -j 1` (2026-12-21, 09:46 to 09:51 UTC for tt and fast,
+09:51 to 09:56 UTC for slow), against run F:
 
-| Corner | PTAT PM | VBE PM | integrator PM | dump PM | chop_offset uV, 3 sigma of 30 | supply uA |
-|---|---|---|---|---|---|---|
-| tt | 58.3 | 74.6 | 68.6 | 80.3 | -21.3 to +12.5 | 34.96 converting |
-| slow | 61.7 | 72.7 | 70.0 | 81.6 | -22.0 to +13.0 | |
-| fast | 54.4 | 73.8 | 66.7 | 78.8 | -15.6 to +16.6 | 0.070 powered down |
+| Corner | converting uA | before | powered down uA | before |
+|---|---|---|---|---|
+| tt | 39.21 | 34.96 | 0.093 | |
+| slow | 28.84 | | 0.066 | |
+| fast | 52.98 | | 0.130 | 0.070 |
 
-vdump - vcm is -17.4 and +22.1 mV at tt, -22.8 and +17.8 mV at slow and -12.4 and +27.6 mV at fast, with the
-Ibe/2 sink and the Iptat source on vdump (`signoff sim signoff/cold_trim.toml stability_dump --corner
-tt,slow,fast --schematic`, 19:35 UTC).
+The second stage adds about 4.3 uA while converting, within the plan's 4 to 6 uA, and Ib, which now flows
+whenever avdd does, adds about 0.06 uA to the powered-down current at fast (limit 1 uA).
+
+chop_offset with 30 samples at the locked corners was run on the drawn core through
+signoff/ptat_core.toml only (doc/layout.md), not through signoff/cold_trim.toml's own chop_offset bench.
+
+One whole-circuit conversion at tt, 27 C, `signoff sim signoff/cold_trim.toml conversion --corner tt --at
+temp=27 -j 1`, ran with XCC at 2.4 pF (2026-12-21, 08:36 to 09:24 UTC): error_c -0.031 C, diff_c +0.046 C,
+mu 0.511, ramp_reruns 0, block_reruns 0. With XCC at 2.8 pF, as committed (09:25 to 10:05 UTC), it read
+error_c -0.031 C, diff_c +0.047 C, mu 0.511, ramp_reruns 0 and block_reruns 0.
+
+The VBE, integrator and dump PM (74.6, 72.7 and 73.8 degrees for VBE, 66.7 to 70.0 for the integrator, 78.8
+to 81.6 for the dump buffer) and vdump - vcm are from run F, with the amplifier of the DEM landing, and were
+not rerun.
+
 
 ## Steering cascodes (finding R20)
 
@@ -190,7 +226,12 @@ before and 1.14 mV after (`--samples 10`, 19:25 UTC).
 
 ## Open at the crossings
 
-- The startup row misses 1 % at five crossings (above). An idealized hand-over of pg leaves up to 1.6 %, so
-  the limit is the chopped amplifier's own power-up (doc/failures/startup-crossings-settling.md).
-- No whole-circuit conversion was run at the crossings. The five conversions of run F are at the locked
-  corners.
+- `make crossed` was not run on this design. The startup and stability_ptat benches ran at all thirteen
+  crossings (above), the supply bench at three of them: ss_105c_3v0 (43.21 uA converting, 0.069 uA powered down), ff_m40c_3v6
+  (35.44 uA, 0.135 uA), and ff_wcs_m40c_3v6, where it stalled at the power-down edge
+  (doc/failures/supply-powerdown-stall-ff-wcs-m40c-3v6.md). The other benches were not run.
+- No whole-circuit conversion was run at the crossings.
+- At the start of the kick the diode nodes and vbe_conv's vbe swing to about -0.5 V, where the substrate
+  junctions clamp them, with the old amplifier as with the new. It set off a timestep stall in six slow
+  samples of chop_offset on the drawn core at XCC 2.4 pF, and in one of five mismatch samples of the startup
+  bench at ss_105c_3v0 at 2.8 pF (doc/failures/kick-timestep-stalls.md).

@@ -1,36 +1,40 @@
 # Iptat more than 1 % off 20 us after enable at five crossings
 
 The crossed configuration holds the startup row (Iptat 20 us after en within 1 % of its final value) at every
-crossing. It misses at ss_105c_3v0, ff_m40c_3v6, tt_105c_3v0, tt_m40c_3v6 and ss_bcs_105c, with 1.07 to
-1.83 % on the schematics, and with 1.06 to 2.08 % once the amplifier's lift capacitor was halved for the drawn
-core (doc/failures/startup-drawn-dem-core.md, doc/crossed_corners.md). The start-up before this one missed at five too, with ff_105c_3v0 in place of
-ss_105c_3v0 and up to 2.95 % (ss_bcs_105c). The crossed-corner table from before showed 0.009 to 0.39 % there.
-Rerun on the design as committed before this change, the same bench gave the larger figures, so that table no
-longer described the committed design.
+crossing. With the amplifier of the DEM landing it missed at ss_105c_3v0, ff_m40c_3v6, tt_105c_3v0,
+tt_m40c_3v6 and ss_bcs_105c, with 1.06 to 2.08 % on the schematics (finding R27). The locked corners passed
+only by the phase of a ring: at fast the drawn core read +2.08 % at 15 us and -0.38 % at 22 us around its
+-0.14 % at 20 us.
 
 ## Cause
 
-The error at 20 us is what is left of the core's own settling after the start-up hands over. Once the kick
-ends, the loop settles with a time constant of about 4 us and rings (a damping ratio near 0.55, read from the
-ringing in the startup bench at tt), and at the same time the chopped amplifier finishes its own power-up: the mirror node gn charges from zero through half
-the tail current into about 3 pF of load gates, and the lift that XCC gives y at en leaves y off its running
-level by an amount that grows with avdd. At tt_105c_3v0 and ff_m40c_3v6, the two we traced, the residue at
-20 us is the loop's overshoot.
+The loop rang after the kick because its output pole sat near the crossover. pg carried about 23 Iptat units
+of 396 um2 (about 50 pF), and the second stage drove it with 4 uA from eight of those units (XL1 to XL8), so
+the second stage's own load made up about a third of pg's capacitance. The kick also leaves the amplifier
+saturated, so a better hand-over alone could not help (idealized hand-overs in scratch decks left up to
+1.6 %, 2026-12-20).
 
-A start-up can only choose the hand-over. We tried idealized ones in scratch decks that are not part of the
-project (2026-12-20):
+## Fix
 
-- a 10 kOhm switch that pulls pg to its exact final voltage from en until 2.2 us left +1.6 % at ff_m40c_3v6
-  and -1.05 % at slow on the drawn core;
-- a current servo that holds the sense copy at 0.8 to 1.3 times its exact final value for 3 us left 1.3 to
-  1.6 % at the worst crossing and -0.47 to -0.68 % at slow on the drawn core.
+- The second stage runs at 8 uA from one PMOS load XL (w=12u l=8.25u, the W/L of 16 units, 99 um2) in place
+  of the eight 6/66 units, so pg loses about 3100 um2 of gate and the output pole moves well above the crossover.
+- Its NMOS is sixteen separate 5/16 units (XM6A to XM6P), the load mirror's current density, so y still
+  rests at gn (finding R34). The nominal chop_offset residual is -3.1, -2.0 and -0.2 uV at tt, slow and fast.
+- XCC was swept against the load mirror's pole. At 1.5 pF the PM fell to 58 degrees at fast and the loop
+  overshot by up to 1.5 %. At 3.0 pF every PM was 80 degrees or more, but ss_105c_3v0 still approached from
+  below at -0.52 % at 20 us. At 2.4 pF the crossings were within 0.33 %, but the drawn core at slow
+  overshot to +0.56 % after 20 us. 2.8 pF (43 x 43 um) keeps every PM at 76.7 degrees or more and every
+  crossing and locked corner within 0.27 % (doc/crossed_corners.md). XCD stays at 0.075 pF.
+- The startup bench's figure iptat_err_pct is now the signed error of largest magnitude from 20 us after en
+  to the end of the window (201 us), so a ring's zero crossing at 20 us cannot pass. The 20 us point is
+  printed as iptat_err_20us_pct.
 
-Holding pg longer at the right value made it worse, because the amplifier's integrator winds up meanwhile.
+The second stage draws about 4 uA more (the core, amplifier and start-up take 15.75 uA at tt in the startup
+bench).
 
 ## Status
 
-Open, on the pending list (crossed_startup_settling). The locked rows hold: 0.15 % at worst on the drawn core
-at the locked corners, 0.46 % at worst in five mismatch samples there (doc/crossed_corners.md). A fix with
-margin at the crossings needs the amplifier's power-up to land closer to its running state (the size of the
-lift against y's own capacitance, or a faster charge of gn), which is a change to the drawn core and was not
-made here.
+Closed on the nominal dice: every crossing on the schematics and every locked corner on the drawn core hold the
+startup row with room, and the project's target of 0.5 % from 20 us on (doc/crossed_corners.md). With five
+mismatch samples, every sample that ran holds the target, but one sample at ss_105c_3v0 stopped in the kick
+with a timestep stall (doc/failures/kick-timestep-stalls.md).
