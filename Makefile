@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/cold_trim.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit model-held model-budget logic flow plots test pytest signoff crossed clean
+.PHONY: all cosim layout convert offset-3sigma startup-mismatch fit model-held model-budget dem-moves logic flow plots test pytest signoff crossed clean
 
 all: cosim layout
 
@@ -53,6 +53,10 @@ model-budget: layout
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt,slow,fast --samples 0 -j $(or $(JOBS),2) --out build/model-budget/none
 	signoff sim $(SIGNOFF_CONFIG) model_mirror --corner tt,slow,fast --samples 30 -j $(or $(JOBS),2) --out build/model-budget/mirror
 	signoff sim $(SIGNOFF_CONFIG) model_q3 --corner tt,slow,fast --samples 30 -j $(or $(JOBS),2) --out build/model-budget/q3
+
+# whole-circuit conversions at tt with DEM moving and with mirror pair 0 held, each against the model, outside CI
+dem-moves: cosim layout
+	signoff sim $(SIGNOFF_CONFIG) conversion conversion_held --corner tt --at temp=-40,27,105 -j $(or $(JOBS),3) --out build/dem-moves
 
 # ct_control against the model, and its reset in Icarus
 logic:

@@ -1,8 +1,10 @@
 """Whole-circuit conversion, then the model's conversion at the same point from block runs there."""
 
+import argparse
 import os
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,7 +40,17 @@ def whole_deck(folder, ramp=RAMPS[0]):
                       f".include {cells}", *body]) + "\n"
 
 
-def model_reading(folder, temperature):
+def held_control(folder):
+    """ct_control for d_cosim with mirror pair 0 kept on the 1I node, in place of the copy of build/."""
+    root = spice.ROOT
+    command = ["iverilog", "-g2012", "-DHELD_PAIR", "-o", str(folder / "ct_cosim.vvp"),
+               str(root / "benches" / "ct_cosim.v"), str(root / "rtl" / "ct_control.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed on the held ct_cosim: {result.stderr.strip()}")
+
+
+def model_reading(folder, temperature, hold=False):
     """Block runs at three temperatures with this corner's header, then 256 cycles of the model."""
     temperatures = sorted(set(BLOCK_TEMPERATURES) | {temperature})
     held, reruns = blocks.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures, folder)
@@ -46,7 +58,7 @@ def model_reading(folder, temperature):
     model.write(model.parameters(held), params)
     binary = model.compile(folder / "model")
     lines = model.simulate(binary, params.resolve(), folder / "model", "conversion", temp=temperature,
-                           cycles=CYCLES, edges=True)
+                           cycles=CYCLES, edges=True, held_pair=hold)
     (_, _, count, _), = model.conversions(lines)
     bits, levels = model.edges(lines)
     if len(bits) != CYCLES or sum(bits) != count:
@@ -55,10 +67,18 @@ def model_reading(folder, temperature):
     levels = [0.0] + levels
     step_ptat, step_be = reading.steps(bits, levels)
     result = reading.reading(count, CYCLES, levels[0], levels[-1], step_ptat, step_be)
-    return result, conversion.temperature(result.mu), reruns
+    at_temperature = next(entry for entry in held if entry.temp_c == temperature)
+    move = {"move_ptat_fc": model.move_charge(at_temperature)[0] * 1e15,
+            "move_be_fc": model.move_charge(at_temperature)[1] * 1e15,
+            "drain_step_ppm": model.drain_step(at_temperature)[0] * 1e6}
+    return result, conversion.temperature(result.mu), reruns, move
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--held", action="store_true",
+                        help="mirror pair 0 held on the 1I node in the whole circuit and the model, as without DEM")
+    hold = parser.parse_args().held
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
@@ -66,7 +86,10 @@ def main():
     reruns = 0
     for attempt, ramp in enumerate(RAMPS):
         try:
-            spice.run(whole_deck(folder, ramp), folder, "run", timeout=5400)
+            deck = whole_deck(folder, ramp)
+            if hold:
+                held_control(folder)
+            spice.run(deck, folder, "run", timeout=5400)
             break
         except spice.SimulationError as error:
             stalled = re.search(r"Timestep too small; time = ([-+.0-9eE]+)", str(error))
@@ -78,13 +101,14 @@ def main():
     figures["ramp_reruns"] = reruns
 
     # MODEL AT THE SAME POINT
-    result, celsius, block_reruns = model_reading(folder, temperature)
+    result, celsius, block_reruns, move = model_reading(folder, temperature, hold)
     figures.update({
         "model_reading_c": celsius,
         "model_mu": result.mu,
         "model_n1": result.count,
         "diff_c": celsius - figures["reading_c"],
         "block_reruns": block_reruns,
+        **move,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

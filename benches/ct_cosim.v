@@ -16,6 +16,10 @@ module ct_cosim (
 
   // The bench's output cells are inverters, so the macro's control lines leave here inverted
   assign dout[25]    = ~vbe_sel;
+`ifdef HELD_PAIR
+  assign dout[24:19] = ~6'b000001;   // mirror pair 0 kept on the 1I node, as without DEM
+`else
   assign dout[24:19] = ~dem;
+`endif
   assign dout[4:0]   = ~{test_en, swap, chop, rst_int, en};
 endmodule

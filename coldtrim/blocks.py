@@ -1,6 +1,8 @@
 """Block runs of one sample: the PTAT core and the VBE converter held in the four chop and swap states."""
 
 import math
+import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,7 +11,7 @@ from . import spice
 DECK = spice.ROOT / "benches" / "blocks.sp"
 STATES = ("00", "01", "10", "11")      # chop, swap, in the order they are held
 SEGMENTS = 6
-PAIRS = 6                              # mirror pairs; the deck holds pair 0 on the 1I node
+PAIRS = 6                              # mirror pairs; the deck holds pair 1, then pair 0, on the 1I node
 STEP = 0.1e-6
 EDGE = 10e-9
 
@@ -20,10 +22,21 @@ EDGE = 10e-9
 # pins in both swap states at the end.
 # Q3's VBE is on the pins through every hold, so each state gives its pin reading with no time of its own. The
 # meter then draws 0.7 nA of Q3's 2 uA, which moves VBE by 9 uV and the reading by about 0.002 C.
-HOLDS = [("00", 0, 70e-6), ("01", 70e-6, 115e-6), ("10", 115e-6, 160e-6), ("11", 160e-6, 205e-6)]
-LADDER = (205e-6, 210e-6)
-PINS = [("00", 210e-6, 220e-6), ("01", 220e-6, 230e-6)]
+HOLDS = [("00", 0, 80e-6), ("01", 80e-6, 125e-6), ("10", 125e-6, 170e-6), ("11", 170e-6, 215e-6)]
+LADDER = (215e-6, 220e-6)
+PINS = [("00", 220e-6, 230e-6), ("01", 230e-6, 240e-6)]
 READ_BEFORE_END = 0.5e-6
+
+# DEM MOVE
+# Pair 1 feeds the 1I node through the start-up and pair 0 from the move on, which comes three clock cycles
+# before the first hold is read. Each pair's current is read just before the move, and the charge of the
+# steering's two copies in each of the three cycles after it. Start-up has settled to about 20 ppm at the move.
+# The loop rings after it for about 20 us, and the first hold is 10 us longer than the others so that its
+# state is read with Iptat and Ibe within 5 ppm of a run without the move.
+CYCLE = 10e-6                          # the 100 kHz bench clock
+MOVE_CYCLES = 3
+MOVE = HOLDS[0][2] - READ_BEFORE_END - MOVE_CYCLES * CYCLE
+LOGIC_EDGE = 0.3e-9                    # ct_control's lines into the output cells, as the rig's bridge
 
 # A session that stalls with 'timestep too small' while the supply ramps, with every block still off, is run
 # again with a faster ramp. It was seen once in 90 samples (tt, 105 C, Q3 at zero current before en), and the
@@ -32,6 +45,8 @@ RAMPS = ["1u", "0.5u"]
 
 BOLTZMANN_Q = 8.617333262e-5           # k/q, V/K
 KELVIN = 273.15
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SHIFTER = spice.ROOT / "spice" / "level_up_bare.spice"
 
 
 class BlockError(ValueError):
@@ -122,17 +137,17 @@ def unit_current(instance):
     return f"@n.xcore.{instance}.nsg13_hv_pmos[ids]"
 
 
-def _pwl(levels):
-    """A PWL of {vdd} and 0 from (time, level) steps, with 10 ns edges."""
-    points = [f"0 {{{levels[0][1]}*vdd}}"]
+def _pwl(levels, supply="vdd", edge=EDGE):
+    """A PWL of the supply and 0 from (time, level) steps."""
+    points = [f"0 {{{levels[0][1]}*{supply}}}"]
     for (time, level), (_, previous) in zip(levels[1:], levels):
         if level != previous:
-            points.append(f"{time * 1e6:g}u {{{previous}*vdd}} {(time + EDGE) * 1e6:g}u {{{level}*vdd}}")
+            points.append(f"{time * 1e6:g}u {{{previous}*{supply}}} {(time + edge) * 1e6:.7g}u {{{level}*{supply}}}")
     return "pwl(" + " ".join(points) + ")"
 
 
 def schedule():
-    """Sources for the chop, swap, code and test lines."""
+    """Sources for the chop, swap, code, test and DEM lines."""
     windows = HOLDS + [("11", *LADDER)] + PINS
     chop = [(start, int(state[0])) for state, start, _ in windows]
     swap = [(start, int(state[1])) for state, start, _ in windows]
@@ -145,6 +160,10 @@ def schedule():
         lines += [f"V{name} {name}_source 0 {_pwl(levels)}", f"R{name} {name}_source {name} 1k",
                   f"V{name}b {name}b_source 0 {_pwl(inverse)}", f"R{name}b {name}b_source {name}b 1k"]
     lines = [line.replace("code31b", "code32") for line in lines]
+
+    # the output cells invert, so each logic line is low while its pair holds the 1I node
+    for pair, levels in ((0, [(0, 1), (MOVE, 0)]), (1, [(0, 0), (MOVE, 1)])):
+        lines.append(f"Vdemlogic{pair} dem_logic{pair} 0 {_pwl(levels, 'vdd_lo', LOGIC_EDGE)}")
     return "\n".join(lines)
 
 
@@ -158,22 +177,34 @@ def control(temperatures, units, pin_temperatures=()):
     # Each transient starts from its own initial conditions, so no reset is needed between temperatures. A reset
     # would load the circuit again, about a tenth of the block runs' CPU time, and drop the save list.
     currents = [unit_current(instance) for pair in units for instance in pair]
-    lines = ["save " + " ".join(SAVED + currents)]
+    # print gives ten digits where echo gives six, which would leave the drain step's 60 ppm two digits
+    lines = ["set numdgt=10", "save " + " ".join(SAVED + currents)]
     for index, temp in enumerate(temperatures):
         pins = temp in pin_temperatures
         stop = PINS[-1][2] if pins else LADDER[1]
-        lines += [f"option temp={temp:g}", f"tran {STEP:g} {stop:g} 0 1u uic", "linearize"]
+        lines += [f"option temp={temp:g}", f"tran {STEP:g} {stop:g} 0 1u uic"]
         names = []
 
-        # each pair's current, at the end of the first hold
-        k = round((HOLDS[0][2] - READ_BEFORE_END) / STEP)
-        for pair, instances in enumerate(units):
-            terms = []
-            for unit, instance in enumerate(instances):
-                lines.append(f"let unit_{pair}_{unit} = {unit_current(instance)}")
-                terms.append(f"unit_{pair}_{unit}[{k}]")
-            lines.append(f"let pair{pair}_{index} = " + " + ".join(terms))
-            names.append(f"pair{pair}_{index}")
+        # The move's charge is integrated over every time point, so it is printed and dropped before the
+        # vectors are linearized, which cannot interpolate a scalar.
+        for cycle in range(MOVE_CYCLES):
+            start, end = MOVE + cycle * CYCLE, MOVE + (cycle + 1) * CYCLE
+            for name, vector in (("move_ptat", "i(vsum)"), ("move_be", "i(vdump)")):
+                key = f"{name}{cycle}_{index}"
+                lines += [f"meas tran {key} integ {vector} from={start:.9g} to={end:.9g}", f"print {key}",
+                          f"unlet {key}"]
+        lines.append("linearize")
+
+        # each pair's current, just before the move and at the end of the first hold
+        for label, time in (("moved", MOVE), ("pair", HOLDS[0][2])):
+            k = round((time - READ_BEFORE_END) / STEP)
+            for pair, instances in enumerate(units):
+                terms = []
+                for unit, instance in enumerate(instances):
+                    lines.append(f"let unit_{pair}_{unit} = {unit_current(instance)}")
+                    terms.append(f"unit_{pair}_{unit}[{k}]")
+                lines.append(f"let {label}{pair}_{index} = " + " + ".join(terms))
+                names.append(f"{label}{pair}_{index}")
 
         def at(time):
             return round((time - READ_BEFORE_END) / STEP)
@@ -210,7 +241,7 @@ def control(temperatures, units, pin_temperatures=()):
                 k = at(end)
                 lines.append(f"let pins_{index}_{state} = {sign}*(v(dvbe_p)[{k}] - v(dvbe_n)[{k}])")
                 names.append(f"pins_{index}_{state}")
-        lines += [f'echo "{name} = $&{name}"' for name in names]
+        lines += [f"print {name}" for name in names]
         lines.append("destroy all")
     return "\n".join(lines)
 
@@ -222,10 +253,19 @@ def deck(header, netlist, temperatures, pin_temperatures=(), ramp=RAMPS[0]):
     body[body.index("* SCHEDULE")] = "* SCHEDULE\n" + schedule()
     runs = body.index("* RUNS")
     try:
-        units = mirror_units(Path(netlist).read_text())
+        text = Path(netlist).read_text()
     except OSError as error:
         raise BlockError(f"cannot read the netlist {netlist}: {error}") from error
-    return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:runs],
+    units = mirror_units(text)
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    if not cells.exists():
+        raise BlockError(f"standard cells not found at {cells}")
+    includes = [f".include {header}", f".include {netlist}", f".include {cells}"]
+
+    # The model benches do not list the shifter, so their netlist lacks it and the schematic is included.
+    if not re.search(r"(?im)^\.subckt\s+level_up_bare\s", text):
+        includes.append(f".include {SHIFTER}")
+    return "\n".join([body[0], *includes, *body[1:runs],
                       control(temperatures, units, pin_temperatures), *body[runs + 1:]]) + "\n"
 
 
@@ -244,13 +284,31 @@ class Held:
     vbe_pins: float
     ladder: dict = field(default_factory=dict)     # code -> (current, [segment drops 0..5])
     pins: float = None
-    pairs: list = None                             # each mirror pair's current at this temperature
+    pairs: list = None                             # each mirror pair's current with pair 0 on the 1I node
+    moved: list = None                             # the same with pair 1 there, before the move
+    move_ptat: list = None                         # Iptat copy's mean change in each cycle after the move, relative
+    move_be: list = None                           # the same of the Ibe copy
+
+
+def move_changes(found, index):
+    """Each copy's mean change over each cycle after the move, relative to its settled value at the first read."""
+    settled = {"move_ptat": found[f"i_ptat_{index}_{STATES[0]}"], "move_be": -found[f"i_be_{index}_{STATES[0]}"]}
+    return [[found[f"{name}{cycle}_{index}"] / (settled[name] * CYCLE) - 1 for cycle in range(MOVE_CYCLES)]
+            for name in ("move_ptat", "move_be")]
 
 
 def parse(log, temperatures, pin_temperatures=()):
     found = spice.values(log)
     held = []
     for index, temp in enumerate(temperatures):
+        try:
+            move_ptat, move_be = move_changes(found, index)
+        except KeyError as error:
+            raise BlockError(f"the block runs printed no {error}") from error
+        # A cycle's charge that moves by a tenth means that the hold did not settle or a measure failed
+        for name, values in (("Iptat", move_ptat), ("Ibe", move_be)):
+            if not all(math.isfinite(value) and abs(value) < 0.1 for value in values):
+                raise BlockError(f"the {name} copy's change after the DEM move at {temp} C is {values}")
         for state in STATES:
             key = f"{index}_{state}"
             try:
@@ -262,10 +320,13 @@ def parse(log, temperatures, pin_temperatures=()):
                 if temp in pin_temperatures and state[0] == "0":
                     entry.pins = found[f"pins_{key}"]
                 entry.pairs = [found[f"pair{pair}_{index}"] for pair in range(PAIRS)]
+                entry.moved = [found[f"moved{pair}_{index}"] for pair in range(PAIRS)]
             except KeyError as error:
                 raise BlockError(f"the block runs printed no {error}") from error
+            entry.move_ptat, entry.move_be = move_ptat, move_be
             for name, value in [(name, getattr(entry, name)) for name in ("i_ptat", "i_be", "dvbe", "vbe3", "vbe_pins")] + \
-                    [(f"pair {pair}", value) for pair, value in enumerate(entry.pairs)]:
+                    [(f"pair {pair}", value) for pair, value in enumerate(entry.pairs)] + \
+                    [(f"pair {pair} before the move", value) for pair, value in enumerate(entry.moved)]:
                 if not math.isfinite(value) or value <= 0:
                     raise BlockError(f"{name} of state {state} at {temp} C is {value}")
             held.append(entry)

@@ -99,15 +99,43 @@ def parameters(held, test_temperature=None):
     for segment in range(6):
         lines += [("segment_in", kept[segment]), ("segment_out", bypassed[segment])]
 
-    # mirror pairs, each as its share of the mean pair's current
-    pairs = {entry.temp_c: entry.pairs for entry in held}
+    # mirror pairs, each as its share of the mean pair's current at the 5I node's drain voltage
     kelvins = [temp + blocks.KELVIN for temp in temperatures]
+    first = {entry.temp_c: entry for entry in held}
+    shares = {temp: pair_shares(first[temp]) for temp in temperatures}
     for pair in range(blocks.PAIRS):
-        weight = quadratic(kelvins, [pairs[temp][pair] * blocks.PAIRS / sum(pairs[temp]) for temp in temperatures])
+        weight = quadratic(kelvins, [shares[temp][pair] for temp in temperatures])
         lines += [("pair_c0", weight[0]), ("pair_c1", weight[1]), ("pair_c2", weight[2])]
+
+    # each copy's change in the cycles after a DEM move
+    for name in ("move_ptat", "move_be"):
+        for cycle in range(blocks.MOVE_CYCLES):
+            change = quadratic(kelvins, [getattr(first[temp], name)[cycle] for temp in temperatures])
+            lines += [(f"{name}_c0", change[0]), (f"{name}_c1", change[1]), (f"{name}_c2", change[2])]
 
     lines += [("cap_f", CAP_F), ("comparator_offset", 0.0)]
     return lines
+
+
+# MIRROR SHARES
+# Pairs 2 to 5 sit on the 5I node in both positions that the block runs hold, so their sum carries pair 0's
+# current on the 5I node over to the position in which the other four were read.
+def pair_shares(entry):
+    """Each mirror pair's current on the 5I node over the mean pair's."""
+    common = sum(entry.pairs[2:]) / sum(entry.moved[2:])
+    currents = [entry.moved[0] * common] + entry.pairs[1:]
+    return [current * blocks.PAIRS / sum(currents) for current in currents]
+
+
+def drain_step(entry):
+    """How much more current pairs 0 and 1 carry on the 1I node than on the 5I node, relative."""
+    common = sum(entry.pairs[2:]) / sum(entry.moved[2:])
+    return (entry.pairs[0] / (entry.moved[0] * common) - 1, entry.moved[1] * common / entry.pairs[1] - 1)
+
+
+def move_charge(entry, cycle_s=blocks.CYCLE):
+    """The charge that one DEM move adds to the Iptat and Ibe copies, with each copy steered in throughout, C."""
+    return (sum(entry.move_ptat) * entry.i_ptat * cycle_s, sum(entry.move_be) * entry.i_be * cycle_s)
 
 
 def ladder_segments(held):

@@ -18,6 +18,7 @@ module cold_trim_rnm (
   localparam real LN5    = 1.6094379124341003;
   localparam int  PAIRS  = 6;
   localparam int  HELD   = 0;                 // the mirror pair on the 1I node in the block runs
+  localparam int  MOVE_CYCLES = 3;            // clock cycles of a DEM move's transient
 
   // DIE AND INTEGRATOR STATE
   real    temp_c = 27.0;       // die temperature, set by the testbench
@@ -43,6 +44,8 @@ module cold_trim_rnm (
   real vbe_pin_error [0:3];                      // test pins against Q3's VBE, per chop and swap state
   real segment_in [0:5], segment_out [0:5];      // ladder segments over R2 at code 32, kept and bypassed
   real pair_c0 [0:5], pair_c1 [0:5], pair_c2 [0:5];  // each mirror pair's current over the mean pair's
+  real move_ptat_c0 [0:2], move_ptat_c1 [0:2], move_ptat_c2 [0:2];  // Iptat copy's change in each cycle after a move
+  real move_be_c0 [0:2], move_be_c1 [0:2], move_be_c2 [0:2];        // the same of the Ibe copy
   real cap_f;                                    // integrator feedback capacitor
   real comparator_offset;                        // V, at the output
 
@@ -95,6 +98,12 @@ module cold_trim_rnm (
     end
     for (k = 0; k < PAIRS; k++) begin
       read("pair_c0", pair_c0[k]); read("pair_c1", pair_c1[k]); read("pair_c2", pair_c2[k]);
+    end
+    for (k = 0; k < MOVE_CYCLES; k++) begin
+      read("move_ptat_c0", move_ptat_c0[k]); read("move_ptat_c1", move_ptat_c1[k]); read("move_ptat_c2", move_ptat_c2[k]);
+    end
+    for (k = 0; k < MOVE_CYCLES; k++) begin
+      read("move_be_c0", move_be_c0[k]); read("move_be_c1", move_be_c1[k]); read("move_be_c2", move_be_c2[k]);
     end
     read("cap_f", cap_f);
     read("comparator_offset", comparator_offset);
@@ -203,13 +212,44 @@ module cold_trim_rnm (
     end
   endtask
 
+  // DEM MOVES
+  // For a few cycles after a move the loop is disturbed, and each copy carries (1 + change) of its settled
+  // current on average over each cycle. The comparator sees the integrator only at the clock edges, so the
+  // mean over a cycle is all that the count needs.
+  integer since_move = MOVE_CYCLES;   // cycles begun since the last move, MOVE_CYCLES once settled
+  integer last_pair = -1;
+
+  function automatic real ptat_move();
+    if (since_move >= MOVE_CYCLES) return 0.0;
+    return poly(move_ptat_c0[since_move], move_ptat_c1[since_move], move_ptat_c2[since_move]);
+  endfunction
+
+  function automatic real be_move();
+    if (since_move >= MOVE_CYCLES) return 0.0;
+    return poly(move_be_c0[since_move], move_be_c1[since_move], move_be_c2[since_move]);
+  endfunction
+
+  task automatic note_move();
+    integer k;
+    if (!$isunknown(dem) && $countones(dem) == 1)
+      for (k = 0; k < PAIRS; k++)
+        if (dem[k]) begin
+          if (last_pair >= 0 && k != last_pair) since_move = 0;
+          last_pair = k;
+        end
+  endtask
+
+  function automatic real steered();
+    return bs ? i_be_now * (1.0 + be_move()) / cap_f : -i_ptat_now * (1.0 + ptat_move()) / cap_f;
+  endfunction
+
   task automatic steer();
     if (en !== 1'b1 || rst_int !== 1'b0) begin
       out   = 0.0;
       slope = 0.0;
     end else begin
       tune();
-      slope = bs ? i_be_now / cap_f : -i_ptat_now / cap_f;
+      slope = steered();
     end
   endtask
 
@@ -237,25 +277,30 @@ module cold_trim_rnm (
     steer();
   end
 
+  // ct_control moves dem at this edge too, but only after this block has run, so a move that comes with the
+  // edge starts its first cycle from there.
   always @(posedge clk) begin
     advance();
+    if (since_move < MOVE_CYCLES) since_move += 1;
     if (en && !rst_int) begin
       edge_level = out;
       decisions += 1;
       if (bs) ones += 1;
       -> counted;
       decide();
+      slope = steered();
     end
   end
 
   // A decision only picks one of the two currents, so it skips tune(), which costs a third of the run time
   always @(bs) begin
     advance();
-    if (en === 1'b1 && rst_int === 1'b0) slope = bs ? i_be_now / cap_f : -i_ptat_now / cap_f;
+    if (en === 1'b1 && rst_int === 1'b0) slope = steered();
   end
 
   always @(posedge rst_int or en or chop or swap or dem or trim or temp_c) begin
     advance();
+    note_move();
     steer();
   end
 
