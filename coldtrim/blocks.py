@@ -177,7 +177,7 @@ def control(temperatures, units, pin_temperatures=()):
     # Each transient starts from its own initial conditions, so no reset is needed between temperatures. A reset
     # would load the circuit again, about a tenth of the block runs' CPU time, and drop the save list.
     currents = [unit_current(instance) for pair in units for instance in pair]
-    # print gives ten digits where echo gives six, which would leave the drain step's 60 ppm two digits
+    # print gives numdgt digits where echo gives six, too few for the drain step of about 100 ppm
     lines = ["set numdgt=10", "save " + " ".join(SAVED + currents)]
     for index, temp in enumerate(temperatures):
         pins = temp in pin_temperatures

@@ -101,8 +101,8 @@ def parameters(held, test_temperature=None):
 
     # mirror pairs, each as its share of the mean pair's current at the 5I node's drain voltage
     kelvins = [temp + blocks.KELVIN for temp in temperatures]
-    first = {entry.temp_c: entry for entry in held}
-    shares = {temp: pair_shares(first[temp]) for temp in temperatures}
+    at = {entry.temp_c: entry for entry in held}
+    shares = {temp: pair_shares(at[temp]) for temp in temperatures}
     for pair in range(blocks.PAIRS):
         weight = quadratic(kelvins, [shares[temp][pair] for temp in temperatures])
         lines += [("pair_c0", weight[0]), ("pair_c1", weight[1]), ("pair_c2", weight[2])]
@@ -110,7 +110,7 @@ def parameters(held, test_temperature=None):
     # each copy's change in the cycles after a DEM move
     for name in ("move_ptat", "move_be"):
         for cycle in range(blocks.MOVE_CYCLES):
-            change = quadratic(kelvins, [getattr(first[temp], name)[cycle] for temp in temperatures])
+            change = quadratic(kelvins, [getattr(at[temp], name)[cycle] for temp in temperatures])
             lines += [(f"{name}_c0", change[0]), (f"{name}_c1", change[1]), (f"{name}_c2", change[2])]
 
     lines += [("cap_f", CAP_F), ("comparator_offset", 0.0)]
