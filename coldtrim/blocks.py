@@ -301,14 +301,7 @@ def parse(log, temperatures, pin_temperatures=()):
     found = spice.values(log)
     held = []
     for index, temp in enumerate(temperatures):
-        try:
-            move_ptat, move_be = move_changes(found, index)
-        except KeyError as error:
-            raise BlockError(f"the block runs printed no {error}") from error
-        # A cycle's charge that moves by a tenth means that the hold did not settle or a measure failed
-        for name, values in (("Iptat", move_ptat), ("Ibe", move_be)):
-            if not all(math.isfinite(value) and abs(value) < 0.1 for value in values):
-                raise BlockError(f"the {name} copy's change after the DEM move at {temp} C is {values}")
+        entries = []
         for state in STATES:
             key = f"{index}_{state}"
             try:
@@ -323,13 +316,24 @@ def parse(log, temperatures, pin_temperatures=()):
                 entry.moved = [found[f"moved{pair}_{index}"] for pair in range(PAIRS)]
             except KeyError as error:
                 raise BlockError(f"the block runs printed no {error}") from error
-            entry.move_ptat, entry.move_be = move_ptat, move_be
             for name, value in [(name, getattr(entry, name)) for name in ("i_ptat", "i_be", "dvbe", "vbe3", "vbe_pins")] + \
                     [(f"pair {pair}", value) for pair, value in enumerate(entry.pairs)] + \
                     [(f"pair {pair} before the move", value) for pair, value in enumerate(entry.moved)]:
                 if not math.isfinite(value) or value <= 0:
                     raise BlockError(f"{name} of state {state} at {temp} C is {value}")
-            held.append(entry)
+            entries.append(entry)
+
+        try:
+            move_ptat, move_be = move_changes(found, index)
+        except KeyError as error:
+            raise BlockError(f"the block runs printed no {error}") from error
+        # A cycle's charge that moves by a tenth means that the hold did not settle or a measure failed
+        for name, values in (("Iptat", move_ptat), ("Ibe", move_be)):
+            if not all(math.isfinite(value) and abs(value) < 0.1 for value in values):
+                raise BlockError(f"the {name} copy's change after the DEM move at {temp} C is {values}")
+        for entry in entries:
+            entry.move_ptat, entry.move_be = move_ptat, move_be
+        held += entries
     return held
 
 

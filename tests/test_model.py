@@ -24,8 +24,8 @@ def slot_cycles(cycles):
     return [sum(1 for c in range(quarter) if 6 * c // quarter == pair) for pair in range(blocks.PAIRS)]
 
 
-def equations(rows, temp_c, code=32, cycles=4096, held=False):
-    """mu of a conversion from the parameter file, each state held for a quarter and each pair for its slots."""
+def currents(rows, temp_c, code=32):
+    """Iptat and Ibe copies of each chop and swap state and mirror pair, from the parameter file."""
     values = iter(rows)
     t0 = next(values)[1]
     kelvin = temp_c + blocks.KELVIN
@@ -39,18 +39,26 @@ def equations(rows, temp_c, code=32, cycles=4096, held=False):
     ladder = model.ladder((segments[0::2], segments[1::2]), code)
     ratio = [(sum(shares) - share) / share for share in shares]
 
-    def balance(state, pair):
+    flows = {}
+    for index, state in enumerate(states):
         n, vos, g, vbe, r2 = (state[3 * k:3 * k + 3] for k in range(5))
-        dvbe = quad(n) * thermal * (math.log(5) + math.log(ratio[pair] / ratio[0]))
-        iptat = (dvbe + quad(vos)) * quad(g) * shares[0] / shares[pair]
         held = (quad(n) * thermal * math.log(5) + quad(vos)) * quad(g)
-        vbe3 = (vbe[0] - (vbe[0] - vbe[1]) * kelvin / t0 - (vbe[2] - 1) * thermal * math.log(kelvin / t0)
-                + quad(n) * thermal * math.log(iptat / held))
-        return iptat / (iptat + vbe3 / (quad(r2) * ladder))
+        for pair in range(blocks.PAIRS):
+            dvbe = quad(n) * thermal * (math.log(5) + math.log(ratio[pair] / ratio[0]))
+            iptat = (dvbe + quad(vos)) * quad(g) * shares[0] / shares[pair]
+            vbe3 = (vbe[0] - (vbe[0] - vbe[1]) * kelvin / t0 - (vbe[2] - 1) * thermal * math.log(kelvin / t0)
+                    + quad(n) * thermal * math.log(iptat / held))
+            flows[index, pair] = (iptat, vbe3 / (quad(r2) * ladder))
+    return flows
+
+
+def equations(rows, temp_c, code=32, cycles=4096, held=False):
+    """mu of a conversion from the parameter file, each state held for a quarter and each pair for its slots."""
+    flows = currents(rows, temp_c, code)
 
     # each pair's slot balances its own charge
     weights = [1.0, 0, 0, 0, 0, 0] if held else [count / (cycles // 4) for count in slot_cycles(cycles)]
-    return sum(weight * balance(state, pair) for state in states for pair, weight in enumerate(weights)) / 4
+    return sum(weights[pair] * iptat / (iptat + ibe) for (_, pair), (iptat, ibe) in flows.items()) / 4
 
 
 @pytest.fixture(scope="module")
@@ -153,6 +161,49 @@ def test_count_with_mismatched_pairs(binary, tmp_path, held):
         assert len(swap0) == len(swap1) == 1
 
 
+def with_moves(tmp_path, ptat, be):
+    """The typical parameters with each copy's change in the cycles after a DEM move, flat in temperature."""
+    rows, seen = [], {"move_ptat": 0, "move_be": 0}
+    for name, value in read_params(TYPICAL):
+        for kind, changes in (("move_ptat", ptat), ("move_be", be)):
+            if name.startswith(kind + "_c"):
+                value = changes[seen[kind] // 3] if name.endswith("_c0") else 0.0
+                seen[kind] += 1
+        rows.append((name, value))
+    assert seen == {"move_ptat": 3 * blocks.MOVE_CYCLES, "move_be": 3 * blocks.MOVE_CYCLES}
+    params = tmp_path / "moves.params"
+    model.write(rows, params)
+    return rows, params
+
+
+@pytest.mark.parametrize("temp_c, held", [(-40.0, False), (105.0, False), (105.0, True)])
+def test_move_changes_land_in_the_cycles_after_each_move(binary, tmp_path, temp_c, held):
+    # unequal changes in each cycle, so a change in the wrong cycle or on the wrong copy shows
+    ptat, be = [-0.05, 0.03, -0.01], [0.02, -0.04, 0.015]
+    rows, params = with_moves(tmp_path, ptat, be)
+    bits, levels = model.edges(model.simulate(binary, params, tmp_path, "moves", temp=temp_c, cycles=256,
+                                              edges=True, held_pair=held))
+    assert len(bits) == 256
+    levels = [0.0] + levels
+    flows = currents(rows, temp_c)
+    quarter, decision_s = 64, 2e-9
+    position = [0 if held else 6 * (cycle % quarter) // quarter for cycle in range(256)]
+    since, moves = blocks.MOVE_CYCLES, 0
+    for cycle in range(1, 256):
+        if position[cycle] != position[cycle - 1]:
+            since, moves = 0, moves + 1
+        else:
+            since = min(since + 1, blocks.MOVE_CYCLES)
+        state = 2 * (cycle >= 2 * quarter) + (quarter <= cycle < 3 * quarter)
+        iptat, ibe = flows[state, position[cycle]]
+        change_ptat, change_be = (ptat[since], be[since]) if since < blocks.MOVE_CYCLES else (0.0, 0.0)
+        slope = lambda bit: (ibe * (1 + change_be) if bit else -iptat * (1 + change_ptat)) / model.CAP_F
+        # the decision of this cycle's first edge lands 2 ns after it
+        expected = decision_s * slope(bits[cycle - 1]) + (blocks.CYCLE - decision_s) * slope(bits[cycle])
+        assert levels[cycle + 1] - levels[cycle] == pytest.approx(expected, rel=1e-6), f"cycle {cycle}"
+    assert moves == (0 if held else 4 * 5 + 3)
+
+
 def test_garbled_or_short_parameter_file_fails(binary, tmp_path):
     text = TYPICAL.read_text()
     garbled = tmp_path / "garbled.params"
@@ -163,6 +214,52 @@ def test_garbled_or_short_parameter_file_fails(binary, tmp_path):
     short.write_text("\n".join(text.splitlines()[:30]) + "\n")
     with pytest.raises(model.ModelError):
         model.simulate(binary, short, tmp_path, "short", temp=27, cycles=256)
+
+
+def held_entry(pairs, moved):
+    entry = blocks.Held(27.0, 0, 0, 1e-6, 1e-6, 0.0, 0.07, 0.65, 0.65, 0.65)
+    entry.pairs, entry.moved = pairs, moved
+    return entry
+
+
+@pytest.mark.parametrize("strong", [0, 1])
+def test_shares_at_the_5i_node_from_both_positions(strong):
+    # true shares on the 5I node, a drain step of 100 ppm on the 1I node, and pg 0.3 % apart in the two positions
+    truth = [0.998, 0.999, 1.0015, 1.0005, 0.9995, 1.0015]
+    truth[strong] += 0.004
+    step, first, second = 1.0e-4, 1.3e-6, 1.3e-6 * 1.003
+    pairs = [first * share * (1 + step if pair == 0 else 1) for pair, share in enumerate(truth)]
+    moved = [second * share * (1 + step if pair == 1 else 1) for pair, share in enumerate(truth)]
+    entry = held_entry(pairs, moved)
+    mean = sum(truth) / len(truth)
+    assert model.pair_shares(entry) == pytest.approx([share / mean for share in truth], rel=1e-12)
+    assert model.drain_step(entry) == pytest.approx((step, step), rel=1e-9)
+
+    # one position alone carries the drain step into pair 0's share, as the block runs once read it
+    alone = [current * blocks.PAIRS / sum(pairs) for current in pairs]
+    assert alone[0] / (truth[0] / mean) - 1 == pytest.approx(step * 5 / 6, rel=0.01)
+
+
+def test_parameters_carry_the_move_and_the_shares():
+    entries = []
+    for temp, change in ((-40.0, -1.6e-3), (27.0, -1.75e-3), (105.0, -1.8e-3)):
+        for state in blocks.STATES:
+            entry = held_entry([1.0e-6 * (1 + 1e-4)] + [1.0e-6] * 5, [1.0e-6, 1.0e-6 * (1 + 1e-4)] + [1.0e-6] * 4)
+            entry.temp_c, entry.chop, entry.swap = temp, int(state[0]), int(state[1])
+            entry.ladder = {"32": (1e-6, [1e-3] * 6), "31": (1e-6, [1e-3] * 6)}
+            entry.move_ptat, entry.move_be = [change, 2e-4, -3e-5], [1e-5, -1e-4, 2e-5]
+            entries.append(entry)
+    lines = model.parameters(entries)
+    names = [name for name, _ in lines]
+    assert names.count("pair_c0") == blocks.PAIRS
+    assert names.count("move_ptat_c0") == names.count("move_be_c0") == blocks.MOVE_CYCLES
+    assert names.index("move_ptat_c0") > max(index for index, name in enumerate(names) if name == "pair_c2")
+    assert names[-2:] == ["cap_f", "comparator_offset"]
+    shares = [value for name, value in lines if name == "pair_c0"]
+    assert shares == pytest.approx([1.0] * blocks.PAIRS, abs=1e-12)
+    first = [value for name, value in lines if name == "move_ptat_c0"]
+    assert first[0] == pytest.approx(-1.75e-3, rel=1e-9)
+    assert first[1:] == pytest.approx([2e-4, -3e-5], rel=1e-9)
 
 
 def test_vbe_form_recovers_its_parameters():

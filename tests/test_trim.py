@@ -205,6 +205,9 @@ def test_block_run_output_garbled_fails():
         lines.append(f"i_ladder_{code}_0 = 1e-6")
         lines += [f"segment{k}_{code}_0 = 1e-3" for k in range(6)]
     lines += [f"pair{pair}_0 = 8e-7" for pair in range(6)]
+    lines += [f"moved{pair}_0 = 8e-7" for pair in range(6)]
+    lines += [f"move_ptat{cycle}_0 = 1e-11" for cycle in range(blocks.MOVE_CYCLES)]
+    lines += [f"move_be{cycle}_0 = -1e-11" for cycle in range(blocks.MOVE_CYCLES)]
     good = "\n".join(lines)
     assert len(blocks.parse(good, [27])) == 4
     with pytest.raises(blocks.BlockError):
