@@ -56,7 +56,7 @@ model-budget: layout
 
 # whole-circuit conversions at tt with DEM moving and with mirror pair 0 held, each against the model, outside CI
 dem-moves: cosim layout
-	signoff sim $(SIGNOFF_CONFIG) conversion conversion_held --corner tt --at temp=-40,27,105 -j $(or $(JOBS),3) --out build/dem-moves
+	signoff sim $(SIGNOFF_CONFIG) conversion_moving conversion_held --corner tt --at temp=-40,27,105 -j $(or $(JOBS),3) --out build/dem-moves
 
 # ct_control against the model, and its reset in Icarus
 logic:
