@@ -119,7 +119,8 @@ def parameters(held, test_temperature=None):
 
 # MIRROR SHARES
 # Pairs 2 to 5 sit on the 5I node in both positions that the block runs hold, so their sum carries pair 0's
-# current on the 5I node over to the position in which the other four were read.
+# current on the 5I node over to the position in which pairs 1 to 5 were read there. Each entry is one of
+# state 00, whose copies the move's changes are relative to.
 def pair_shares(entry):
     """Each mirror pair's current on the 5I node over the mean pair's."""
     common = sum(entry.pairs[2:]) / sum(entry.moved[2:])
