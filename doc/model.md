@@ -9,12 +9,12 @@ with the same mismatch sample.
 ## Equations
 
 T is the die temperature in kelvin, VT = kT/q, T0 = 300.15 K, s is the chop and swap state that ct_control
-drives, and p is the mirror pair on the 1I node (dem[p] high). The block runs hold pair 0. Each quadratic below
-is c0 + c1 (T - T0) + c2 (T - T0)^2 with its own coefficients.
+drives, and p is the mirror pair on the 1I node (dem[p] high). The block runs read every state with pair 0
+there. Each quadratic below is c0 + c1 (T - T0) + c2 (T - T0)^2 with its own coefficients.
 
 | Quantity | Model |
 |---|---|
-| Mirror pair share | w_p(T), pair p's current over the mean pair's, quadratic |
+| Mirror pair share | w_p(T), pair p's current on the 5I node over the mean pair's, quadratic |
 | Mirror ratio | r_p = (Σ w - w_p) / w_p |
 | ΔVBE of the core | ΔVBE_sp = n_s(T) VT (ln5 + ln(r_p / r_0)), n_s quadratic |
 | Amplifier input difference | Vos_s(T), quadratic |
@@ -22,6 +22,7 @@ is c0 + c1 (T - T0) + c2 (T - T0)^2 with its own coefficients.
 | VBE of Q3 | VG0_s - (VG0_s - VBE0_s) T/T0 - (η_s - 1) VT ln(T/T0) + n_s VT ln(Iptat_sp / Iptat_s0) |
 | Ibe copy out of the integrator | VBE3_sp / (R2_s(T) L(code)), R2_s quadratic |
 | Trim ladder | L(code) = 1 + Σ_k (kept_k if bit k else bypassed_k) - L32, the segments as fractions of R2 and the ladder at code 32 |
+| Copies after a DEM move | Iptat (1 + m_j(T)) and Ibe (1 + e_j(T)) in the cycle j = 0, 1, 2 that follows a change of p, m_j and e_j quadratic |
 | Integrator | slope -Iptat/C while bs = 0, +Ibe/C while bs = 1, held at vcm while rst_int |
 | Comparator | bs = (out < offset) at each rising clk and at the release of rst_int, 2 ns after the edge |
 | Test pins, ΔVBE | ±(ΔVBE_{0 swap, p} + pin_error_swap) while test_en |
@@ -34,7 +35,14 @@ With pair p on the 1I node the mirror ratio is r_p, and pg settles where pair p 
 Iptat copy then scales by w_0/w_p against the held state, Q3's bias with them. A mirror pair that is strong by
 ε reads ΔVBE low by about 1.2ε·n VT in its own position and high by a fifth of that in each other, so the
 first-order error cancels over the six positions that ct_control holds for equal shares of every quarter.
-The model rejects a dem that is not one-hot while the macro is on.
+The shares are taken at one drain voltage, the 5I node's, because the pair on the 1I node carries more
+current by gds times the step between the nodes, and the same factor on every pair cancels in r_p/r_0 and
+in w_0/w_p. The model rejects a dem that is not one-hot while the macro is on.
+
+A DEM move disturbs the loop for a few cycles (see DEM moves below), and the model carries it as each copy's
+mean change over each of the three cycles after the move. The comparator sees the integrator only at the
+clock edges, so a cycle's mean is all that the count needs, and the change reaches the integrator only in a
+cycle whose decision steers that copy into it.
 
 ## Parameters from block runs
 
@@ -44,10 +52,12 @@ signoff writes for the bench's run. One ngspice session runs one transient per t
 
 | Time | State | Read at the end |
 |---|---|---|
-| 0 to 70 us | supply ramp, en at 2 us, chop 0 swap 0, Q3's VBE on the pins | Iptat and Ibe copies, Vos, ΔVBE at the diodes, VBE3, VBE3 at the pins through the 1 GOhm meter, top of R2, each mirror pair's current |
-| 70 to 205 us | chop and swap 01, 10, 11, 45 us each | the same but the pairs' currents |
-| 205 to 210 us | code 31 | each ladder segment's drop and current |
-| 210 to 230 us | ΔVBE on the pins, chop 0, swap 0 then 1 | dvbe_p less dvbe_n through the 1 GOhm meter |
+| 0 to 49.5 us | supply ramp, en at 2 us, chop 0 swap 0, Q3's VBE on the pins, mirror pair 1 on the 1I node | each mirror pair's current |
+| 49.5 to 79.5 us | DEM move to pair 0 at 49.5 us, three clock cycles | the charge of the Iptat and Ibe copies in each cycle |
+| 79.5 to 80 us | | Iptat and Ibe copies, Vos, ΔVBE at the diodes, VBE3, VBE3 at the pins through the 1 GOhm meter, top of R2, each mirror pair's current |
+| 80 to 215 us | chop and swap 01, 10, 11, 45 us each | the same but the pairs' currents |
+| 215 to 220 us | code 31 | each ladder segment's drop and current |
+| 220 to 240 us | ΔVBE on the pins, chop 0, swap 0 then 1 | dvbe_p less dvbe_n through the 1 GOhm meter |
 
 Q3's VBE stays on the pins through the holds, so each state gives its VBE reading at no cost in time. The meter
 then draws about 0.7 nA of Q3's 2 uA bias, which lowers VBE by 9 uV and moves the reading by about 0.002 C, a
@@ -55,12 +65,20 @@ shift that the fit bench's conversion shares. The test_mux path adds about 2 uV 
 tt (vbe_pin_error, in each state).
 
 Each mirror pair's current is the sum of its two units' drain currents (ngspice's `@...[ids]` of the PSP
-instance) at the end of the first hold, an operating point of each temperature. coldtrim/blocks.py finds the
-units in the netlist that signoff hands over, as the PMOS devices of ptat_core with gate pg and drain p0 to p5,
-so the same code reads the schematic and the extracted core, whose instances are named X0, X1 and so on. The
-other five DEM positions are taken from these shares, not from held transients of their own, which would have
-cost six times the block runs. The pair of the 1I node sits at another drain voltage than the other five, and
-the shares at tt read 0.007 % apart for that reason alone, about 0.01 C in the reading.
+instance), read just before the move with pair 1 on the 1I node and at the end of the first hold with pair 0
+there, two operating points of each temperature. coldtrim/blocks.py finds the units in the netlist that
+signoff hands over, as the PMOS devices of ptat_core with gate pg and drain p0 to p5, so the same code reads
+the schematic and the extracted core, whose instances are named X0, X1 and so on. Pairs 1 to 5 give their
+share on the 5I node from the second reading, and pair 0 from the first, carried over by the sum of pairs 2 to
+5, which sit on the 5I node in both. Every DEM position is computed from these shares, not from a held
+transient of its own, which would have cost six times the block runs. The block runs print every figure to
+ten digits (`print` with numdgt = 10), because the drain step is 60 to 110 ppm of a pair's current.
+
+The move is driven as the macro drives it. Pairs 0 and 1 take their dem lines from a 1.2 V kit inverter
+(sg13g2_inv_1, as the benches' output cells) with 0.3 ns input edges, through level_up_bare and the top cell's
+30 fF wire loads, so the shifters' slow rise gives the real break-before-make, and the other four lines are
+held. These devices come last in the deck, so every block above keeps its mismatch draw. The model benches do
+not list level_up_bare, so when signoff's netlist lacks it the deck includes its schematic.
 
 The session saves only the vectors that it reads, and runs its transients one after another without a
 `reset`, which would load the circuit again (about a tenth of the block runs' CPU time) and drop the save list.
@@ -93,6 +111,11 @@ in states 00 and 11 to six digits.
   currents and does not depend on it.
 - The comparator offset is zero. The comparator is not in the block runs, and a fixed offset moves the count by
   one cycle at most at the start of a conversion.
+- Every DEM move is carried as the one that the block runs make, from pair 1 to pair 0 in chop and swap state
+  00. The moves that come with a chop or swap change at a quarter's start get the same change on top of the
+  new state's currents. With mismatch, the measured change also holds the loop's settling between the two
+  positions' currents, which differs from move to move and sums to about zero over a quarter in the circuit,
+  while the model applies the same value at each of the conversion's 23 moves.
 
 ## Production trim
 
@@ -153,9 +176,91 @@ points, and diff_c was +0.036 (tt, -40 C), +0.048 (tt, 27 C), +0.109 (tt, 105 C)
 +0.046, +0.106, +0.033 and +0.055 C. The 0.002 C of the meter's load on Q3 in the block runs, which the
 transistor runs do not have, is part of the difference.
 
+Runs I and G predate the model's DEM move. With the move carried and the shares taken on the 5I node, the tt
+points read +0.007, +0.009 and +0.019 C (run M, under DEM moves). The slow and fast points have not been
+rerun since.
+
+## DEM moves
+
+At each DEM move the pair that leaves the 1I node and the pair that joins it change drain voltage by the step
+between the 5I and 1I nodes (5ΔVBE, 0.29 V at tt, 105 C), and for the few nanoseconds of the bare shifter's
+slow rise the 1I node has no source. The loop answers with a dip of Iptat that lasts about one clock cycle and
+then rings back for another two, always the same way. A conversion moves the pair 23 times (five moves in each
+quarter and one at each of the three later quarter starts) whatever its length, so the dip matters at 256
+cycles and hardly at 4096.
+
+The block runs make one move, from pair 1 to pair 0 at 49.5 us in chop and swap state 00, with the dem lines
+driven as in the macro (see Parameters from block runs). Start-up has settled there to about 20 ppm. Each
+copy's charge into its 1.4 V source is integrated over each of the three clock cycles after the move, on every
+time point of the transient, and taken against the settled current at the end of the first hold, 30 us after
+the move. The model applies each copy's mean change over each of those cycles, and only in the cycles whose
+decision steers that copy into the integrator. The first hold is 10 us longer than before, because 20 us
+after the move the loop was still ringing (failure note "DEM move placed before the loop had settled").
+
+Block runs of the conversion bench at tt, without mismatch (run M below):
+
+| | -40 C | 27 C | 105 C |
+|---|---|---|---|
+| Iptat copy | 399.97 nA | 515.96 nA | 648.71 nA |
+| Iptat change in cycles 0, 1, 2 after the move | -0.169, +0.024, -0.003 % | -0.175, +0.023, -0.003 % | -0.182, +0.022, -0.003 % |
+| Ibe change in cycles 0, 1, 2 | -0.001, -0.002, +0.001 % | +0.001, -0.006, +0.001 % | +0.006, -0.017, +0.002 % |
+| Charge of one move, Iptat and Ibe copies, each steered in throughout | -5.91 and -0.15 fC | -8.03 and -0.24 fC | -10.52 and -0.35 fC |
+| Drain step, a pair's current on the 1I node over the 5I node | +61.5 ppm | +81.7 ppm | +107.1 ppm |
+
+The drain step is 3.7e-4 of a pair's current per volt of the node step. Read at one position, as before, it
+put about five sixths of itself into pair 0's share, and the model's positions 1 to 5 carried about
+1.75 gds ΔV too much Iptat. Taken on the 5I node, the six shares of these runs are equal to seven digits.
+
+Whole-circuit conversions of 256 cycles at tt, each with its own block runs and the model's conversion at the
+same point (run M). "Held" keeps mirror pair 0 on the 1I node in the transistor run (ct_control's dem lines
+held by benches/ct_cosim.v built with HELD_PAIR) and in the model (+held_pair). Readings in °C:
+
+| Point | DEM | Count | Residue | reading_c | error_c | Model reading | diff_c |
+|---|---|---|---|---|---|---|---|
+| -40 C | moving | 105 | -0.4119 | -40.0240 | -0.0240 | -40.0172 | +0.0068 |
+| -40 C | held | 105 | -0.4044 | -40.0053 | -0.0053 | -40.0007 | +0.0047 |
+| 27 C | moving | 131 | -0.1547 | 26.9729 | -0.0271 | 26.9816 | +0.0087 |
+| 27 C | held | not finished | | | | | |
+| 105 C | moving | 160 | -0.1374 | 104.9182 | -0.0818 | 104.9372 | +0.0190 |
+| 105 C | held | 160 | -0.1127 | 104.9862 | -0.0138 | 105.0029 | +0.0167 |
+
+The moves lower the transistors' reading by 0.0187 C at -40 C and 0.0680 C at 105 C, and the model's by
+0.0166 and 0.0657 C. The held run at 27 C had not finished when this was written. Before this change the
+model's diff_c with DEM moving was +0.036, +0.048 and +0.109 C at -40, 27 and 105 C (run I, under Agreement
+with the transistors), and the held runs show what is left once the moves are out of both, +0.005 and
++0.017 C. The model's count equals the transistors' at every point.
+
+Run M: `signoff sim signoff/cold_trim.toml conversion --corner tt -j 1 --out build/dem/moving` (-40 and 105 C,
+started 08:14 UTC), `signoff sim signoff/cold_trim.toml conversion_held --corner tt --at temp=T -j 1
+--out build/dem/held_T` for 105, -40 and 27 C (started 08:20, 09:04 and 09:45 UTC), and
+`signoff sim signoff/cold_trim.toml conversion_moving --corner tt --at temp=27 -j 1 --out build/dem/moving_27`
+(started 09:15 UTC), all on 2026-12-21 on the drawn core, with the code of commit 7787838. Later commits up to
+1ba3bd8, under which the later points started, changed tests, comments, bench entries and the order in which
+a missing block-run figure is reported. The conversion bench's own 27 C point was stopped, because
+conversion_moving ran it. Each point took about 42 minutes of wall time on a loaded machine. `make dem-moves`
+runs the same six points in one command, three at a time.
+
+The move makes the model bench dearer. One tt sample's block runs take 11 823 Newton iterations over the
+three temperatures against 9 835 before (the shifters during the supply ramp, about 100 time points at the move,
+and the 10 us more), and ten 4096-cycle conversions in Icarus take 2.05 to 2.09 s against 1.64 to 1.74 s,
+because each cycle now works out the copies' change. `signoff sim signoff/cold_trim.toml model --corner tt
+--samples 0` before (commit a7ed9aa) and after (commit 1ba3bd8), one warm-up and four pairs in turn,
+2026-12-21 09:47 to 09:55 UTC on a machine shared with other runs, whole-process figures, median (minimum to
+maximum):
+
+| Bench | CPU seconds |
+|---|---|
+| before | 36.1 (26.6 to 38.1) |
+| after | 45.5 (41.7 to 49.0) |
+| ratio, pair by pair | 1.30 (1.21 to 1.56) |
+
+The warm-up pair read 33.8 and 31.1 s. At 90 samples in CI the ratio adds about 14 CPU minutes to the model
+bench and as much again to the planted ladder fault, which reruns it.
+
 ## Trimmed error
 
-The model bench runs the block runs, the trim and then one 4096-cycle conversion every 5 C from -40 to
+The figures below are from run I, before the model carried the DEM move, and have not been rerun at 30
+samples since. The model bench runs the block runs, the trim and then one 4096-cycle conversion every 5 C from -40 to
 105 C at the written code, and prints the highest and lowest error of the sweep in the specification's reading
 (trimmed_max_c, trimmed_min_c) and in the corrected reading (corrected_max_c, corrected_min_c). Figures from
 run I, 30 samples at each corner. The columns "pair 0 held" are the same dice with the mirror's pair 0 on the
