@@ -257,6 +257,23 @@ maximum):
 The warm-up pair read 33.8 and 31.1 s. At 90 samples in CI the ratio adds about 14 CPU minutes to the model
 bench and as much again to the planted ladder fault, which reruns it.
 
+The same dice before and after the change, `signoff sim signoff/cold_trim.toml model --corner tt,slow,fast
+--samples 5 -j 1` on commits a7ed9aa and 1ba3bd8 (2026-12-21, 09:55 and 09:58 UTC), 3 sigma of the five
+samples' extremes in °C, as the rows read them:
+
+| Figure | before | after |
+|---|---|---|
+| trimmed_error_high (slow) | +1.040 | +1.146 |
+| trimmed_error_low (slow) | -1.307 | -1.106 |
+| corrected_error_high_stretch (tt) | +0.341 | +0.353 |
+| corrected_error_low_stretch (fast) | -0.334 | -0.334 |
+
+The untrimmed readings agree die by die but for single counts (0.16 C at 4096 cycles), so the draws did not
+move. The tester's die temperature reads about 0.015 C lower at every corner (die_error_c, tt -0.014 to +0.024 C
+against +0.002 to +0.038 C), which is R29's drain step taken out of the twelve ΔVBE readings at the pins. Five
+samples move the 3 sigma figures by a tenth of a degree with single count flips, so these are no estimate of
+the 30-sample rows.
+
 ## Trimmed error
 
 The figures below are from run I, before the model carried the DEM move, and have not been rerun at 30
