@@ -270,7 +270,7 @@ samples' extremes in °C, as the rows read them:
 
 The untrimmed readings agree die by die but for single counts (0.16 C at 4096 cycles), so the draws did not
 move. The tester's die temperature reads about 0.015 C lower at every corner (die_error_c, tt -0.014 to +0.024 C
-against +0.002 to +0.038 C), which is R29's drain step taken out of the twelve ΔVBE readings at the pins. Five
+against +0.002 to +0.038 C), which is the drain step taken out of the twelve ΔVBE readings at the pins. Five
 samples move the 3 sigma figures by a tenth of a degree with single count flips, so these are no estimate of
 the 30-sample rows.
 
