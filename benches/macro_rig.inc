@@ -40,32 +40,36 @@ Acontrol [dvbe_test dchop_test dtd2 dtd1 dtd0 dbs dswap_test dtest_mode dlong ds
 + [dvbe ddem5 ddem4 ddem3 ddem2 ddem1 ddem0 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone dtest dswap dchop drst den]
 + control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/ct_cosim.vvp"]
-Atocell [den drst dchop dswap dtest dvbe ddem0 ddem1 ddem2 ddem3 ddem4 ddem5]
+Atoline [den drst dchop dswap dtest dvbe ddem0 ddem1 ddem2 ddem3 ddem4 ddem5]
 + [en_logic rst_logic chop_logic swap_logic test_logic vbe_logic dem_logic0 dem_logic1 dem_logic2 dem_logic3
-+ dem_logic4 dem_logic5] tocell
++ dem_logic4 dem_logic5] toline
+.model toline dac_bridge(out_low=0 out_high=1 t_rise=0.12n t_fall=0.12n)
 Acount [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ddone]
 + [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] tocell
 .model tocell dac_bridge(out_low=0 out_high=1.2 t_rise=0.3n t_fall=0.3n)
 
-* STANDARD CELLS ON THEIR OWN 1.2 V SUPPLY
-* ct_control's control outputs reach the macro through inverting output cells, which take half the devices
-* of buffers in every whole-circuit run. The cosimulation hands those lines over inverted.
-XIEN en en_logic cells vss sg13g2_inv_1
-XIRST rst_int rst_logic cells vss sg13g2_inv_1
-XICHOP chop chop_logic cells vss sg13g2_inv_1
-XISWAP swap swap_logic cells vss sg13g2_inv_1
-XITEST test_en test_logic cells vss sg13g2_inv_1
-XIVBE vbe_sel vbe_logic cells vss sg13g2_inv_1
-XIDEM0 dem0 dem_logic0 cells vss sg13g2_inv_1
-XIDEM1 dem1 dem_logic1 cells vss sg13g2_inv_1
-XIDEM2 dem2 dem_logic2 cells vss sg13g2_inv_1
-XIDEM3 dem3 dem_logic3 cells vss sg13g2_inv_1
-XIDEM4 dem4 dem_logic4 cells vss sg13g2_inv_1
-XIDEM5 dem5 dem_logic5 cells vss sg13g2_inv_1
-XTIEHI trim_high cells vss sg13g2_tiehi
-XTIELO trim_low cells vss sg13g2_tielo
-XBBS bs_buffered bs cells vss sg13g2_buf_1
+* OUTPUT CELLS OF THE LOGIC
+* ct_control's control outputs leave through inverting cells (sg13g2_inv_1) on their own 1.2 V supply. Each is
+* modelled by its logic function on that supply, so a line follows the supply while it ramps, with the 0.12 ns
+* edge of the cell driving the macro's shifter. The cosimulation hands those lines over inverted.
+BIEN en vss v = v(cells) * (1 - v(en_logic))
+BIRST rst_int vss v = v(cells) * (1 - v(rst_logic))
+BICHOP chop vss v = v(cells) * (1 - v(chop_logic))
+BISWAP swap vss v = v(cells) * (1 - v(swap_logic))
+BITEST test_en vss v = v(cells) * (1 - v(test_logic))
+BIVBE vbe_sel vss v = v(cells) * (1 - v(vbe_logic))
+BIDEM0 dem0 vss v = v(cells) * (1 - v(dem_logic0))
+BIDEM1 dem1 vss v = v(cells) * (1 - v(dem_logic1))
+BIDEM2 dem2 vss v = v(cells) * (1 - v(dem_logic2))
+BIDEM3 dem3 vss v = v(cells) * (1 - v(dem_logic3))
+BIDEM4 dem4 vss v = v(cells) * (1 - v(dem_logic4))
+BIDEM5 dem5 vss v = v(cells) * (1 - v(dem_logic5))
+
+* TIE CELLS AND THE LOAD ON BS
+Vtiehi trim_high cells 0
+Vtielo trim_low vss 0
 XWBS bs vss cparasitic c=20f                       ; route from the macro to the logic
+CLBS bs vss 2.3f                                   ; input of the logic's sg13g2_buf_1, from its Liberty
 
 * MACRO, TRIM CODE 32, METER ON THE TEST PINS
 XDUT avdd dvdd vss en clk chop swap rst_int dem5 dem4 dem3 dem2 dem1 dem0
