@@ -46,7 +46,6 @@ RAMPS = ["1u", "0.5u"]
 BOLTZMANN_Q = 8.617333262e-5           # k/q, V/K
 KELVIN = 273.15
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SHIFTER = spice.ROOT / "spice" / "level_up_bare.spice"
 
 
 class BlockError(ValueError):
@@ -262,9 +261,8 @@ def deck(header, netlist, temperatures, pin_temperatures=(), ramp=RAMPS[0]):
         raise BlockError(f"standard cells not found at {cells}")
     includes = [f".include {header}", f".include {netlist}", f".include {cells}"]
 
-    # The model benches do not list the shifter, so their netlist lacks it and the schematic is included.
     if not re.search(r"(?im)^\.subckt\s+level_up_bare\s", text):
-        includes.append(f".include {SHIFTER}")
+        raise BlockError(f"the netlist {netlist} has no level_up_bare, which drives the DEM move")
     return "\n".join([body[0], *includes, *body[1:runs],
                       control(temperatures, units, pin_temperatures), *body[runs + 1:]]) + "\n"
 

@@ -271,3 +271,88 @@ calculation.
        is rejected with an error that gives the figure and the bound (``coldtrim.trim``).
      - ``tests/test_trim.py``: both bounds just inside and just outside, high and low, an open-contact read of
        0.3 V, and missing, non-finite or non-positive pin readings.
+
+Review of the DEM landing and of the third phase's plan
+--------------------------------------------------------
+
+The DEM landing was reviewed against the specification with its clean-clone CI run repeated and short trial
+benches of the reviewer's own (R27 to R31). The plan's third phase was then reviewed by reading and hand
+calculation on the kit's model cards (R32 to R34). The findings and their fixes are those of "Review of the
+DEM landing" in the design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - The startup row passed at the locked corners only by the phase of a ring and missed 1 % at five
+       crossings (2.08 % at ff_m40c_3v6). pg carried about 50 pF of Iptat-unit gates against a 4 uA second
+       stage, so the output pole sat near the crossover, and the kick was released with the amplifier
+       saturated.
+     - serious
+     - The second stage runs at 8 uA from one 12/8.25 PMOS load, 16 units' W/L on 99 um2, so pg loses about
+       3100 um2 of gate. XCC is 2.8 pF from a sweep of 1.5 to 3.0 pF. The startup figure is the signed error of
+       largest magnitude from 20 us after en to the end of the window, so a zero crossing of a ring cannot pass.
+     - startup and stability_ptat at every crossing and at the locked corners on the drawn core; project rows
+       startup_settled_target (±0.5 %) and ptat_loop_pm_phase0_target, _phase1_target (60 degrees) at the
+       locked corners; ``make startup-mismatch`` with five samples at tt, slow, fast and ss_105c_3v0
+       (doc/crossed_corners.md).
+   * - R28
+     - Each DEM move dips Iptat by about 0.2 % for a cycle, always the same way. A 256-cycle conversion at tt,
+       105 C read 0.068 C lower with DEM moving than with the pair held, most of that point's diff_c.
+     - minor
+     - The model carries the move. The block runs make one move as the macro drives it, through a kit inverter
+       and level_up_bare, and integrate each copy's charge over the three cycles after it. The model applies
+       each copy's change in those cycles.
+     - ``make dem-moves``: whole-circuit conversions with DEM moving and with pair 0 held at tt at -40, 27 and
+       105 C against the model (doc/model.md, DEM moves).
+   * - R29
+     - The model read each pair's share with pair 0 at the 1I node's drain voltage, so positions 1 to 5
+       carried about 1.75 gds ΔV too much Iptat (+0.014 to +0.024 C at 256 cycles).
+     - minor
+     - Every pair's share is taken on the 5I node: pairs 1 to 5 after the block runs' move, pair 0 from the
+       reading before it.
+     - diff_c of the conversions of ``make dem-moves``; the conversion bench's diff_c at every point.
+   * - R30
+     - The README stated the startup row within ±0.5 % with five mismatch samples while one fast sample read
+       -0.62 %.
+     - minor
+     - The README gives the start-up figures with their mismatch samples as they are, stalls included.
+     - R27's runs.
+   * - R31
+     - While avdd ramps, en_h and en_hb are both low and the start-up's sense and kick nodes had no driver. The
+       clean-clone conversion at tt, -40 C stalled in the ramp and passed only through the bench's rerun.
+     - minor
+     - The start-up's bias XNB takes its gate from avdd, so Ib and the threshold sink exist whenever avdd does
+       (about 45 nA more in power-down at tt). A weak sink mirrored from the bias node (XNK) holds kick low
+       while en and enb are both low (doc/failures/startup-ramp-undriven-nodes.md).
+     - The conversion and supply benches print ramp_reruns, the supply bench through the conversion's own
+       rerun of a ramp stall.
+   * - R32
+     - Cascodes under the DEM switches raise the NMOS switches' sources, and at ss, 3.0 V, -40 C a switch
+       driven to avdd would no longer pass 1 uA.
+     - serious
+     - No cascodes. The model carries the move (R28, R29), and the core is unchanged there.
+     - None needed without cascodes.
+   * - R33
+     - CI's CPU time (about 100 minutes in run G) would take about 150 minutes on a 2-core machine three times
+       slower, past CI's 120.
+     - serious
+     - The rig's output cells of the logic are behavioural inverters on the cells supply with the cells'
+       0.12 ns edge, and the tie cells and bs's buffer are sources and the buffer's input capacitance (36 MOS
+       fewer). The CPU report covers the rows, the planted faults and both configurations, with the wall time
+       that 2 cores would take.
+     - doc/cpu_time.md: attempts 13 to 25 and the side-by-side timing, 0.924 of the DEM landing's CPU time
+       against the 0.7 aimed at (signoff/pending, conversion_cpu).
+   * - R34
+     - A second stage at 8 uA with eight 5/16 NMOS units would put y 45 to 60 mV above gn, 15 to 25 uV of
+       unchopped offset, and sixteen units add about 4 pF on y, against which XCC cannot simply shrink.
+     - minor
+     - Sixteen separate 5/16 units keep the load mirror's current density, and XCC was swept.
+     - chop_offset without mismatch at tt, slow and fast (-3.05, -2.04 and -0.16 uV) and stability_ptat in
+       both chop phases at every crossing against XCC (doc/crossed_corners.md).

@@ -85,9 +85,13 @@ def netlist(tmp_path, with_shifter):
     return path
 
 
-@pytest.mark.parametrize("with_shifter", [False, True])
-def test_deck_includes_the_shifter_only_where_the_netlist_lacks_it(tmp_path, with_shifter):
-    text = blocks.deck("header.spice", netlist(tmp_path, with_shifter), [27])
-    assert (f".include {blocks.SHIFTER}" in text) != with_shifter
+def test_deck_takes_the_shifter_from_the_netlist(tmp_path):
+    text = blocks.deck("header.spice", netlist(tmp_path, True), [27])
+    assert "level_up_bare.spice" not in text
     assert "sg13g2_stdcell.spice" in text
     assert text.count("level_up_bare\n") >= 2
+
+
+def test_deck_without_the_shifter_fails(tmp_path):
+    with pytest.raises(blocks.BlockError, match="level_up_bare"):
+        blocks.deck("header.spice", netlist(tmp_path, False), [27])

@@ -77,8 +77,8 @@ ten digits (`print` with numdgt = 10), because the drain step is 60 to 110 ppm o
 The move is driven as the macro drives it. Pairs 0 and 1 take their dem lines from a 1.2 V kit inverter
 (sg13g2_inv_1, as the benches' output cells) with 0.3 ns input edges, through level_up_bare and the top cell's
 30 fF wire loads, so the shifters' slow rise gives the real break-before-make, and the other four lines are
-held. These devices come last in the deck, so every block above keeps its mismatch draw. The model benches do
-not list level_up_bare, so when signoff's netlist lacks it the deck includes its schematic.
+held. These devices come last in the deck, so every block above keeps its mismatch draw. The model benches
+list level_up_bare among their cells, so the shifter comes from signoff's netlist.
 
 The session saves only the vectors that it reads, and runs its transients one after another without a
 `reset`, which would load the circuit again (about a tenth of the block runs' CPU time) and drop the save list.
