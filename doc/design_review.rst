@@ -310,7 +310,7 @@ DEM landing" in the design review of the architecture.
        and level_up_bare, and integrate each copy's charge over the three cycles after it. The model applies
        each copy's change in those cycles.
      - ``make dem-moves``: whole-circuit conversions with DEM moving and with pair 0 held at tt at -40, 27 and
-       105 C against the model (doc/model.md, DEM moves).
+       105 C against the model, diff_c +0.005 to +0.020 C (doc/model.md, DEM moves).
    * - R29
      - The model read each pair's share with pair 0 at the 1I node's drain voltage, so positions 1 to 5
        carried about 1.75 gds ΔV too much Iptat (+0.014 to +0.024 C at 256 cycles).
@@ -332,7 +332,9 @@ DEM landing" in the design review of the architecture.
        (about 45 nA more in power-down at tt). A weak sink mirrored from the bias node (XNK) holds kick low
        while en and enb are both low (doc/failures/startup-ramp-undriven-nodes.md).
      - The conversion and supply benches print ramp_reruns, the supply bench through the conversion's own
-       rerun of a ramp stall.
+       rerun of a ramp stall. In run L the conversion at slow still reran once, after a stall at 1.36 us with
+       every block off, and the other conversions and eleven crossings of the supply bench did not
+       (doc/failures/conversion-ramp-stall.md, pending row conversion_ramp_stall).
    * - R32
      - Cascodes under the DEM switches raise the NMOS switches' sources, and at ss, 3.0 V, -40 C a switch
        driven to avdd would no longer pass 1 uA.

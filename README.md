@@ -30,31 +30,29 @@ that correct the reading for the spread of VBE at every temperature (doc/datashe
 The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
 extracted layout, and every other block is simulated from its schematic with estimated wire loads. The trimmed
 error comes from the real-number model (doc/model.md), whose parameters come from block runs at the same corner
-and mismatch sample. The figures come from run I: `.ci/run` on a clean clone of commit 24eefb0 with an empty
-HOME, started 2026-12-21 03:12 UTC on 8 cores, which took 52 minutes on a machine about three times slower than
-that of the earlier runs (doc/cpu_time.md). Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with
-every row met but dvbe_ratio, which is recorded as out of reach, and its `signoff run signoff/ptat_core.toml`
-ended SIGNOFF PASS. In run I one of dvbe_ratio's 90 runs stalled (fast, sample 6), which a change of the dvbe
-deck alone removed (doc/failures/dvbe-mux-input-stall.md); the row's figure below is from the deck as
-changed, `signoff sim signoff/cold_trim.toml dvbe --corner tt,slow,fast --samples 30`, 2026-12-21 03:56 UTC.
+and mismatch sample. The figures come from run L: `.ci/run` on a clean clone of commit f4c1fa8 with an empty
+HOME, started 2026-12-21 10:14 UTC on 8 cores of a machine about three times slower than that of the earlier
+runs, with other runs beside it (doc/cpu_time.md). Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN
+with every row met but dvbe_ratio, which is recorded as out of reach, and its
+`signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
 In the Source column, "transistors" is the extracted core with the other blocks' schematics.
 doc/datasheet.md gives the figures with their sources and conditions.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| reading_typical | ±2 C | -0.024, -0.082 C | tt at -40, 105 C | transistors |
-| reading_typical_27 | ±2 C | -0.027 C | tt at 27 C | transistors |
-| reading_corners | ±6 C | -0.86 C (slow), -0.03 C (tt), +1.36 C (fast) | every corner | transistors |
-| model_agreement | ±0.5 C | +0.056 C (and +0.109 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
-| trimmed_error_high, _low | ±2.0 C | +0.98 C (fast), -1.35 C (slow) (3 sigma, 30 samples) | every corner | model |
-| trimmed_error stretch rows | ±1.0 C | -1.35 C at slow, missed (printed, not gating) | slow | model |
-| corrected_error stretch rows | ±1.0 C | +0.35 C (slow), -0.33 C (fast) (3 sigma, 30 samples) | every corner | model |
-| dvbe_ratio | ±0.4 % | 3.86 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
-| chop_offset | ±100 uV | -22.0 uV (3 sigma, 30 samples) | worst at slow | extracted core |
-| startup | ±1 % | +0.26 % | worst at slow | transistors |
-| supply_converting | ≤ 80 uA | 35.0 uA | tt | transistors |
-| supply_powerdown | ≤ 1 uA | 0.070 uA, clock running | fast | transistors |
-| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 54.4 deg | worst at fast | transistors |
+| reading_typical | ±2 C | -0.025, -0.077 C | tt at -40, 105 C | transistors |
+| reading_typical_27 | ±2 C | -0.028 C | tt at 27 C | transistors |
+| reading_corners | ±6 C | -0.87 C (slow), -0.03 C (tt), +1.36 C (fast) | every corner | transistors |
+| model_agreement | ±0.5 C | +0.023 C (and +0.020 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
+| trimmed_error_high, _low | ±2.0 C | +0.96 C (slow), -1.29 C (slow) (3 sigma, 30 samples) | every corner | model |
+| trimmed_error stretch rows | ±1.0 C | -1.29 C at slow, missed (printed, not gating) | slow | model |
+| corrected_error stretch rows | ±1.0 C | +0.42 C (slow), -0.37 C (fast) (3 sigma, 30 samples) | every corner | model |
+| dvbe_ratio | ±0.4 % | 3.88 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
+| chop_offset | ±100 uV | -12.1 uV (3 sigma, 30 samples) | worst at slow | extracted core |
+| startup | ±1 % | +0.11 %, the largest error from 20 us after en | worst at slow | transistors |
+| supply_converting | ≤ 80 uA | 39.2 uA | tt | transistors |
+| supply_powerdown | ≤ 1 uA | 0.130 uA, clock running | fast | transistors |
+| ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 76.7 deg | worst at fast | transistors |
 | vbe_loop_pm | ≥ 45 deg | 72.7 deg | worst at slow | transistors |
 | integrator_pm | ≥ 45 deg | 66.7 deg | worst at fast | transistors |
 | dump_buffer_pm | ≥ 45 deg | 78.8 deg | worst at fast | transistors |
@@ -64,24 +62,32 @@ doc/datasheet.md gives the figures with their sources and conditions.
 The corrected_error rows are the project's own, printed against the specification's stretch limit: they read
 the host's corrected reading (below) from the same dice as trimmed_error.
 
-The drawn core has no DRC error in the kit's deck, and its 83 devices and 24 ports match the schematic. The
+The drawn core has no DRC error in the kit's deck, and its 76 devices and 24 ports match the schematic. The
 five planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, a
 mirror unit drawn on another pair's drain rail fails LVS, the trim ladder's 16-LSB segment drawn at the 8-LSB
 length fails trimmed_error_low, and ct_control's swap decoded from N/2 and its 256-cycle mirror slot taken one
 bit too high each fail the logic bench.
 
-The error after trim in the specification's reading, 3 sigma, is +0.50/-0.42 C at tt, +0.91/-1.35 C at slow and
-+0.98/-0.64 C at fast. The stretch rows stay missed at slow, where the spread of Q3's VBE, which an α trim
+The error after trim in the specification's reading, 3 sigma, is +0.48/-0.42 C at tt, +0.96/-1.29 C at slow and
++0.91/-0.69 C at fast. The stretch rows stay missed at slow, where the spread of Q3's VBE, which an α trim
 cancels only at the trim temperature, sets the mean. The corrected reading removes that spread with the VBE
-read at the trim and reads +0.28/-0.29, +0.35/-0.21 and +0.24/-0.33 C from the same dice, within ±0.5 C at
+read at the trim and reads +0.37/-0.36, +0.42/-0.29 and +0.37/-0.37 C from the same dice, within ±0.5 C at
 every corner. The same dice with mirror pair 0 held through trim and sweep (`make model-held`) are in
 doc/model.md.
 
-A 256-cycle conversion at tt, 27 C gives mu = 0.5111 (131 ones and a residue of -0.155), the model gives the
-same count, and the integrator stays within +0.28 and -0.27 V of vcm. No conversion of run I reran a stalled
-supply ramp. bs stays within 1.34 V and -0.019 V at
-every corner. The startup row holds within ±0.5 % at every locked corner without mismatch, and one of five
-mismatch samples at fast reads -0.62 % (doc/crossed_corners.md). `make convert` runs three conversions at once, tt at -40, 27 and 105 C.
+A 256-cycle conversion at tt, 27 C gives mu = 0.5111 (131 ones and a residue of -0.156), the model gives the
+same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.020 V at
+every corner. In run L the conversion at slow stalled in the supply ramp and ran through the bench's rerun with
+the faster ramp (ramp_reruns = 1, signoff/pending), and the other four conversions and the supply bench did not
+rerun. `make convert` runs three conversions at once, tt at -40, 27 and 105 C.
+
+The startup figure is the largest error of Iptat from 20 us after en to the end of the bench's window. It is
++0.008, +0.107 and -0.016 % at tt, slow and fast on the drawn core, and at most 0.264 % in magnitude at every crossing on the
+schematics. Five mismatch samples read +0.007 to +0.011 % at tt, -0.112 to +0.124 % at slow and -0.018 to
++0.024 % at fast. At the worst crossing, ss_105c_3v0, four samples read -0.340, -0.097, -0.060 and -0.176 %,
+and the fifth stopped with 'timestep too small' at the end of the kick and gave no figure (signoff/pending,
+startup_kick_stall). The PTAT loop's phase margin is at least 76.7 degrees in both chop phases at every
+locked corner and crossing (doc/crossed_corners.md).
 
 The crossings of process, supply and temperature that the specification's ranges allow are in
 doc/crossed_corners.md. The rows that are not met, and the project's own open items, are listed in
@@ -108,10 +114,11 @@ Other targets:
 |---|---|
 | `make layout` | draws the PTAT core (build/ptat_core.gds) and writes its extracted netlist (build/ptat_core.spice) |
 | `make offset-3sigma` | chop_offset at slow with a 3-sigma amplifier offset on one load device, on the schematic |
-| `make startup-mismatch` | the startup bench at tt, slow and fast on the drawn core with five mismatch samples each (doc/crossed_corners.md) |
+| `make startup-mismatch` | the startup bench at tt, slow and fast on the drawn core with five mismatch samples each, and at ss_105c_3v0 on the schematics (doc/crossed_corners.md) |
 | `make crossed` | the shortest block benches at the crossings of process, supply and temperature (doc/crossed_corners.md), outside CI |
 | `make fit` | the fit bench at tt: the fixed conversion, the pins' n(T) and VBE, the trim's step table and the model's typical parameters |
 | `make model-held` | the model bench's dice at every corner with mirror pair 0 held through trim and sweep, as without DEM (doc/model.md) |
+| `make dem-moves` | whole-circuit conversions at tt, -40, 27 and 105 C with DEM moving and with mirror pair 0 held, each against the model (doc/model.md) |
 | `make model-budget` | the model bench without mismatch, and its dice with mismatch on the mirror alone and on Q3 alone, at every corner (the datasheet's error budget) |
 | `make logic` | ct_control's testbench against the model, and its reset test in Icarus |
 | `make plots` | the datasheet's curves from the last `signoff run` of the macro (installs matplotlib with pip first) |

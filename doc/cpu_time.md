@@ -12,39 +12,39 @@ part's measured jobs on two workers: each job goes to the worker that frees firs
 the flow holds both. It ignores the order of jobs within a part and the time signoff takes between
 jobs, and it scales with the speed of the machine that ran the jobs.
 
-Run: .ci/run on a clean clone of commit a7ed9aa (run K), whose signoff run of cold_trim started 2026-12-21 05:21 UTC on 8 cores and that of ptat_core at 06:27 UTC; the machine was shared, so the minutes overstate CPU time.
+Run: .ci/run on a clean clone of commit f4c1fa8 (run L), whose signoff run of cold_trim started 2026-12-21 10:15 UTC on 8 cores and that of ptat_core at 11:29 UTC; the whole .ci/run took 85 minutes. Other runs shared the machine throughout (up to five single-thread simulations beside it), so the minutes overstate CPU time.
 
 | Configuration | Part | Bench or fault | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|---|
-| cold_trim | rows | chop_offset | 90 | 33.9 | 0.5 |
-| cold_trim | rows | conversion | 5 | 173.5 | 36.1 |
-| cold_trim | rows | dvbe | 90 | 13.3 | 0.2 |
-| cold_trim | rows | flow | 1 | 4.9 | 4.9 |
-| cold_trim | rows | logic | 1 | 0.1 | 0.1 |
-| cold_trim | rows | model | 90 | 49.2 | 0.6 |
+| cold_trim | rows | chop_offset | 90 | 38.7 | 0.5 |
+| cold_trim | rows | conversion | 5 | 181.7 | 37.4 |
+| cold_trim | rows | dvbe | 90 | 19.2 | 0.4 |
+| cold_trim | rows | flow | 1 | 4.0 | 4.0 |
+| cold_trim | rows | logic | 1 | 0.0 | 0.0 |
+| cold_trim | rows | model | 90 | 76.5 | 1.1 |
 | cold_trim | rows | ptat_core extraction and LVS | 2 | 0.0 | 0.0 |
-| cold_trim | rows | stability_dump | 3 | 5.1 | 4.5 |
-| cold_trim | rows | stability_int | 3 | 12.1 | 9.3 |
-| cold_trim | rows | stability_ptat | 3 | 3.9 | 3.7 |
-| cold_trim | rows | stability_vbe | 3 | 0.6 | 0.5 |
-| cold_trim | rows | startup | 3 | 0.8 | 0.3 |
-| cold_trim | rows | supply | 2 | 9.6 | 5.0 |
-| cold_trim | faults | dem_slot_bits | 2 | 0.1 | 0.1 |
-| cold_trim | faults | ladder_segment_length | 93 | 45.7 | 0.6 |
+| cold_trim | rows | stability_dump | 3 | 9.6 | 4.8 |
+| cold_trim | rows | stability_int | 3 | 20.1 | 10.5 |
+| cold_trim | rows | stability_ptat | 3 | 4.7 | 3.6 |
+| cold_trim | rows | stability_vbe | 3 | 2.0 | 1.5 |
+| cold_trim | rows | startup | 3 | 1.0 | 0.4 |
+| cold_trim | rows | supply | 2 | 10.2 | 5.6 |
+| cold_trim | faults | dem_slot_bits | 2 | 0.0 | 0.0 |
+| cold_trim | faults | ladder_segment_length | 93 | 51.1 | 0.7 |
 | cold_trim | faults | sense_swapped | 6 | 1.3 | 0.4 |
-| cold_trim | faults | swap_at_half | 2 | 0.1 | 0.1 |
-| ptat_core | rows | chop_offset | 90 | 45.2 | 0.8 |
-| ptat_core | rows | drc | 3 | 0.9 | 0.4 |
+| cold_trim | faults | swap_at_half | 2 | 0.0 | 0.0 |
+| ptat_core | rows | chop_offset | 90 | 48.3 | 0.7 |
+| ptat_core | rows | drc | 3 | 0.7 | 0.3 |
 | ptat_core | rows | ptat_core extraction and LVS | 2 | 0.1 | 0.1 |
-| ptat_core | faults | mirror_drain_swapped | 2 | 0.1 | 0.1 |
+| ptat_core | faults | mirror_drain_swapped | 2 | 0.1 | 0.0 |
 
 | Configuration | Part | Runs | CPU minutes | Wall minutes as run | Two cores, minutes |
 |---|---|---|---|---|---|
-| cold_trim | rows | 296 | 307.0 | 42.5 | 165.1 |
-| cold_trim | faults | 103 | 47.1 | 23.0 | 23.5 |
-| ptat_core | rows | 95 | 46.1 | 6.0 | 23.1 |
-| ptat_core | faults | 2 | 0.1 | 0.1 | 0.1 |
-| all | | 496 | 400.3 | | 211.8 |
+| cold_trim | rows | 296 | 367.9 | 49.2 | 188.2 |
+| cold_trim | faults | 103 | 52.4 | 25.6 | 26.3 |
+| ptat_core | rows | 95 | 49.1 | 6.4 | 24.6 |
+| ptat_core | faults | 2 | 0.1 | 0.1 | 0.0 |
+| all | | 496 | 469.4 | | 239.1 |
 
 ## The rig's output cells
 
@@ -134,14 +134,14 @@ the last pair, which gave the lowest ratio. The other four lie between 0.923 and
 We ran `signoff sim signoff/cold_trim.toml conversion --corner C --at temp=T -j 1` with the change (commit
 d2fba71) at the three locked corners, each at its own temperature, on 2026-12-21 beside the timing above and
 other work: slow from 08:48 UTC, tt from 09:31 UTC and fast from 09:54 UTC. The figures before are those of run
-K, the same tree without the change. At slow and tt every figure stayed within 0.0001 C of run K. The run at
-fast had not finished when these notes were committed.
+K, the same tree without the change. At every corner each figure stayed within 0.0001 C of run K. The run at
+fast ended at 10:24 UTC.
 
 | Corner | Minutes | error_c | error_c before | n1 | n1 before | diff_c | diff_c before | ramp_reruns |
 |---|---|---|---|---|---|---|---|---|
 | slow, -40 C | 43.0 | -0.8649 C | -0.8648 C | 104 | 104 | 0.0357 C | 0.0356 C | 0 |
 | tt, 27 C | 35.1 | -0.0271 C | -0.0271 C | 131 | 131 | 0.0483 C | 0.0483 C | 0 |
-| fast, 105 C | | | +1.3642 C | | 160 | | 0.0561 C | |
+| fast, 105 C | 30.3 | +1.3642 C | +1.3642 C | 160 | 160 | 0.0560 C | 0.0561 C | 0 |
 
 ### Result
 
@@ -347,3 +347,12 @@ met, and neither is the third of the earlier time that we aimed at (signoff/pend
 The slowest conversions since then took 36.1 minutes in run K (tt, 27 C) and 43.0 minutes with the rig's
 output cells (slow, -40 C, on a machine that other work held at a load of about six, 2026-12-21), so the limit
 stays at 90 minutes, a little over twice the slowest.
+
+## The DEM move in the model bench
+
+The block runs now make one DEM move and hold the first state 10 us longer, and the model works out the
+copies' change after each move. A model bench sample costs 1.30 (1.21 to 1.56) of its CPU time before, side by
+side at tt (doc/model.md, DEM moves), about 14 CPU minutes more over the 90 samples of the rows and as much
+again for the planted ladder fault. That misses the second phase's budget of no more than before
+(signoff/pending, model_bench_cpu). The model's change could be limited to the three cycles after a move
+rather than worked out at every decision, which we have not tried.

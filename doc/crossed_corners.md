@@ -97,9 +97,32 @@ falls back on there, and at no crossing at 2.8 or 3.0 pF.
 
 ### Other benches at the crossings
 
-The rest of the earlier table, VBE, integrator and dump PM, chop_offset, dvbe and the supply bench, was not
-rerun with the new amplifier and start-up (they are from 2026-12-20, with the amplifier of the DEM landing).
-The supply bench draws about 4 uA more in the core.
+The supply bench ran at every crossing with the new amplifier and start-up, as the command bench that reruns
+a stall in the supply ramp. Eleven crossings ran to the end with no rerun, and two stopped at the power-down
+edge (doc/failures/supply-powerdown-stall-ff-wcs-m40c-3v6.md, pending row crossed_supply_powerdown_stall).
+Converting, the macro draws about 4 uA more than before, for the second stage's 8 uA, and powered down about
+0.03 to 0.06 uA more, for the start-up's bias.
+
+| Crossing | converting uA | powered down uA | ramp_reruns |
+|---|---|---|---|
+| ss_105c_3v0 | 43.21 | 0.069 | 0 |
+| ff_m40c_3v6 | 35.44 | 0.135 | 0 |
+| ff_105c_3v0 | 52.76 | 0.092 | 0 |
+| tt_m40c_3v0 | 31.71 | 0.074 | 0 |
+| tt_105c_3v0 | 47.50 | 0.077 | 0 |
+| tt_m40c_3v6 | 31.90 | 0.118 | 0 |
+| tt_105c_3v6 | 47.69 | 0.111 | 0 |
+| ss_bcs_m40c | 35.21 | 0.082 | 0 |
+| ss_bcs_105c | 52.72 | 0.082 | 0 |
+| ff_wcs_m40c | stopped at 225.07 us | | |
+| ff_wcs_105c | 43.42 | 0.112 | 0 |
+| ff_wcs_m40c_3v6 | stopped at 225.06 us | | |
+
+The first two rows are from `signoff sim crossed/cold_trim_crossed.toml supply --corner ss_105c_3v0,ff_m40c_3v6,ff_wcs_m40c_3v6 -j 1`
+(2026-12-21, 09:56 to 10:05 UTC, the supply deck as a plain deck), the others from the same command at the
+other nine crossings on commit f4c1fa8 (10:24 to 11:10 UTC). VBE, integrator and dump PM, chop_offset and
+dvbe at the crossings were not rerun with the new amplifier and start-up, and the earlier table's figures for
+them are from 2026-12-20, with the amplifier of the DEM landing.
 
 ### Runs
 

@@ -53,31 +53,29 @@ test mode the tester picks the pair with test_dem (codes 6 and 7 select pairs 0 
 
 Each figure names its source: the whole circuit or a block on transistors (the drawn core extracted, every
 other block from its schematic with estimated wire loads), or the real-number model with parameters from block
-runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run I,
+runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run L,
 described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and HBT, 3.0 V, -40 C) and fast
 (ff, bcs, 3.6 V, 105 C).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.50 (tt), +0.91 (slow), +0.98 (fast) C | ±2.0 C | model |
-| Error after trim, lowest | as above | -0.42 (tt), -1.35 (slow), -0.64 (fast) C | ±2.0 C | model |
-| Error after trim, corrected reading | as above, highest and lowest | +0.28 / -0.29 (tt), +0.35 / -0.21 (slow), +0.24 / -0.33 (fast) C | | model |
-| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | -0.024, -0.027, -0.082 C | ±2 C | transistors |
-| Reading before trim | slow, fast | -0.86 C, +1.36 C | ±6 C | transistors |
-| Model against transistors | residue-corrected reading, the five conversions above | +0.036 to +0.109 C | ±0.5 C | model and transistors |
-| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.86 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
-| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples, worst at slow | -22.0 uV | ±100 uV | extracted core |
-| Iptat settling | 20 us after en, against its final value, worst at slow | +0.26 % | ±1 % | transistors |
-| Supply current, converting | tt | 35.0 uA | 80 uA | transistors |
-| Supply current, powered down | fast, 105 C, clock running | 0.070 uA | 1 uA | transistors |
-| Phase margin | PTAT loop, VBE loop, integrator, dump buffer, each at its worst corner | 54.4, 72.7, 66.7, 78.8 deg | 45 deg | transistors |
+| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.48 (tt), +0.96 (slow), +0.91 (fast) C | ±2.0 C | model |
+| Error after trim, lowest | as above | -0.42 (tt), -1.29 (slow), -0.69 (fast) C | ±2.0 C | model |
+| Error after trim, corrected reading | as above, highest and lowest | +0.37 / -0.36 (tt), +0.42 / -0.29 (slow), +0.37 / -0.37 (fast) C | | model |
+| Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | -0.025, -0.028, -0.077 C | ±2 C | transistors |
+| Reading before trim | slow, fast | -0.87 C, +1.36 C | ±6 C | transistors |
+| Model against transistors | residue-corrected reading, the five conversions above | +0.004 to +0.023 C | ±0.5 C | model and transistors |
+| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.88 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
+| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples, worst at slow | -12.1 uV | ±100 uV | extracted core |
+| Iptat settling | largest error from 20 us after en, against the final value, worst at slow | +0.11 % | ±1 % | transistors |
+| Supply current, converting | tt | 39.2 uA | 80 uA | transistors |
+| Supply current, powered down | fast, 105 C, clock running | 0.130 uA | 1 uA | transistors |
+| Phase margin | PTAT loop, VBE loop, integrator, dump buffer, each at its worst corner | 76.7, 72.7, 66.7, 78.8 deg | 45 deg | transistors |
 | Trim step | tt, 27 C, mean of 63 steps | 0.212 C per code | | block runs (fit bench) |
 | Trim range | codes 0 and 63 against 32, tt, 27 C | -6.91 C, +6.43 C | | block runs (fit bench) |
 
 The stretch rows (±1.0 C after trim) are missed at slow in the specification's reading, where the spread of
-Q3's VBE sets the error after an α trim, and met at every corner in the corrected reading (below). ΔVBE/T is
-from `signoff sim signoff/cold_trim.toml dvbe`, 2026-12-21 03:56 UTC, because one of run I's dvbe runs
-stalled (doc/failures/dvbe-mux-input-stall.md). Dynamic element matching takes the mirror's mismatch out of the
+Q3's VBE sets the error after an α trim, and met at every corner in the corrected reading (below). Dynamic element matching takes the mirror's mismatch out of the
 count and of the tester's die temperature (doc/model.md, "Trimmed error").
 
 ## Trim procedure
@@ -118,13 +116,13 @@ at the trim when its VBE lies more than 12 mV from VBE_typ(T_est) or its k lies 
 slow and fast corners put VBE 5.6 mV above and 3.4 mV below typical on average, with 3 sigma of 2.0 mV from
 mismatch.
 
-Error after trim, -40 to 105 C, 4096-cycle conversions, 3 sigma of 30 samples at each corner (model, run I):
+Error after trim, -40 to 105 C, 4096-cycle conversions, 3 sigma of 30 samples at each corner (model, run L):
 
 | Corner | Specification's reading | Corrected reading |
 |---|---|---|
-| tt | +0.50 / -0.42 C | +0.28 / -0.29 C |
-| slow | +0.91 / -1.35 C | +0.35 / -0.21 C |
-| fast | +0.98 / -0.64 C | +0.24 / -0.33 C |
+| tt | +0.48 / -0.42 C | +0.37 / -0.36 C |
+| slow | +0.96 / -1.29 C | +0.42 / -0.29 C |
+| fast | +0.91 / -0.69 C | +0.37 / -0.37 C |
 
 ### Error budget
 
@@ -143,6 +141,13 @@ others are 3 sigma of 30 samples. Figures in C, highest / lowest.
 | every device (run I) | specification's | +0.50 / -0.42 | +0.91 / -1.35 | +0.98 / -0.64 |
 | every device (run I) | corrected | +0.28 / -0.29 | +0.35 / -0.21 | +0.24 / -0.33 |
 
+- The budget was not rerun on the new amplifier and with the DEM move in the model. Run L's dice read the
+  specification's reading as before within the spread of 30 samples, and the corrected reading wider by 0.06
+  to 0.13 C at each end (above). The same 30 tt dice on the new amplifier with the model before the DEM move
+  (`signoff sim signoff/cold_trim.toml model --corner tt --samples 30`, 2026-12-21 11:16 UTC) read
+  +0.39 / -0.28 C corrected against run L's +0.37 / -0.36 C. Die by die the two models differ by up to 0.15 C,
+  which is one count of a 4096-cycle conversion (0.16 C) moving in X'_trim or in a reading, so the 3 sigma
+  figure of the corrected reading moves by about 0.1 C with small changes of the model alone.
 - Without mismatch the correction takes the slow corner from +0.53 / -0.74 C to +0.18 / +0.00 C and the fast
   corner from +0.33 / -0.51 C to +0.07 / -0.11 C. What is left is count quantization (about 0.18 C a count at
   4096 cycles, once in X'_trim and again in each reading) and VBE curvature that differs from typical.
@@ -169,8 +174,10 @@ second-order conversion T = c0 + c1 μ + c2 μ².
 
 ## Power
 
-Converting, the macro draws about 35 uA from avdd and dvdd at tt. Powered down, every bias node is clamped off
-and the macro draws leakage only. The logic's own power is not included.
+Converting, the macro draws about 39 uA from avdd and dvdd at tt, of which the PTAT amplifier's second stage
+takes 8 uA. Powered down, every bias node is clamped off but the start-up's own bias (about 45 nA at tt), which
+stays on so that the start-up has a defined state while avdd ramps, and the macro otherwise draws leakage only.
+The logic's own power is not included.
 
 ## Curves
 
@@ -186,10 +193,12 @@ The curves are drawn by `make plots` (coldtrim/plots.py) from a signoff run's fo
 
 ## Runs
 
-- Run I: `.ci/run` on a clean clone of commit 24eefb0 with an empty HOME, started 2026-12-21 03:12 UTC on
-  8 cores. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN (dvbe_ratio unmet, recorded as out of
-  reach, with one of its 90 runs stalled), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS. No
-  conversion reran a stalled supply ramp. The curves above were drawn from its folders by
+- Run L: `.ci/run` on a clean clone of commit f4c1fa8 with an empty HOME, started 2026-12-21 10:14 UTC on
+  8 cores, 85 minutes with other runs beside it. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN
+  (dvbe_ratio unmet, recorded as out of reach), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
+  The conversion at slow reran a stalled supply ramp once. The curves above were drawn from its folders by
   `python3 -m coldtrim.plots <clone>/build/signoff/cold_trim --out doc`.
-- The error budget: `make model-budget`, started 2026-12-21 02:31 UTC on the tree of commit 24eefb0.
-- The fit bench: `make fit`, started 2026-12-21 02:28 UTC, typical corner, 11 temperatures from -40 to 105 C.
+- The error budget: `make model-budget`, started 2026-12-21 02:31 UTC on the tree of commit 24eefb0 (run I's
+  circuits, before the new amplifier and the DEM move in the model).
+- The fit bench: `make fit`, started 2026-12-21 10:08 UTC on the tree of commit 5475d17 (whose circuits and
+  model are those of f4c1fa8), typical corner, 11 temperatures from -40 to 105 C.

@@ -177,8 +177,9 @@ points, and diff_c was +0.036 (tt, -40 C), +0.048 (tt, 27 C), +0.109 (tt, 105 C)
 transistor runs do not have, is part of the difference.
 
 Runs I and G predate the model's DEM move. With the move carried and the shares taken on the 5I node, the tt
-points read +0.007, +0.009 and +0.019 C (run M, under DEM moves). The slow and fast points have not been
-rerun since.
+points read +0.007, +0.009 and +0.019 C (run M, under DEM moves). Run L, the clean-clone `.ci/run` of commit
+f4c1fa8 with the new amplifier and start-up (2026-12-21 from 10:14 UTC), reads +0.0070, +0.0087 and +0.0199 C
+at tt, -40, 27 and 105 C, +0.0044 C at slow and +0.0228 C at fast.
 
 ## DEM moves
 
@@ -225,7 +226,7 @@ held by benches/ct_cosim.v built with HELD_PAIR) and in the model (+held_pair). 
 | 105 C | held | 160 | -0.1127 | 104.9862 | -0.0138 | 105.0029 | +0.0167 |
 
 The moves lower the transistors' reading by 0.0187 C at -40 C and 0.0680 C at 105 C, and the model's by
-0.0166 and 0.0657 C. The held run at 27 C had not finished when this was written. Before this change the
+0.0166 and 0.0657 C. The held run of run M at 27 C was stopped before its end. Before this change the
 model's diff_c with DEM moving was +0.036, +0.048 and +0.109 C at -40, 27 and 105 C (run I, under Agreement
 with the transistors), and the held runs show what is left once the moves are out of both, +0.005 and
 +0.017 C. The model's count equals the transistors' at every point.
@@ -239,6 +240,24 @@ started 08:14 UTC), `signoff sim signoff/cold_trim.toml conversion_held --corner
 a missing block-run figure is reported. The conversion bench's own 27 C point was stopped, because
 conversion_moving ran it. Each point took about 42 minutes of wall time on a loaded machine. `make dem-moves`
 runs the same six points in one command, three at a time.
+
+The same six points on the new amplifier and start-up (commit f4c1fa8): the moving points are run L's own
+conversions at tt (`.ci/run` on a clean clone, 2026-12-21 from 10:14 UTC), and the held points
+`signoff sim signoff/cold_trim.toml conversion_held --corner tt --at temp=-40,27,105 -j 3` on the same tree
+(10:53 to 11:31 UTC). Readings in °C:
+
+| Point | DEM | Count | reading_c | error_c | Model reading | diff_c | ramp_reruns |
+|---|---|---|---|---|---|---|---|
+| -40 C | moving | 105 | -40.0251 | -0.0251 | -40.0181 | +0.0070 | 0 |
+| -40 C | held | 105 | -40.0056 | -0.0056 | -40.0009 | +0.0048 | 0 |
+| 27 C | moving | 131 | 26.9725 | -0.0275 | 26.9811 | +0.0087 | 0 |
+| 27 C | held | 131 | 26.9934 | -0.0066 | 27.0009 | +0.0075 | 0 |
+| 105 C | moving | 160 | 104.9225 | -0.0775 | 104.9424 | +0.0199 | 0 |
+| 105 C | held | 160 | 104.9853 | -0.0147 | 105.0027 | +0.0174 | 0 |
+
+The moves lower the transistors' reading by 0.0195, 0.0209 and 0.0628 C at -40, 27 and 105 C, and the model's
+by 0.0172, 0.0198 and 0.0603 C. Every diff_c is within 0.02 C, and the model's count equals the transistors'
+at every point. These six were not run as the one command `make dem-moves`.
 
 The move makes the model bench dearer. One tt sample's block runs take 11 823 Newton iterations over the
 three temperatures against 9 835 before (the shifters during the supply ramp, about 100 time points at the move,

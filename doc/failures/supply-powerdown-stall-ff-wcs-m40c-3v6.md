@@ -13,3 +13,10 @@ Open and not traced. The crossing is cold with fast MOS and a high supply, where
 readily near zero current, and the change moved both the power-down edge of pg (the second stage now sinks
 8 uA) and the start-up's bias, which now stays on in power-down. The other nine crossings of the supply bench
 were not run on this design.
+
+## The other crossings
+
+`signoff sim crossed/cold_trim_crossed.toml supply --corner ff_105c_3v0,tt_m40c_3v0,tt_105c_3v0,tt_m40c_3v6,tt_105c_3v6,ss_bcs_m40c,ss_bcs_105c,ff_wcs_m40c,ff_wcs_105c -j 1`
+on commit f4c1fa8 (2026-12-21, 10:24 to 11:10 UTC), with the supply bench as the command that reruns a ramp
+stall, ran eight of the nine to the end with ramp_reruns = 0. ff_wcs_m40c (3.3 V) stopped the same way, at
+225.069 us on xdut.xcore.xqa1, so the stall follows fast MOS with rppd wcs when cold, at 3.3 V as at 3.6 V.
