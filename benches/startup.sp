@@ -1,20 +1,25 @@
 ptat core start-up after enable
 
 * SUPPLY AND CONTROLS
+* Two starts share the deck. With ramped=0 the supplies stand at {vdd} and the run starts from the operating
+* point with en low. With ramped=1 every supply and high control line ramps from 0 V over tramp, so the run
+* starts from the unpowered circuit, as a die does on its first enable after power-up. en rises at ten in both.
 * The copies below have their own supply, so Vdd carries the core, amplifier and start-up alone.
-Vdd avdd 0 {vdd}
-Vddcopy avddcopy 0 {vdd}
-Ven enx 0 pulse(0 {vdd} 1u 2n 2n 1 2)
-Venb enbx 0 pulse({vdd} 0 1u 2n 2n 1 2)
+.param ramped=0 tramp=5u ten=15u
+Vdd avdd 0 pwl(0 {vdd*(1-ramped)} {tramp} {vdd})
+Vddcopy avddcopy 0 pwl(0 {vdd*(1-ramped)} {tramp} {vdd})
+Vhigh high 0 pwl(0 {vdd*(1-ramped)} {tramp} {vdd})
+Ven enx 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+Venb enbx 0 pwl(0 {vdd*(1-ramped)} {tramp} {vdd} {ten} {vdd} {ten+2n} 0)
 Ren enx en 1k
 Renb enbx enb 1k
 Vchop chop 0 0
-Vchopb chopb 0 {vdd}
+Rchopb high chopb 1k
 Vswap swap 0 0
-Vswapb swapb 0 {vdd}
+Rswapb high swapb 1k
 
 * MIRROR PAIR 0 HELD ON THE 1I NODE
-Vdemon dem_on 0 {vdd}
+Rdemon high dem_on 1k
 Vdemoff dem_off 0 0
 
 * DEVICE UNDER TEST
@@ -64,34 +69,59 @@ XU unit trippg tripdd tripdd sg13_hv_pmos w=6u l=66u
 
 .control
 save i(vmeas) i(vdd) i(vstart)
-tran 50n 201u 0 100n
+
+* START FROM THE OPERATING POINT
+tran 50n 216u 0 100n
 linearize i(vmeas) i(vdd) i(vstart)
 
-* samples at 1 us + 20 us and 1 us + 200 us on the 50 ns grid
+* samples at en + 20 us and en + 200 us on the 50 ns grid
 let iptat = i(vmeas)
 let supply = -i(vdd)
-let ifinal = iptat[4020]
-let err20 = 100*(iptat[420] - ifinal)/ifinal
+let ifinal = iptat[4300]
+let err20 = 100*(iptat[700] - ifinal)/ifinal
 let iua = ifinal*1e6
-let sua = supply[4020]*1e6
+let sua = supply[4300]*1e6
 
 * The figure is the signed error of largest magnitude from 20 us after en to the end, so a ring that
 * happens to cross zero at 20 us does not pass.
-let settling = 100*(iptat[420,4020] - ifinal)/ifinal
+let settling = 100*(iptat[700,4300] - ifinal)/ifinal
 let high = vecmax(settling)
 let low = vecmin(settling)
 let below = abs(low) gt abs(high)
-let err = below*low + (1 - below)*high
-echo "iptat_err_pct = $&err"
+let err_op = below*low + (1 - below)*high
+set err_op = "$&err_op"
+echo "iptat_err_op_pct = $&err_op"
 echo "iptat_err_20us_pct = $&err20"
 echo "iptat_final_ua = $&iua"
 echo "core_supply_ua = $&sua"
 
 * start-up current once started
 let startup = i(vstart)
-let startup_ua = startup[4020]*1e6
+let startup_ua = startup[4300]*1e6
 echo "startup_current_ua = $&startup_ua"
 set unit_final = "$&ifinal"
+
+* START FROM THE SUPPLY RAMP
+alterparam ramped=1
+reset
+tran 50n 216u 0 100n
+linearize i(vmeas)
+let iptat = i(vmeas)
+let ifinal = iptat[4300]
+let err20 = 100*(iptat[700] - ifinal)/ifinal
+let settling = 100*(iptat[700,4300] - ifinal)/ifinal
+let high = vecmax(settling)
+let low = vecmin(settling)
+let below = abs(low) gt abs(high)
+let err_ramp = below*low + (1 - below)*high
+echo "iptat_err_ramp_pct = $&err_ramp"
+echo "iptat_err_ramp_20us_pct = $&err20"
+
+* the locked figure is the worse start
+let err_op = $err_op
+let worse = abs(err_ramp) gt abs(err_op)
+let err = worse*err_ramp + (1 - worse)*err_op
+echo "iptat_err_pct = $&err"
 
 * threshold margin, the final unit current over the unit current at the threshold
 save v(tripdd) v(xtrip.kick) i(vunit)
