@@ -259,8 +259,9 @@ second = [unit for _ in range(SECOND_COUNT) for unit in split(SECOND_W, SECOND_L
 second_load = [(*SECOND_LOAD, "avdd", "pg", "pgo")]
 clamps_p = [(1, 0.45, "avdd", "en", "pg"), (1, 0.45, "avdd", "en", "yc")]
 clamps_n = [(2, 0.45, "y", "en", "yc"), (1, 0.45, "vss", "enb", "gn"), (1, 0.45, "vss", "enb", "y")]
+diode_clamps = [(1, 0.45, "vss", "enb", "da"), (1, 0.45, "vss", "enb", "db")]  # beside the resistors, on short tracks
 
-columns = [(NMOS, swaps, "vss"), (NMOS, dem, "vss"), (PMOS, mirror, "avdd"), (PMOS, copies, "avdd"),
+columns = [(NMOS, swaps + diode_clamps, "vss"), (NMOS, dem, "vss"), (PMOS, mirror, "avdd"), (PMOS, copies, "avdd"),
            (NMOS, input_chopper, "vss"), (PMOS, common_centroid(pair_a, pair_b), "tail"),
            (NMOS, common_centroid(load_a, load_b), "vss"), (NMOS, load_chopper, "vss")]
 columns += [(NMOS, second[at:at + 8], "vss") for at in range(0, len(second), 8)]

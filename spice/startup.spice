@@ -26,8 +26,12 @@ XN7 kick enb vss vss sg13_hv_nmos w=1u l=2u
 XNK kick bias vss vss sg13_hv_nmos w=0.3u l=3u      ; a tenth of Ib, holds kick low while en and enb are both low
 
 * KICK
-* The resistor sets the kick at about 10 to 17 uA, so that it varies with supply and process far less than a
-* bare device would.
+* The resistor sets the kick at about 19 to 31 uA, so that it varies with supply and process far less than a
+* bare device would. At half that current the loop at slow fell 27 to 39 % below its final current after the
+* kick, and 20 us after en it was still up to 0.7 % off in five mismatch samples.
+* XCK stretches the kick's release from about 40 to 130 ns at slow. The faster release stopped 3 to 5 of 100
+* cold mismatch runs of the dvbe bench with 'timestep too small'.
 XK pg kick dk vss sg13_hv_nmos w=4u l=1u
-XRK dk vss vss rppd w=0.5u l=300u b=0               ; 156 kOhm
+XRK dk vss vss rppd w=0.5u l=150u b=0               ; 78 kOhm
+XCK kick vss cap_cmim w=12.9u l=12.9u               ; 0.25 pF
 .ends startup
