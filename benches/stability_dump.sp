@@ -79,7 +79,9 @@ Ii 0 vdump dc 0 ac 0
 .control
 * ngspice falls back on a transient operating point where gmin and source stepping fail, 10 us long by
 * default. At slow it stopped there with vbe_conv out of regulation, so the stability decks run it for 300 us.
-optran 1 1 1 100n 300u 0
+* At a 100 ns step it stopped with 'timestep too small' in one held state at tt on the drawn core with the
+* diode clamps, so this deck steps at 50 ns.
+optran 1 1 1 50n 300u 0
 save v(vdump) v(fb) v(vcm) v(pg) v(avdd) v(vbe) v(xvbe.top) i(vi)
 let pm = vector(2)
 let offset = vector(2)
