@@ -358,3 +358,8 @@ DEM landing" in the design review of the architecture.
      - Sixteen separate 5/16 units keep the load mirror's current density, and XCC was swept.
      - chop_offset without mismatch at tt, slow and fast (-3.05, -2.04 and -0.16 uV) and stability_ptat in
        both chop phases at every crossing against XCC (doc/crossed_corners.md).
+   * - R37
+     - After power-up the diode side stays charged at -40 C, and Iptat at slow was 2.6 % low 20 us after en.
+     - serious
+     - XDA and XDB empty it while en is low. Kick doubled, release slowed.
+     - Rows startup, startup_ramp.

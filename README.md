@@ -30,11 +30,10 @@ that correct the reading for the spread of VBE at every temperature (doc/datashe
 The PTAT core with its chopped amplifier is drawn (doc/layout.md). Every row that holds the core simulates its
 extracted layout, and every other block is simulated from its schematic with estimated wire loads. The trimmed
 error comes from the real-number model (doc/model.md), whose parameters come from block runs at the same corner
-and mismatch sample. The figures come from run L: `.ci/run` on a clean clone of commit f4c1fa8 with an empty
-HOME, started 2026-12-21 10:14 UTC on 8 cores of a machine about three times slower than that of the earlier
-runs, with other runs beside it (doc/cpu_time.md). Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN
-with every row met but dvbe_ratio, which is recorded as out of reach, and its
-`signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
+and mismatch sample. The figures come from run Q: `.ci/run` on a clean clone of commit a6a2b03 with an empty
+HOME, started 2026-12-22 01:18 UTC on 8 cores, 37 minutes with no other run beside it. Its
+`signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN with every row met but dvbe_ratio, which is recorded
+as out of reach, and its `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
 In the Source column, "transistors" is the extracted core with the other blocks' schematics.
 doc/datasheet.md gives the figures with their sources and conditions.
 
@@ -43,13 +42,13 @@ doc/datasheet.md gives the figures with their sources and conditions.
 | reading_typical | ±2 C | -0.025, -0.077 C | tt at -40, 105 C | transistors |
 | reading_typical_27 | ±2 C | -0.028 C | tt at 27 C | transistors |
 | reading_corners | ±6 C | -0.87 C (slow), -0.03 C (tt), +1.36 C (fast) | every corner | transistors |
-| model_agreement | ±0.5 C | +0.023 C (and +0.020 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
-| trimmed_error_high, _low | ±2.0 C | +0.96 C (slow), -1.29 C (slow) (3 sigma, 30 samples) | every corner | model |
-| trimmed_error stretch rows | ±1.0 C | -1.29 C at slow, missed (printed, not gating) | slow | model |
-| corrected_error stretch rows | ±1.0 C | +0.42 C (slow), -0.37 C (fast) (3 sigma, 30 samples) | every corner | model |
-| dvbe_ratio | ±0.4 % | 3.88 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
-| chop_offset | ±100 uV | -12.1 uV (3 sigma, 30 samples) | worst at slow | extracted core |
-| startup | ±1 % | +0.11 %, the largest error from 20 us after en | worst at slow | transistors |
+| model_agreement | ±0.5 C | +0.022 C (and +0.017 C at tt, 105 C, outside the row) | worst at fast | model and transistors |
+| trimmed_error_high, _low | ±2.0 C | +1.05 C (slow), -1.22 C (slow) (3 sigma, 30 samples) | every corner | model |
+| trimmed_error stretch rows | ±1.0 C | +1.05 and -1.22 C at slow, missed (printed, not gating) | slow | model |
+| corrected_error stretch rows | ±1.0 C | +0.33 C (slow), -0.35 C (fast) (3 sigma, 30 samples) | every corner | model |
+| dvbe_ratio | ±0.4 % | 3.85 % (3 sigma, 30 samples), unmet, out of reach | worst at fast | extracted core |
+| chop_offset | ±100 uV | -23.2 uV (3 sigma, 30 samples) | worst at slow | extracted core |
+| startup, startup_ramp | ±1 % | +0.077 %, the largest error from 20 us after en, from the supply-ramp start | worst at slow | transistors |
 | supply_converting | ≤ 80 uA | 39.2 uA | tt | transistors |
 | supply_powerdown | ≤ 1 uA | 0.130 uA, clock running | fast | transistors |
 | ptat_loop_pm_phase0, phase1 | ≥ 45 deg | 76.7 deg | worst at fast | transistors |
@@ -62,32 +61,35 @@ doc/datasheet.md gives the figures with their sources and conditions.
 The corrected_error rows are the project's own, printed against the specification's stretch limit: they read
 the host's corrected reading (below) from the same dice as trimmed_error.
 
-The drawn core has no DRC error in the kit's deck, and its 76 devices and 24 ports match the schematic. The
+The drawn core has no DRC error in the kit's deck, and its 86 devices and 24 ports match the schematic. The
 five planted faults are caught: the sense switches exchanged in schematic and layout fail the startup row, a
 mirror unit drawn on another pair's drain rail fails LVS, the trim ladder's 16-LSB segment drawn at the 8-LSB
 length fails trimmed_error_low, and ct_control's swap decoded from N/2 and its 256-cycle mirror slot taken one
 bit too high each fail the logic bench.
 
-The error after trim in the specification's reading, 3 sigma, is +0.48/-0.42 C at tt, +0.96/-1.29 C at slow and
-+0.91/-0.69 C at fast. The stretch rows stay missed at slow, where the spread of Q3's VBE, which an α trim
+The error after trim in the specification's reading, 3 sigma, is +0.37/-0.44 C at tt, +1.05/-1.22 C at slow and
++0.97/-0.66 C at fast. The stretch rows stay missed at slow, where the spread of Q3's VBE, which an α trim
 cancels only at the trim temperature, sets the mean. The corrected reading removes that spread with the VBE
-read at the trim and reads +0.37/-0.36, +0.42/-0.29 and +0.37/-0.37 C from the same dice, within ±0.5 C at
+read at the trim and reads +0.31/-0.32, +0.33/-0.28 and +0.25/-0.35 C from the same dice, within ±0.5 C at
 every corner. The same dice with mirror pair 0 held through trim and sweep (`make model-held`) are in
 doc/model.md.
 
 A 256-cycle conversion at tt, 27 C gives mu = 0.5111 (131 ones and a residue of -0.156), the model gives the
-same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.020 V at
-every corner. In run L the conversion at slow stalled in the supply ramp and ran through the bench's rerun with
+same count, and the integrator stays within +0.28 and -0.27 V of vcm. bs stays within 1.34 V and -0.019 V at
+every corner. In run Q the conversion at slow stalled in the supply ramp and ran through the bench's rerun with
 the faster ramp (ramp_reruns = 1, signoff/pending), and the other four conversions and the supply bench did not
 rerun. `make convert` runs three conversions at once, tt at -40, 27 and 105 C.
 
-The startup figure is the largest error of Iptat from 20 us after en to the end of the bench's window. It is
-+0.008, +0.107 and -0.016 % at tt, slow and fast on the drawn core, and at most 0.264 % in magnitude at every crossing on the
-schematics. Five mismatch samples read +0.007 to +0.011 % at tt, -0.112 to +0.124 % at slow and -0.018 to
-+0.024 % at fast. At the worst crossing, ss_105c_3v0, four samples read -0.340, -0.097, -0.060 and -0.176 %,
-and the fifth stopped with 'timestep too small' at the end of the kick and gave no figure (signoff/pending,
-startup_kick_stall). The PTAT loop's phase margin is at least 76.7 degrees in both chop phases at every
-locked corner and crossing (doc/crossed_corners.md).
+The startup bench starts the core twice: from the operating point with en low, and from the supplies ramped
+up from 0 V with en 10 us after the ramp, as on the first enable after power-up. The startup figure is the
+largest error of Iptat from 20 us after en to the end of the bench's window, from the worse of the two starts,
+and the row startup_ramp holds the ramp start alone. On the drawn core it is +0.072, +0.077 and +0.047 % at tt,
+slow and fast, set at slow by the ramp start (+0.060 % from the operating point). The diode side is emptied
+while en is low, so both starts begin from the same diode-side state. In the runs of doc/crossed_corners.md
+the startup figure is at most 0.20 % in magnitude at every crossing on the schematics, set at ss_105c_3v0 by
+the operating-point start, and five mismatch samples read +0.015 to +0.078 % at tt, -0.040 to +0.124 % at
+slow and -0.039 to +0.091 % at fast, and -0.629 to +0.065 % at ss_105c_3v0. The PTAT loop's phase margin is at
+least 76.7 degrees in both chop phases at every locked corner and crossing.
 
 The crossings of process, supply and temperature that the specification's ranges allow are in
 doc/crossed_corners.md. The rows that are not met, and the project's own open items, are listed in

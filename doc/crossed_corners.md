@@ -24,7 +24,9 @@ against Iptat, and it is kept as a case of its own.
 
 - startup, stability_ptat: pg carries the macro's 16 Iptat units outside the core and start-up (vbe_conv 10,
   integrator 3, steering 2, vcm_ref 1), vbe_conv's power-down clamp and the top's 100 fF of wire.
-  startup also prints the start-up block's own current once started, and the threshold margin: a second
+  startup runs twice: from the operating point with en low, and from every supply and high control line
+  ramped up from 0 V in 5 us, with en 10 us after the ramp, as on the first enable after power-up. It also
+  prints the start-up block's own current once started, and the threshold margin: a second
   copy of the block on its own supply, with its pg swept at DC, gives the unit current at which the kick
   falls, and the margin is the final unit current over it.
 - stability_vbe: one vbe_conv on a real ptat_core and startup, so Iptat follows the rppd and hbt corners.
@@ -50,31 +52,35 @@ regulation is rejected (doc/failures/stability-false-operating-point.md).
 ## Results at the crossings
 
 Figures are from the schematics of the design as committed: the amplifier's second stage at 8 uA from one
-12/8.25 PMOS load over sixteen 5/16 NMOS units, XCC at 2.8 pF (findings R27 and R34), and the start-up's bias
-taken from avdd (R31). The startup figure is the signed error of largest magnitude from 20 us after en to the
-end of the bench's window (201 us), and the column "at 20 us" is the error at that instant alone. The columns
-"before" are the same benches with the amplifier of the DEM landing (the earlier table of this note, 20 us
-point only). PM is in degrees and the smaller of the two swap states in each chop phase, the Iptat error in %.
+12/8.25 PMOS load over sixteen 5/16 NMOS units, XCC at 2.8 pF (findings R27 and R34), the start-up's bias
+taken from avdd (R31), and the diode side emptied in power-down with the kick at 78 kOhm and 0.25 pF (R37).
+The startup figure is the signed error of largest magnitude from 20 us to 200 us after en, from the
+operating point ("op") and from the supply ramp ("ramp"). The startup row reads the worse of the two, and
+startup_ramp the second. PM is in degrees and the smaller of the two swap states in each chop phase, the
+Iptat error in %. The column "PTAT PM before" is the amplifier of the DEM landing.
 
-| Crossing | startup % | at 20 us | before | threshold margin | PTAT PM phase 0 / 1 | PTAT PM before |
-|---|---|---|---|---|---|---|
-| ss_105c_3v0 | -0.264 | -0.264 | 1.54 | 7.52 | 85.3 / 85.3 | 64.9 |
-| ff_m40c_3v6 | +0.073 | +0.073 | 2.08 | 5.38 | 77.3 / 77.3 | 53.9 |
-| ff_105c_3v0 | +0.131 | +0.131 | 0.49 | 7.27 | 77.7 / 77.7 | 55.8 |
-| tt_m40c_3v0 | +0.003 | +0.003 | 0.11 | 6.74 | 81.4 / 81.4 | 58.8 |
-| tt_105c_3v0 | +0.155 | +0.155 | 1.60 | 7.39 | 81.7 / 81.7 | 60.6 |
-| tt_m40c_3v6 | +0.045 | +0.045 | 1.35 | 5.51 | 81.5 / 81.6 | 58.7 |
-| tt_105c_3v6 | +0.016 | +0.016 | 0.22 | 6.31 | 81.7 / 81.7 | 60.6 |
-| ss_bcs_m40c | +0.007 | +0.007 | 0.48 | 6.53 | 80.4 / 80.4 | 57.3 |
-| ss_bcs_105c | +0.160 | +0.160 | 1.06 | 7.30 | 80.6 / 80.6 | 59.1 |
-| ff_wcs_m40c | +0.030 | +0.012 | 0.52 | 5.62 | 82.4 / 82.4 | 59.9 |
-| ff_wcs_105c | +0.009 | +0.009 | 0.24 | 6.32 | 82.6 / 82.6 | 61.7 |
-| ff_wcs_m40c_3v6 | +0.067 | +0.060 | 0.57 | 5.15 | 82.3 / 82.3 | 59.9 |
+| Crossing | startup op % | startup ramp % | threshold margin | PTAT PM phase 0 / 1 | PTAT PM before |
+|---|---|---|---|---|---|
+| ss_105c_3v0 | -0.196 | -0.195 | 7.52 | 85.3 / 85.3 | 64.9 |
+| ff_m40c_3v6 | +0.098 | +0.095 | 5.38 | 77.2 / 77.2 | 53.9 |
+| ff_105c_3v0 | +0.111 | +0.111 | 7.27 | 77.7 / 77.7 | 55.8 |
+| tt_m40c_3v0 | +0.068 | +0.075 | 6.74 | 81.4 / 81.4 | 58.8 |
+| tt_105c_3v0 | +0.140 | +0.139 | 7.39 | 81.7 / 81.7 | 60.6 |
+| tt_m40c_3v6 | +0.102 | +0.100 | 5.51 | 81.7 / 81.6 | 58.7 |
+| tt_105c_3v6 | +0.046 | +0.046 | 6.31 | 81.7 / 81.7 | 60.6 |
+| ss_bcs_m40c | +0.059 | +0.064 | 6.53 | 80.3 / 80.4 | 57.3 |
+| ss_bcs_105c | +0.144 | +0.144 | 7.30 | 80.6 / 80.6 | 59.1 |
+| ff_wcs_m40c | +0.075 | +0.074 | 5.62 | 82.8 / 82.8 | 59.9 |
+| ff_wcs_105c | +0.032 | +0.032 | 6.32 | 82.6 / 82.6 | 61.7 |
+| ff_wcs_m40c_3v6 | +0.118 | +0.116 | 5.15 | 82.3 / 82.3 | 59.9 |
 
-Every crossing now holds the startup row with room (0.26 % at worst, at ss_105c_3v0) and our own targets: the
-largest error from 20 us within 0.5 % and the PTAT PM at least 60 degrees in both chop phases (rows
-startup_settled_target, ptat_loop_pm_phase0_target and ptat_loop_pm_phase1_target). The threshold margin is
-unchanged to its three digits, so the start-up's new bias left the threshold where it was.
+Every crossing holds the startup and startup_ramp rows with room from either start (0.20 % at worst, at
+ss_105c_3v0, set by the start from the operating point) and our own targets: the largest error from 20 us
+within 0.5 % and the PTAT PM at least 60 degrees in both chop phases (rows startup_settled_target,
+ptat_loop_pm_phase0_target and ptat_loop_pm_phase1_target). The drawn core in place of the schematic, through
+a scratch copy of this configuration outside the project, reads at most +0.247 % (ss_bcs_105c, from the
+operating point). The threshold margin is unchanged to its three digits by the start-up's bias from avdd and
+by the stronger kick.
 
 ### XCC
 
@@ -120,9 +126,12 @@ Converting, the macro draws about 4 uA more than before, for the second stage's 
 
 The first two rows are from `signoff sim crossed/cold_trim_crossed.toml supply --corner ss_105c_3v0,ff_m40c_3v6,ff_wcs_m40c_3v6 -j 1`
 (2026-12-21, 09:56 to 10:05 UTC, the supply deck as a plain deck), the others from the same command at the
-other nine crossings on commit f4c1fa8 (10:24 to 11:10 UTC). VBE, integrator and dump PM, chop_offset and
-dvbe at the crossings were not rerun with the new amplifier and start-up, and the earlier table's figures for
-them are from 2026-12-20, with the amplifier of the DEM landing.
+other nine crossings on commit f4c1fa8 (10:24 to 11:10 UTC). The supply bench was not rerun at the crossings
+with the diode clamps and the stronger kick. The VBE, integrator and dump PM at the twelve crossings on the
+schematics, with both (2026-12-22, 00:50 to 01:15 UTC), are 64.1 (ff_m40c_3v6) to 83.4 degrees for VBE, 66.4
+to 70.2 for the integrator and 78.8 to 81.3 for the dump buffer, with vdump - vcm from -23.4 to +27.8 mV.
+chop_offset and dvbe at the crossings were not rerun, and the earlier table's figures for them are from
+2026-12-20, with the amplifier of the DEM landing.
 
 ### Runs
 
@@ -139,31 +148,40 @@ signoff/cold_trim.toml for the locked corners.
 | XCC 2.8 pF, crossings | `startup`, `stability_ptat` | 09:04 to 09:13 |
 | XCC 2.8 pF, drawn core | `startup`, `stability_ptat` at the locked corners | 09:03, 09:14 to 09:18 |
 
+The startup figures of the first table and of the drawn core below are from the circuit of commit 34aee4a
+(R37), `signoff sim CONFIG startup -j 8` with `--samples 5` at the locked corners, at 23:39 to 23:41 UTC,
+and the PTAT PM of the first table from `stability_ptat -j 1` at the crossings, 2026-12-22 00:00 to 00:11 UTC.
+
 ## Locked corners
 
 ### Start-up and PTAT loop on the drawn core
 
-The startup row is judged on the drawn core with the mirror's DEM pairs. The figures are from `signoff sim
-signoff/cold_trim.toml startup --corner tt,slow,fast -j 2` and the same with `stability_ptat` (2026-12-21,
-09:03 and 09:14 to 09:18 UTC), and the mismatch samples from `make startup-mismatch` (2026-12-21 09:42 to 09:46 UTC). The
-columns "before" are run F (2026-12-20 20:06 UTC), with the amplifier of the DEM landing and its 20 us point.
+The startup row is judged on the drawn core with the mirror's DEM pairs, from the worse of the bench's two
+starts. The figures are from `signoff sim signoff/cold_trim.toml startup --corner tt,slow,fast --samples 5
+-j 8` and `signoff sim crossed/cold_trim_crossed.toml startup --corner ss_105c_3v0 --samples 5`, the two
+halves of `make startup-mismatch` (2026-12-21, 23:39 to 23:41 UTC), and `stability_ptat` at the locked
+corners (23:52 UTC), with the circuit of commit 34aee4a. The columns "at 20 us" are the error at that instant
+alone, and "PTAT PM before" is run F (2026-12-20 20:06 UTC), with the amplifier of the DEM landing.
 
-| Corner | startup % | at 20 us | before | threshold margin | PTAT PM phase 0 / 1 | PTAT PM before |
-|---|---|---|---|---|---|---|
-| tt | +0.008 | +0.008 | -0.045 | 6.32 | 80.5 / 80.8 | 58.3 |
-| slow | +0.107 | +0.070 | +0.260 | 6.93 | 84.2 / 84.3 | 61.7 |
-| fast | -0.016 | -0.003 | -0.135 | 6.23 | 76.7 / 76.7 | 54.4 |
+| Corner | startup op % | at 20 us | startup ramp % | at 20 us | threshold margin | PTAT PM phase 0 / 1 | PTAT PM before |
+|---|---|---|---|---|---|---|---|
+| tt | +0.072 | +0.072 | +0.072 | +0.072 | 6.32 | 80.6 / 80.6 | 58.3 |
+| slow | +0.060 | +0.057 | +0.077 | +0.069 | 6.93 | 84.2 / 84.3 | 61.7 |
+| fast | +0.047 | +0.047 | +0.047 | +0.047 | 6.23 | 76.7 / 76.7 | 54.4 |
 
-| Corner | startup %, samples 1 to 5 | threshold margin |
+Mismatch samples 1 to 5, from the operating point and from the ramp:
+
+| Corner | startup op / ramp %, samples 1 to 5 | threshold margin |
 |---|---|---|
-| tt | +0.008, +0.009, +0.007, +0.011, +0.009 | 5.55 to 6.78 |
-| slow | +0.124, +0.105, -0.112, +0.070, +0.106 | 5.95 to 7.63 |
-| fast | -0.018, -0.016, +0.024, +0.024, -0.016 | 5.52 to 6.53 |
-| ss_105c_3v0, schematics | -0.340, -0.097, -0.060, -0.176, no figure | 7.09 to 8.40 |
+| tt | +0.074 / +0.074, +0.015 / +0.015, +0.078 / +0.078, +0.048 / +0.049, +0.055 / +0.055 | 6.16 to 6.86 |
+| slow | +0.046 / +0.059, +0.091 / +0.124, +0.030 / -0.040, +0.095 / +0.121, +0.090 / +0.116 | 6.67 to 7.47 |
+| fast | +0.060 / +0.059, -0.039 / -0.039, +0.091 / +0.090, -0.025 / -0.025, -0.023 / -0.023 | 6.01 to 6.76 |
+| ss_105c_3v0, schematics | -0.398 / -0.396, -0.358 / -0.357, -0.235 / -0.234, +0.065 / +0.065, -0.629 / -0.625 | 7.23 to 8.13 |
 
-Every sample that ran holds the 0.5 % target. Sample 5 at ss_105c_3v0 stopped with 'timestep too small' at
-the end of the kick, so that row is not met (doc/failures/kick-timestep-stalls.md). Before this change, one
-fast sample read -0.62 % at 20 us (run F's `make startup-mismatch`, 2026-12-20 20:47 UTC).
+Every sample ran to the end. The locked corners hold the 0.5 % target in every sample, and the slow corner
+over 100 samples from the ramp reads 3 sigma -0.23 / +0.34 % (worst -0.50 %). ss_105c_3v0 is the worst point:
+sample 5 misses the target, and over 30 samples it reads 3 sigma -0.73 / +0.31 %, within the startup row
+(doc/failures/startup-first-enable-after-power-up.md).
 
 ### Other benches at the locked corners
 
@@ -188,9 +206,9 @@ temp=27 -j 1`, ran with XCC at 2.4 pF (2026-12-21, 08:36 to 09:24 UTC): error_c 
 mu 0.511, ramp_reruns 0, block_reruns 0. With XCC at 2.8 pF, as committed (09:25 to 10:05 UTC), it read
 error_c -0.031 C, diff_c +0.047 C, mu 0.511, ramp_reruns 0 and block_reruns 0.
 
-The VBE, integrator and dump PM (74.6, 72.7 and 73.8 degrees for VBE, 66.7 to 70.0 for the integrator, 78.8
-to 81.6 for the dump buffer) and vdump - vcm are from run F, with the amplifier of the DEM landing, and were
-not rerun.
+On the drawn core with the diode clamps and the stronger kick (2026-12-22, 00:50 to 01:05 UTC), the VBE PM is
+74.6, 72.7 and 73.8 degrees at tt, slow and fast, the integrator's 68.6, 70.0 and 66.7, and the dump
+buffer's 80.3, 81.6 and 78.8, with vdump - vcm from -22.8 to +27.6 mV.
 
 
 ## Steering cascodes (finding R20)
@@ -255,6 +273,5 @@ before and 1.14 mV after (`--samples 10`, 19:25 UTC).
   (doc/failures/supply-powerdown-stall-ff-wcs-m40c-3v6.md). The other benches were not run.
 - No whole-circuit conversion was run at the crossings.
 - At the start of the kick the diode nodes and vbe_conv's vbe swing to about -0.5 V, where the substrate
-  junctions clamp them, with the old amplifier as with the new. It set off a timestep stall in six slow
-  samples of chop_offset on the drawn core at XCC 2.4 pF, and in one of five mismatch samples of the startup
-  bench at ss_105c_3v0 at 2.8 pF (doc/failures/kick-timestep-stalls.md).
+  junctions clamp them. The timestep stalls seen at the kick's release are gone with XCK, and the swing stays
+  (doc/failures/kick-timestep-stalls.md).

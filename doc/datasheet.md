@@ -53,21 +53,21 @@ test mode the tester picks the pair with test_dem (codes 6 and 7 select pairs 0 
 
 Each figure names its source: the whole circuit or a block on transistors (the drawn core extracted, every
 other block from its schematic with estimated wire loads), or the real-number model with parameters from block
-runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run L,
+runs at the same corner and mismatch sample. Every figure but the trim step and range comes from run Q,
 described at the end. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and HBT, 3.0 V, -40 C) and fast
 (ff, bcs, 3.6 V, 105 C).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
-| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.48 (tt), +0.96 (slow), +0.91 (fast) C | ±2.0 C | model |
-| Error after trim, lowest | as above | -0.42 (tt), -1.29 (slow), -0.69 (fast) C | ±2.0 C | model |
-| Error after trim, corrected reading | as above, highest and lowest | +0.37 / -0.36 (tt), +0.42 / -0.29 (slow), +0.37 / -0.37 (fast) C | | model |
+| Error after trim, highest | -40 to 105 C, 4096 cycles, 3 sigma of 30 samples | +0.37 (tt), +1.05 (slow), +0.97 (fast) C | ±2.0 C | model |
+| Error after trim, lowest | as above | -0.44 (tt), -1.22 (slow), -0.66 (fast) C | ±2.0 C | model |
+| Error after trim, corrected reading | as above, highest and lowest | +0.31 / -0.32 (tt), +0.33 / -0.28 (slow), +0.25 / -0.35 (fast) C | | model |
 | Reading before trim | tt at -40, 27, 105 C, 256 cycles with residue | -0.025, -0.028, -0.077 C | ±2 C | transistors |
 | Reading before trim | slow, fast | -0.87 C, +1.36 C | ±6 C | transistors |
-| Model against transistors | residue-corrected reading, the five conversions above | +0.004 to +0.023 C | ±0.5 C | model and transistors |
-| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.88 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
-| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples, worst at slow | -12.1 uV | ±100 uV | extracted core |
-| Iptat settling | largest error from 20 us after en, against the final value, worst at slow | +0.11 % | ±1 % | transistors |
+| Model against transistors | residue-corrected reading, the five conversions above | +0.003 to +0.022 C | ±0.5 C | model and transistors |
+| ΔVBE/T against (k/q)ln5 | 3 sigma of 30 samples, worst at fast | 3.85 %, unmet (the kit's NF of 1.018) | ±0.4 % | extracted core |
+| Amplifier offset left in the reading | referred to ΔVBE, 3 sigma of 30 samples, worst at slow | -23.2 uV | ±100 uV | extracted core |
+| Iptat settling | largest error from 20 us after en, against the final value, the worse of a start from the operating point and one from the supplies ramped up from 0 V (en 10 us after the ramp), worst at slow, set by the ramp start | +0.077 % | ±1 % | transistors |
 | Supply current, converting | tt | 39.2 uA | 80 uA | transistors |
 | Supply current, powered down | fast, 105 C, clock running | 0.130 uA | 1 uA | transistors |
 | Phase margin | PTAT loop, VBE loop, integrator, dump buffer, each at its worst corner | 76.7, 72.7, 66.7, 78.8 deg | 45 deg | transistors |
@@ -116,13 +116,13 @@ at the trim when its VBE lies more than 12 mV from VBE_typ(T_est) or its k lies 
 slow and fast corners put VBE 5.6 mV above and 3.4 mV below typical on average, with 3 sigma of 2.0 mV from
 mismatch.
 
-Error after trim, -40 to 105 C, 4096-cycle conversions, 3 sigma of 30 samples at each corner (model, run L):
+Error after trim, -40 to 105 C, 4096-cycle conversions, 3 sigma of 30 samples at each corner (model, run Q):
 
 | Corner | Specification's reading | Corrected reading |
 |---|---|---|
-| tt | +0.48 / -0.42 C | +0.37 / -0.36 C |
-| slow | +0.96 / -1.29 C | +0.42 / -0.29 C |
-| fast | +0.91 / -0.69 C | +0.37 / -0.37 C |
+| tt | +0.37 / -0.44 C | +0.31 / -0.32 C |
+| slow | +1.05 / -1.22 C | +0.33 / -0.28 C |
+| fast | +0.97 / -0.66 C | +0.25 / -0.35 C |
 
 ### Error budget
 
@@ -141,11 +141,11 @@ others are 3 sigma of 30 samples. Figures in C, highest / lowest.
 | every device (run I) | specification's | +0.50 / -0.42 | +0.91 / -1.35 | +0.98 / -0.64 |
 | every device (run I) | corrected | +0.28 / -0.29 | +0.35 / -0.21 | +0.24 / -0.33 |
 
-- The budget was not rerun on the new amplifier and with the DEM move in the model. Run L's dice read the
-  specification's reading as before within the spread of 30 samples, and the corrected reading wider by 0.06
-  to 0.13 C at each end (above). The same 30 tt dice on the new amplifier with the model before the DEM move
-  (`signoff sim signoff/cold_trim.toml model --corner tt --samples 30`, 2026-12-21 11:16 UTC) read
-  +0.39 / -0.28 C corrected against run L's +0.37 / -0.36 C. Die by die the two models differ by up to 0.15 C,
+- The budget was not rerun on the current circuits. Run Q's dice are other draws than run I's, because the
+  core's diode clamps reorder the mismatch draws. They read the specification's reading within 0.15 C of run
+  I's at each end, and the corrected reading within 0.07 C (above). The 30 tt dice of run L, before the
+  clamps, with the model before the DEM move (`signoff sim signoff/cold_trim.toml model --corner tt --samples
+  30`, 2026-12-21 11:16 UTC) read +0.39 / -0.28 C corrected against +0.37 / -0.36 C with the move. Die by die the two models differ by up to 0.15 C,
   which is one count of a 4096-cycle conversion (0.16 C) moving in X'_trim or in a reading, so the 3 sigma
   figure of the corrected reading moves by about 0.1 C with small changes of the model alone.
 - Without mismatch the correction takes the slow corner from +0.53 / -0.74 C to +0.18 / +0.00 C and the fast
@@ -177,6 +177,8 @@ second-order conversion T = c0 + c1 μ + c2 μ².
 Converting, the macro draws about 39 uA from avdd and dvdd at tt, of which the PTAT amplifier's second stage
 takes 8 uA. Powered down, every bias node is clamped off but the start-up's own bias (about 45 nA at tt), which
 stays on so that the start-up has a defined state while avdd ramps, and the macro otherwise draws leakage only.
+The PTAT core's diodes are held at vss while en is low, so every enable, the first after power-up included,
+starts from the same state.
 The logic's own power is not included.
 
 ## Curves
@@ -193,11 +195,13 @@ The curves are drawn by `make plots` (coldtrim/plots.py) from a signoff run's fo
 
 ## Runs
 
-- Run L: `.ci/run` on a clean clone of commit f4c1fa8 with an empty HOME, started 2026-12-21 10:14 UTC on
-  8 cores, 85 minutes with other runs beside it. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN
+- Run Q: `.ci/run` on a clean clone of commit a6a2b03 with an empty HOME, started 2026-12-22 01:18 UTC on
+  8 cores, 37 minutes with no other run beside it. Its `signoff run signoff/cold_trim.toml` ended SIGNOFF OPEN
   (dvbe_ratio unmet, recorded as out of reach), and `signoff run signoff/ptat_core.toml` ended SIGNOFF PASS.
   The conversion at slow reran a stalled supply ramp once. The curves above were drawn from its folders by
   `python3 -m coldtrim.plots <clone>/build/signoff/cold_trim --out doc`.
+- Run L: `.ci/run` on a clean clone of commit f4c1fa8, started 2026-12-21 10:14 UTC, the circuits before the
+  core's diode clamps and the stronger kick.
 - The error budget: `make model-budget`, started 2026-12-21 02:31 UTC on the tree of commit 24eefb0 (run I's
   circuits, before the new amplifier and the DEM move in the model).
 - The fit bench: `make fit`, started 2026-12-21 10:08 UTC on the tree of commit 5475d17 (whose circuits and

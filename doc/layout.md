@@ -6,10 +6,10 @@ Every device is placed by the script, and the wiring is written out for this cel
 
 ![ptat_core layout](ptat_core_layout.png)
 
-From left to right: the diode array, the R1 strips, the current and sense swap switches, the DEM switches, the
-1:5 mirror, the amplifier's tail units, the input chopper, the input pair, the mirror load, the load chopper,
-the second stage's NMOS units and its PMOS load, the power-down switches and the two Miller capacitors. The
-image is drawn from the GDS by
+From left to right: the diode array, the R1 strips, the current and sense swap switches with the diode
+clamps XDA and XDB, the DEM switches, the 1:5 mirror, the amplifier's tail units, the input chopper, the input
+pair, the mirror load, the load chopper, the second stage's NMOS units and its PMOS load, the power-down
+switches and the two Miller capacitors. The image is drawn from the GDS by
 `$PYTHON_EXE layout/plot.py build/ptat_core.gds doc/ptat_core_layout.png`.
 
 ## Matching
@@ -19,6 +19,7 @@ image is drawn from the GDS by
 | QA, QB | eight unit npn13G2, a cross-quad of pairs (A1 A2 B1 B2 over B3 B4 A3 A4) in a ring of 16 dummy emitters |
 | 1:5 mirror | one row D 0 1 2 3 4 5 5 4 3 2 1 0 D, pair K on its own drain net pK, so every pair shares the row's centre |
 | DEM switches | a column of their own beside the swap switches, XE0I XE0F to XE5I XE5F in pair order (no matching needed) |
+| diode clamps XDA, XDB | side by side above the swap switches in their column, on short da and db tracks (off in operation, no matching needed) |
 | tail Iptat units | a row of their own, D T T D |
 | second stage | sixteen 5/16 NMOS units in two columns of eight, and the one 12/8.25 PMOS load (XL) in a column of its own |
 | R1a, R1b | strips D A1 B1 B2 A2 D, the series nodes joined at the top ends |
@@ -80,22 +81,20 @@ Magic's netlist drops it and the diodes' thermal nodes then stall the start-up (
 
 The chop_offset bench holds mirror pair 0 on the 1I node (DEM position 0).
 
-The figures below come from `signoff run signoff/ptat_core.toml -j 2 --out build/loop/ptat_core43` (commit
-9f91580, started 2026-12-21 09:18 UTC), which ended SIGNOFF PASS. The image above is drawn from the GDS of
-that commit.
+The figures below come from run Q, whose `signoff run signoff/ptat_core.toml` (`.ci/run` on a clean clone of
+commit a6a2b03, 2026-12-22) ended SIGNOFF PASS. The image above is drawn from the GDS of that commit.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation (antenna and density rules not run) |
-| LVS, Magic and netgen | 76 devices and 24 ports match |
-| Area | 93,542 um² (511 by 183 um) |
-| Wiring capacitance | 2,068 fF |
-| chop_offset, 3 sigma of 30 samples (limit ±100 uV) | -12.0 to +4.5 uV (tt), -12.1 to +5.3 uV (slow), -7.1 to +7.9 uV (fast) |
+| LVS, Magic and netgen | 86 devices and 24 ports match |
+| Area | 94,090 um² (514 by 183 um) |
+| Wiring capacitance | 2,105 fF |
+| chop_offset, 3 sigma of 30 samples (limit ±100 uV) | -22.7 to +12.0 uV (tt), -23.2 to +13.0 uV (slow), -16.6 to +14.7 uV (fast) |
 
-Before the second stage went to 8 uA (run F, commit 4411cd3, 2026-12-20 20:06 UTC) the same run gave 83 devices,
-86,697 um², 2,368 fF and -21.3 to +12.5, -22.0 to +13.0 and -15.6 to +16.6 uV. The narrower spread is
-likely y resting at gn with sixteen NMOS units at the load's current density, which leaves less unchopped
-offset after the load chopper. We did not split it by source.
+The residual is negative in every die of 100 samples at slow (mean -4.8 uV, worst -28.3 uV), and the 3-sigma
+figure of 30 samples moves with the draws: the two diode clamps reorder them, and the 30 samples before the
+clamps read -12.1 to +5.3 uV at slow (doc/failures/startup-first-enable-after-power-up.md).
 
 The planted fault tests/faults/mirror_drain_swapped.patch draws one of pair 3's units onto pair 2's drain
 rail. LVS finds it (XM2A W=18 against 12, XM3A W=6 against 12).

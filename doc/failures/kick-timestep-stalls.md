@@ -24,10 +24,22 @@ The startup bench with five mismatch samples at ss_105c_3v0 on the schematics (`
 naming the QA diode xcore.xqa1. Samples 1 to 4 read -0.34, -0.10, -0.06 and -0.18 %. We did not trace that
 sample further.
 
+## Release of the kick
+
+Every stall of this kind seen since, in the dvbe, startup and chop_offset benches, struck as the kick fell,
+with sense through about 1.5 V. In the dvbe bench at slow it stopped 3 of 100 mismatch samples of the circuit
+before XDA and XDB, and 5 of 100 with the clamps and the kick of twice the current
+(doc/failures/startup-first-enable-after-power-up.md). The kick then fell from 90 to 10 % in about 40 ns.
+XCK, 0.25 pF on kick, stretches that to about 130 ns at slow, and with it the same 100 samples ran to the end,
+as did 100 samples of the startup bench at slow and 30 at ss_105c_3v0 (2026-12-21, `signoff sim` with
+`--samples 100` and `--samples 30`).
+
+The diode nodes still swing to about -0.55 V as pg falls through the PMOS threshold. The swing stays with pg
+falling at about 0.5 V/us, without the lift of y, so it is not a matter of the kick's speed. It is likely the
+channel charge of the long 6/66 units, which at that current cannot form from the source alone. We did not
+trace it further.
+
 ## Status
 
-Open. The negative swing of the diode nodes at the start of the kick stays, with the old amplifier as with
-the new, and stalls of this kind hang on the step sequence, so they come and go with any change to the core.
-A fix belongs in the core or in the kick's strength: a path that keeps the diodes out of zero current while
-pg falls through the PMOS threshold, or a kick that brings pg down slowly enough for the channel charge to be
-supplied. Neither was tried here.
+Closed for the stalls seen, which no run since XCK has shown. The negative swing of the diode nodes at the start
+of the kick stays.
