@@ -95,7 +95,11 @@ Unchanged where checked: the PTAT loop's phase margin (76.7 degrees at fast, dra
 (39.2 uA converting at tt, 0.130 uA powered down at fast), and the threshold margin at every corner and
 crossing. chop_offset at slow over 100 samples, with the clamps and the stronger kick, with and without a
 0.5 pF XCK, reads a mean of -4.8 uV and a sigma of 6.2 uV, against -4.7 and 5.2 uV before. The new devices
-reorder the mismatch draws, so the 30 samples of CI are other dice than before.
+reorder the mismatch draws, so the 30 samples of CI are other dice than before. The error after trim at slow
+in run Q (+1.05 / -1.22 C, 3 sigma of 30) moved from run L's (+0.96 / -1.29 C) with those draws: over 100
+samples at slow (`signoff sim signoff/cold_trim.toml model --corner slow --samples 100`, 2026-12-22 02:36 UTC)
+the model bench reads +1.00 / -1.28 C on this circuit and +0.96 / -1.32 C on the circuit before it, with the
+corrected reading at +0.37 / -0.32 and +0.39 / -0.28 C.
 
 ## Status
 
