@@ -35,8 +35,8 @@ XE5I p5 dem5 i1 vss sg13_hv_nmos w=1u l=0.45u
 XE5F p5 demb5 i5 vss sg13_hv_nmos w=1u l=0.45u
 
 * POWER DOWN CLAMPS
-* The supply ramp leaves the diode side charged to about 0.5 V, and at -40 C the diodes take more than a millisecond to
-* drain it. XDA and XDB empty it while en=0, so every enable starts from the same state.
+* The supply ramp leaves the diode side charged to about 0.5 V, and at -40 C the diodes still hold it 300 us
+* later. XDA and XDB empty it while en=0, so every enable starts from the same state.
 XPC pg en avdd avdd sg13_hv_pmos w=1u l=0.45u   ; holds pg at avdd while en=0
 XDA da enb vss vss sg13_hv_nmos w=1u l=0.45u   ; off, 23 pA at ff and 105 C, 16 ppm of the 1I branch
 XDB db enb vss vss sg13_hv_nmos w=1u l=0.45u

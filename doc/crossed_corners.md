@@ -79,7 +79,7 @@ ss_105c_3v0, set by the start from the operating point) and our own targets: the
 within 0.5 % and the PTAT PM at least 60 degrees in both chop phases (rows startup_settled_target,
 ptat_loop_pm_phase0_target and ptat_loop_pm_phase1_target). The drawn core in place of the schematic, through
 a scratch copy of this configuration outside the project, reads at most +0.247 % (ss_bcs_105c, from the
-operating point). The threshold margin is unchanged to its three digits by the start-up's bias from avdd and
+operating point, 2026-12-21 23:40 UTC). The threshold margin is unchanged to its three digits by the start-up's bias from avdd and
 by the stronger kick.
 
 ### XCC

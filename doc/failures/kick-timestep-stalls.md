@@ -31,8 +31,9 @@ with sense through about 1.5 V. In the dvbe bench at slow it stopped 3 of 100 mi
 before XDA and XDB, and 5 of 100 with the clamps and the kick of twice the current
 (doc/failures/startup-first-enable-after-power-up.md). The kick then fell from 90 to 10 % in about 40 ns.
 XCK, 0.25 pF on kick, stretches that to about 130 ns at slow, and with it the same 100 samples ran to the end,
-as did 100 samples of the startup bench at slow and 30 at ss_105c_3v0 (2026-12-21, `signoff sim` with
-`--samples 100` and `--samples 30`).
+as did 100 samples of the startup bench at slow and 30 at ss_105c_3v0 (2026-12-21, 23:17 to 23:50 UTC,
+`signoff sim` with `--samples 100` and `--samples 30`, with the circuit of commit 34aee4a), and the 90 sampled
+runs each of dvbe and chop_offset in run R (`.ci/run` on a clean clone of 3882d37, 2026-12-22).
 
 The diode nodes still swing to about -0.55 V as pg falls through the PMOS threshold. The swing stays with pg
 falling at about 0.5 V/us, without the lift of y, so it is not a matter of the kick's speed. It is likely the

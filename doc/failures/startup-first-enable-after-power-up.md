@@ -27,7 +27,8 @@ core (+0.007 % at tt, -0.015 % at fast).
 ## Attempts
 
 Each attempt was run on the startup bench at slow on the drawn core, with the mismatch samples of
-`signoff sim ... --samples N` where given. Attempts 2 and 3 were scratch netlists outside the project.
+`signoff sim ... --samples N` where given, on 2026-12-21 between 22:50 and 23:35 UTC. Attempts 2 and 3 were
+scratch netlists outside the project.
 
 1. XDA and XDB, two NMOS switches on enb, hold da and db at vss while en is low. The ramp start then read
    -0.21 % nominal, but -0.68 to +0.33 % over four mismatch samples, and the fifth stopped with 'timestep too
@@ -88,18 +89,21 @@ Startup, largest error from 20 us after en, from the operating point and from th
   value 39 us after en, before the conversion starts. Both runs stalled in the 2 us supply ramp and reran with
   the 1 us ramp (pending row conversion_ramp_stall), so en rose 14 us after the ramp.
 - The runs are `signoff sim signoff/cold_trim.toml startup --corner tt,slow,fast --samples 5` and
-  `signoff sim crossed/cold_trim_crossed.toml startup`, on 2026-12-21 (UTC), with the circuits of commits
-  76319b8 (before) and 34aee4a (after).
+  `signoff sim crossed/cold_trim_crossed.toml startup`, with `--samples 100` at slow and `--samples 30` at
+  ss_105c_3v0 for the sampled rows, on 2026-12-21 between 22:40 and 23:50 UTC, with the circuits of commits
+  76319b8 (before) and 34aee4a (after). The whole-circuit runs ended at 22:59 (before) and 23:53 UTC
+  (after).
 
-Unchanged where checked: the PTAT loop's phase margin (76.7 degrees at fast, drawn core), the supply current
-(39.2 uA converting at tt, 0.130 uA powered down at fast), and the threshold margin at every corner and
-crossing. chop_offset at slow over 100 samples, with the clamps and the stronger kick, with and without a
-0.5 pF XCK, reads a mean of -4.8 uV and a sigma of 6.2 uV, against -4.7 and 5.2 uV before. The new devices
-reorder the mismatch draws, so the 30 samples of CI are other dice than before. The error after trim at slow
-in run Q (+1.05 / -1.22 C, 3 sigma of 30) moved from run L's (+0.96 / -1.29 C) with those draws: over 100
-samples at slow (`signoff sim signoff/cold_trim.toml model --corner slow --samples 100`, 2026-12-22 02:36 UTC)
-the model bench reads +1.00 / -1.28 C on this circuit and +0.96 / -1.32 C on the circuit before it, with the
-corrected reading at +0.37 / -0.32 and +0.39 / -0.28 C.
+Unchanged where checked, on 2026-12-21 between 23:40 and 23:55 UTC with the circuit of 34aee4a: the PTAT
+loop's phase margin (76.7 degrees at fast, drawn core), the supply current (39.2 uA converting at tt, 0.130 uA
+powered down at fast), and the threshold margin at every corner and crossing. chop_offset at slow over 100
+samples, with the clamps and the stronger kick, with and without a 0.5 pF XCK, reads a mean of -4.8 uV and a
+sigma of 6.2 uV, against -4.7 and 5.2 uV before (23:04 to 23:10 UTC). The new devices reorder the mismatch
+draws, so the 30 samples of CI are other dice than before. The error after trim at slow in run Q (+1.05 /
+-1.22 C, 3 sigma of 30) moved from run L's (+0.96 / -1.29 C) with those draws: over 100 samples at slow
+(`signoff sim signoff/cold_trim.toml model --corner slow --samples 100`, 2026-12-22 02:36 UTC) the model bench
+reads +1.00 / -1.28 C on this circuit and +0.96 / -1.32 C on the circuit before it, with the corrected reading
+at +0.37 / -0.32 and +0.39 / -0.28 C.
 
 ## Status
 
